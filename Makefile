@@ -1,0 +1,24 @@
+# HOIST build and sign-off
+
+PYTHON ?= python3
+
+.PHONY: all layout rings signoff test clean
+
+all: layout rings signoff
+
+# Layouts, netlists and benches
+layout:
+	$(PYTHON) -m hoist.build
+
+# Own guard ring check on every built cell
+rings: layout
+	$(PYTHON) -m hoist.checks.ring build/gds/*.gds
+
+signoff: layout
+	signoff run signoff/primitives.toml
+
+test:
+	$(PYTHON) -m pytest -v tests
+
+clean:
+	rm -rf build

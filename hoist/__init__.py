@@ -1,0 +1,1 @@
+"""HOIST layout primitives"""

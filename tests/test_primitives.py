@@ -1,0 +1,81 @@
+"""Primitive generator tests"""
+
+import re
+
+import pytest
+
+from hoist import rules
+from hoist.build import BENCH_VALUES, benches
+from hoist.netlist import render
+from hoist.primitives import rings, tgate
+
+
+def layer_boxes(cell, layer):
+    return [s.box for s in cell.shapes if s.layer == layer]
+
+
+@pytest.mark.parametrize("size", ["s", "m", "l"])
+def test_tgate_ports_match_its_netlist(size):
+    print(f"primitives: tgate_{size} ports equal the subcircuit's")
+    netlist = render("tgate.spice.j2", name=f"tgate_{size}", **tgate.devices(size))
+    header = re.search(r"^\.subckt (\S+) (.*)$", netlist, re.M)
+    assert header.group(1) == f"tgate_{size}"
+    assert header.group(2).split() == tgate.tgate(size).ports()
+
+
+def test_tgate_l_netlist_widths():
+    print("primitives: tgate_l holds 6 nfet fingers of 4 um and 19 pfet fingers of 2 um")
+    netlist = render("tgate.spice.j2", name="tgate_l", **tgate.devices("l"))
+    nfets = re.findall(r"nfet_01v8 w=(\S+) l=0.15", netlist)
+    pfets = re.findall(r"pfet_01v8 w=(\S+) l=0.15", netlist)
+    assert [float(w) for w in nfets] == [4.0] * 6
+    assert [float(w) for w in pfets] == [2.0] * 19
+
+
+def test_tgate_fingers_alternate_source_and_drain():
+    print("primitives: neighbouring fingers share a terminal")
+    netlist = render("tgate.spice.j2", name="tgate_m", **tgate.devices("m"))
+    nfets = [line.split()[1:4] for line in netlist.splitlines() if line.startswith("xn")]
+    for left, right in zip(nfets, nfets[1:]):
+        assert left[2] == right[0]
+
+
+@pytest.mark.parametrize("size", ["s", "m", "l"])
+def test_tgate_well_keeps_its_spacing_to_the_ptap_ring(size):
+    print(f"primitives: tgate_{size} n-well clears the p-tap ring by at least difftap.11")
+    cell = tgate.tgate(size)
+    well = layer_boxes(cell, "nwell")[0]
+    ptap_right = max(b.x1 for b in layer_boxes(cell, "psubstratepdiff"))
+    assert well.x0 - ptap_right >= rules.DIFFTAP_11_PTAP_TO_NWELL
+
+
+@pytest.mark.parametrize("make", [rings.ptap_ring, rings.nwell_ring])
+def test_ring_sizes_grow(make):
+    print(f"primitives: {make.__name__} outlines grow from s to l")
+    areas = [make(size).bbox().width * make(size).bbox().height for size in "sml"]
+    assert areas == sorted(areas) and len(set(areas)) == 3
+
+
+def test_unknown_size_fails():
+    print("primitives: an unknown size is refused")
+    with pytest.raises(KeyError):
+        tgate.tgate("xl")
+
+
+def test_switch_bench_drives_gates_from_the_corner_supply(tmp_path):
+    print("benches: the switch bench drives its gates from {vdd}, never a fixed level")
+    benches("benches", tmp_path)
+    deck = (tmp_path / "tgate.sp").read_text()
+    sources = [line.split() for line in deck.splitlines() if line[:1].lower() == "v"]
+    gates = {s[1]: s[3] for s in sources}
+    assert gates["en"] == "{vdd}"
+    assert gates["vdd"] == "{vdd}"
+    assert gates["en_b"] == "0"
+    assert "dc vlevel 0.3 1.5 0.01" in deck
+    assert BENCH_VALUES["step"] == 0.01
+
+
+def test_missing_bench_folder_fails(tmp_path):
+    print("benches: a missing template folder is refused")
+    with pytest.raises(FileNotFoundError):
+        benches(tmp_path / "none", tmp_path / "out")

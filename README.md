@@ -1,0 +1,63 @@
+# HOIST
+
+HOIST, the High-Order Incremental Stage Toolkit, is a library of layout primitives for the SKY130 1.8 V devices (nfet_01v8, pfet_01v8 and cap_mim_m3_1). The library is the ground for the first accumulator of a second-order ramp converter for a 12 to 14 bit bridge-sensor readout. Each primitive is a Python generator that draws its devices from the kit's rules, writes a Magic Tcl script, and lets Magic save the cell as .mag and GDS. A Jinja2 template writes the matching SPICE netlist. No kit cell or kit device generator is used.
+
+## Primitives
+
+Each primitive comes in three sizes, named after the primitive and the size, such as tgate_s, tgate_m and tgate_l. Every transistor sits inside its own guard ring, so each cell is clean on its own. Every port is labelled on metal in the top cell.
+
+| cell | what it draws | ports | size s | size m | size l |
+|---|---|---|---|---|---|
+| ptap_ring | closed ring of p-tap, local interconnect and metal 1 | vss | 4 by 3 um | 8 by 6 um | 16 by 10 um |
+| nwell_ring | closed ring of n-tap, local interconnect and metal 1 in an n-well | vdd | 4 by 3 um | 8 by 6 um | 16 by 10 um |
+| tgate | nfet in a p-tap ring beside a pfet in an n-well ring, in parallel | a, b, en, en_b, vdd, vss | 1 by 2 um and 2 by 2 um | 3 by 4 um and 10 by 2 um | 6 by 4 um and 19 by 2 um |
+
+The tgate sizes give the fingers and the finger width of the nfet, then of the pfet, all at L = 0.15 um. The ring sizes are the outer outlines. A ring band is 0.34 um of tap with 0.29 um of local interconnect and metal 1 on it, so signals leave a ring on metal 2. In a tgate, a and b run across both devices on metal 2, en leaves to the left and en_b to the right on metal 2, and vdd and vss are the metal 1 of the two rings.
+
+The large switch is sized from a sweep at ss_cold, where a switch passing about 0.9 V is weakest. At that corner the nfet conducts more per um of width in wide fingers and the pfet in narrow ones, hence 4 um nfet fingers beside 2 um pfet fingers.
+
+## Building and testing
+
+You need Python 3.11 with the packages in requirements.txt, the sky130A kit under PDK_ROOT, and Magic, Netgen, ngspice and KLayout on PATH. You also need the sign-off command `signoff`, which judges what the project builds. Only a run whose last line is SIGNOFF PASS is signed off.
+
+```
+python3 -m pip install -r requirements.txt
+make
+make test
+```
+
+`make` builds every layout, netlist and bench from source into build/, runs the project's ring check on every GDS, and then runs `signoff run signoff/primitives.toml` whole. `make test` runs the tests with pytest. Nothing under build/ is committed.
+
+| command | what it does |
+|---|---|
+| `make layout` | writes build/mag, build/gds, build/spice and build/benches |
+| `make rings` | builds, then runs the ring check on every GDS |
+| `make signoff` | builds, then runs the sign-off of the primitive library |
+| `make test` | runs the tests |
+
+## The ring check
+
+The ring check reads the GDS with the klayout module and imports nothing from the generators. For the top cell of each file it confirms that every tap shape is one closed loop, that local interconnect and metal 1 each close a loop on it around its opening, that the ring carries licon and mcon cuts, and that every diffusion and poly shape lies inside the opening of a ring. Run it as `python3 -m hoist.checks.ring build/gds/*.gds`. It prints a line for each cell and each fault, and ends with `ring check: PASS` or `ring check: FAIL`.
+
+## Sign-off
+
+signoff/primitives.toml lists every built cell, the bench `tgate` and the planted faults. The bench sweeps the input of tgate_l from 0.3 V to 1.5 V in 10 mV steps with 10 mV across the switch, drives both gates from vdd of the corner, and prints the largest on-resistance as `ron_max_ohm`. The limit is 20 kOhm at every corner, on the extracted netlist with wire resistance.
+
+| corner | largest on-resistance of tgate_l |
+|---|---|
+| tt | 533 ohm |
+| ss_cold | 14565 ohm |
+| ss_hot | 479 ohm |
+| ff_cold | 439 ohm |
+| ff_hot | 191 ohm |
+
+These figures come from `signoff run signoff/primitives.toml` on the RC extraction of tgate_l (build/signoff/primitives/spec/values.csv). The worst corner is ss_cold at 14.6 kOhm. There the bench also prints the input level of the largest resistance, 0.94 V, in `signoff sim signoff/primitives.toml tgate --corner ss_cold`.
+
+| planted fault | what the patch does | what must fail |
+|---|---|---|
+| ring_open | removes the right-hand segment of every guard ring | the ring check |
+| well_cut | cuts the n-well to p-tap spacing in every tgate to 0.05 um | drc |
+
+## Open items
+
+signoff/pending lists every row, cell, view and fault that is not signed off yet, and CI prints it at the end of each run. A bare ring cell holds no device, and the sign-off command's LVS refuses a schematic without one. Those six LVS items therefore stay open with a reason that starts with 'tool:'. The ring check and the LVS of the three tgates, whose rings come from the same drawing code, stand in for them.
