@@ -16,7 +16,6 @@ OUTER_SOURCE_DRAIN = r.CONTACT_SIDE_ENCLOSURE + r.LICON_1_SIZE + r.GATE_TO_CONTA
 INNER_SOURCE_DRAIN = 2 * r.GATE_TO_CONTACT + r.LICON_1_SIZE
 PAD = r.VIA1_PAD
 VIA1_DRAWN = r.VIA_1A_SIZE + 2 * r.VIA_4A_M1_ENCLOSURE
-BAR_GAP = 150
 
 
 @dataclass
@@ -28,13 +27,12 @@ class FingerRow:
     gate: Box
 
 
-def contact_column(cell, contact, x0, y0, y1, metal=True):
-    """A licon strip with li over it and, optionally, an mcon strip and metal 1"""
+def contact_column(cell, contact, x0, y0, y1):
+    """A licon strip with li and an mcon strip over it"""
     x1 = x0 + r.LICON_1_SIZE
     cell.add("locali", x0, y0 - r.LI_5_LICON_ENCLOSURE_ONE_SIDE, x1, y1 + r.LI_5_LICON_ENCLOSURE_ONE_SIDE)
     cell.add(contact, x0, y0, x1, y1)
-    if metal:
-        cell.add("viali", x0, y0, x1, y1)
+    cell.add("viali", x0, y0, x1, y1)
 
 
 def via1(cell, center_x, center_y):
@@ -44,6 +42,16 @@ def via1(cell, center_x, center_y):
     cell.add("metal2", center_x - half, center_y - half, center_x + half, center_y + half)
     cut = VIA1_DRAWN // 2
     cell.add("via1", center_x - cut, center_y - cut, center_x + cut, center_y + cut)
+
+
+def gate_pad_center(width):
+    """Height of the gate pad centre above the bottom of the diffusion"""
+    return width + r.GATE_BAR_GAP + r.LICON_8_POLY_ENCLOSURE + r.LICON_1_SIZE // 2
+
+
+def lowest_drain_bar(width):
+    """Least height of the drain bar that clears the gate pad"""
+    return gate_pad_center(width) + PAD // 2 + r.M1_2_SPACING
 
 
 def finger_row(kind, width, length, fingers, drain_bar_y=None):
@@ -67,15 +75,16 @@ def finger_row(kind, width, length, fingers, drain_bar_y=None):
         contact_column(cell, layers["contact"], x, contact_y0, contact_y1)
 
     # Gate bar with its poly contact
-    bar = Box(gates[0] - 90, bar_y0, gates[-1] + length + 90, bar_y0 + r.GATE_BAR_HEIGHT)
+    overhang = r.GATE_BAR_OVERHANG
+    bar = Box(gates[0] - overhang, bar_y0, gates[-1] + length + overhang, bar_y0 + r.GATE_BAR_HEIGHT)
     cell.add("polysilicon", bar.x0, bar.y0, bar.x1, bar.y1)
     poly_contact = Box(bar.x0 + r.LICON_8A_POLY_ENCLOSURE_ONE_SIDE, bar.y0 + r.LICON_8_POLY_ENCLOSURE,
                        bar.x1 - r.LICON_8A_POLY_ENCLOSURE_ONE_SIDE, bar.y1 - r.LICON_8_POLY_ENCLOSURE)
     cell.add("pc", poly_contact.x0, poly_contact.y0, poly_contact.x1, poly_contact.y1)
 
     # Gate pad left of the row
-    pad_x1 = -BAR_GAP
-    pad_center_y = (poly_contact.y0 + poly_contact.y1) // 2
+    pad_x1 = -r.TERMINAL_BAR_GAP
+    pad_center_y = gate_pad_center(width)
     gate = Box(pad_x1 - PAD, pad_center_y - PAD // 2, pad_x1, pad_center_y + PAD // 2)
     cell.add("locali", gate.x0, poly_contact.y0,
              poly_contact.x1 + r.LI_5_LICON_ENCLOSURE_ONE_SIDE, poly_contact.y1)
@@ -85,8 +94,8 @@ def finger_row(kind, width, length, fingers, drain_bar_y=None):
 
     # Source and drain bars
     if drain_bar_y is None:
-        drain_bar_y = gate.y1 + r.M1_2_SPACING
-    source_bar_y1 = -BAR_GAP
+        drain_bar_y = lowest_drain_bar(width)
+    source_bar_y1 = -r.TERMINAL_BAR_GAP
     source_columns = columns[0::2]
     drain_columns = columns[1::2]
     source = terminal_bar(cell, source_columns, source_bar_y1 - PAD, source_bar_y1)

@@ -2,7 +2,7 @@
 
 from hoist import rules as r
 from hoist.cell import Box, Cell
-from hoist.devices import PAD, finger_row, ring, via1
+from hoist.devices import PAD, finger_row, lowest_drain_bar, ring, via1
 
 LENGTH = 150
 
@@ -27,7 +27,7 @@ def tgate(size):
     cell = Cell(f"tgate_{size}")
 
     # Rows with their drain bars level
-    drain_y = max(n_width, p_width) + r.GATE_BAR_GAP + r.GATE_BAR_HEIGHT + PAD
+    drain_y = max(lowest_drain_bar(n_width), lowest_drain_bar(p_width))
     nrow = finger_row("n", n_width, LENGTH, n_fingers, drain_y)
     prow = finger_row("p", p_width, LENGTH, p_fingers, drain_y)
     margin = r.RING_CLEARANCE + r.TAP_BAND
@@ -59,11 +59,11 @@ def tgate(size):
     right = pring.x1
 
     # Metal 2 across both rows
-    for name, n_bar, p_bar in (("a", n_source, p_source), ("b", n_drain, p_drain)):
+    for port, name, n_bar, p_bar in ((1, "a", n_source, p_source), (2, "b", n_drain, p_drain)):
         for bar in (n_bar, p_bar):
             via1(cell, (bar.x0 + bar.x1) // 2, (bar.y0 + bar.y1) // 2)
         wire = cell.add("metal2", left, n_bar.y0, right, n_bar.y1)
-        cell.label(name, "metal2", Box(left, wire.y0, left + PAD, wire.y1), port=len(cell.labels) + 1)
+        cell.label(name, "metal2", Box(left, wire.y0, left + PAD, wire.y1), port=port)
 
     # Gates out to the sides on metal 2
     for pad in (n_gate, p_gate):

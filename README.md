@@ -53,6 +53,8 @@ signoff/primitives.toml lists every built cell, the bench `tgate` and the plante
 
 These figures come from `signoff run signoff/primitives.toml` on the RC extraction of tgate_l (build/signoff/primitives/spec/values.csv). The worst corner is ss_cold at 14.6 kOhm. There the bench also prints the input level of the largest resistance, 0.94 V, in `signoff sim signoff/primitives.toml tgate --corner ss_cold`.
 
+Near mid-scale at ss_cold the nfet of the switch is close to threshold, so its resistance also depends on mismatch. The stretch row tgate_ron_mismatch runs the same bench at ss_cold over 40 fixed mismatch seeds. In `signoff run signoff/primitives.toml` its 40 values lay between 13273 and 16220 ohm, all inside 20 kOhm. This row is the project's own and gates nothing.
+
 | planted fault | what the patch does | what must fail |
 |---|---|---|
 | ring_open | removes the right-hand segment of every guard ring | the ring check |
