@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all layout rings signoff test clean
+.PHONY: all layout rings signoff test clean study-review
 
 all: layout rings signoff
 
@@ -22,3 +22,7 @@ test:
 
 clean:
 	rm -rf build
+
+# Stand-in runs behind the design review table
+study-review:
+	studies/review/run.sh

@@ -1,0 +1,92 @@
+Design review table
+===================
+
+This table follows each finding of the design review of the first accumulator, and each case of the second review that held, to the fix that the design carries and the test or run that covers it. A row whose test is not written yet says so and names its row in signoff/pending.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 2/4 um switch passing 0.9 V at ss_cold is about 120 kOhm, and a mid-scale integration step then misses 400 ns.
+     - high
+     - Switches that can sit between 0.7 V and 1.1 V are sized from an ss_cold sweep. tgate_l has 6 nfet fingers of 4 um and 19 pfet fingers of 2 um.
+     - Row tgate_ron, met at all five corners after extraction, worst 14565 ohm at ss_cold in ``signoff run signoff/primitives.toml``. The mid-scale settle steps are not written yet (accumulator:spec:settling).
+   * - R2
+     - A bench that clocks at a fixed 1.8 V while vdd is 1.71 V hides the weak switch by a factor of about 7.
+     - high
+     - Every bench drives its phases from vdd of the corner.
+     - The tgate bench drives its gates from ``{vdd}``, and a test renders it and finds no fixed gate level. The accumulator benches are not written yet (hoist:block:ota, hoist:block:accumulator).
+   * - R3
+     - Steps of +1.2 V then -1.2 V never reach 0.3 V and never end at mid-scale.
+     - high
+     - The settle sequence reaches both ends and adds mid-scale steps.
+     - Not written yet (accumulator:spec:settling).
+   * - R4
+     - A settling band centred on the ideal value never closes, and one centred on the end of a normal phase caps the figure at 480 ns.
+     - medium
+     - Each measured phase is held for 2 us and the band is centred on its end.
+     - Not written yet (accumulator:spec:settling).
+   * - R5
+     - Phase margin budgeted without C1, the switches and the hold and reset networks was 52 deg in integration and 43 deg in hold.
+     - high
+     - A 10 uA tail, a nulling transistor from the start, and a loop bench over all three networks.
+     - Not written yet (accumulator:spec:phase_margin, hoist:fault:miller_half).
+   * - R6
+     - A quarter-width tail still settled inside 400 ns with a 20 uA tail.
+     - high
+     - The OTA is sized for the least current that meets every row with about 30 % margin.
+     - Not written yet (hoist:fault:tail_quarter).
+   * - R7
+     - kT/C alone is 18.5 uV, but the OTA adds about 33 uV, so N = 64 gives about 13 bits.
+     - medium
+     - The plan states 13 bits at N = 64. R11 below shows that N = 128 alone is not enough either.
+     - Not written yet (hoist:block:ota for the noise bench, hoist:model:loop for the resolution).
+   * - R8
+     - An input at the end of the DAC span overloads the second accumulator within about three cycles.
+     - medium
+     - The convertible input range is the part of the span over which the loop model stays bounded.
+     - Not written yet (hoist:model:loop).
+   * - R9
+     - Roots exactly on the unit circle come out as 1 - 1.1e-16 and are called stable.
+     - low
+     - Jury conditions for D2 and a 1e-9 tolerance on the circle.
+     - Not written yet (hoist:model:loop).
+   * - R10
+     - Reset through a 120 kOhm switch leaves 145 uV of the last conversion.
+     - low
+     - The rst switch is sized with the others, and the settle bench prints the residue.
+     - The switch is tgate_l (R1). The residue print is not written yet (accumulator:spec:settling).
+
+Cases of the second review
+--------------------------
+
+Both cases were run on a stand-in, a plain two-stage Miller OTA at the plan's figures (10 uA tail, 40 uA second stage, 10/1 pair and mirror, 80/1 output device, 1 pF Cc with 2 kOhm, 1 pF load) at tt. Its bias current, Rz and Cc are ideal, so it only stands in for the OTA that is not designed yet. You rerun it with ``make study-review``, which prints every figure quoted here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - N = 128 does not reach 14 bits with the plan's OTA. Its noise is flicker noise, so halving the band only takes it from 34.4 uV (1 Hz to 8 kHz) to 32.0 uV (1 Hz to 4 kHz). With the 13 uV of kT/C at N = 128 the total is 34.5 uV against the 21 uV of LSB/sqrt(12) at 14 bits.
+     - high
+     - The OTA's noise budget for 14 bits at N = 128 is about 16 uV from 1 Hz to 4 kHz. Four times the area of the pair and the mirror at the same W/L gave 16.3 uV on the stand-in, which with kT/C is 20.8 uV and leaves no margin. The OTA must meet the budget by device area or by chopping, and its compensation must be redone for the larger gates.
+     - The OTA is not designed yet. Listed as hoist:miss:noise_at_128_cycles until its noise bench prints the 1 Hz to 4 kHz figure within the budget.
+   * - R12
+     - The plain Miller OTA rejects supply ripple by only 23.4 dB at 1 MHz in unity gain (43.4 dB at 100 kHz), against the 40 dB of the psrr row. Cc joins the output to the gate of a device whose source is vdd, and the first stage must supply the current that flows through it.
+     - medium
+     - Return Cc to a low-impedance node referred to ground, such as the source of an NMOS cascode in the first stage, and redo the headroom and phase-margin budgets for it. A sketch of this fix at the same currents, which is not kept here, found no setting of Cc and Rz with a stable loop gain, since its cascode's gm was no larger than gm1. The design must give the cascode about three times gm1 without raising the noise.
+     - The OTA is not designed yet. Listed as hoist:miss:psrr_plain_miller until the psrr bench meets 40 dB at 1 MHz.

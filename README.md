@@ -34,6 +34,7 @@ make test
 | `make rings` | builds, then runs the ring check on every GDS |
 | `make signoff` | builds, then runs the sign-off of the primitive library |
 | `make test` | runs the tests |
+| `make study-review` | runs the stand-in decks behind the design review table |
 
 ## The ring check
 
@@ -59,6 +60,10 @@ Near mid-scale at ss_cold the nfet of the switch is close to threshold, so its r
 |---|---|---|
 | ring_open | removes the right-hand segment of every guard ring | the ring check |
 | well_cut | cuts the n-well to p-tap spacing in every tgate to 0.05 um | drc |
+
+## Design review
+
+doc/design_review.rst follows every finding of the design review to its fix and to the test or run that covers it, and names the pending row of each test not written yet. Two cases of a second review were run on a stand-in Miller OTA in studies/review. Both held, and both now stand in signoff/pending as misses for the OTA to meet.
 
 ## Open items
 
