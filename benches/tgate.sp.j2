@@ -1,4 +1,4 @@
-* tgate bench: largest on-resistance of tgate_l over inputs of 0.3 V to 1.5 V
+* Switch bench: largest on-resistance of {{ cell }} over inputs of {{ low }} V to {{ high }} V
 
 * Supplies and gates, both from vdd of the corner
 vdd vdd 0 {vdd}
@@ -11,7 +11,7 @@ vlevel level 0 dc 0.9
 vhigh a level dc {{ step / 2 }}
 vlow level b dc {{ step / 2 }}
 
-xdut a b en en_b vdd vss tgate_l
+xdut a b en en_b vdd vss {{ cell }}
 
 .control
 set num_threads=1

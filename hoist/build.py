@@ -12,8 +12,13 @@ from hoist.primitives import rings, tgate
 
 SIZES = ("s", "m", "l")
 
-# Sweep of the switch bench in volts
-BENCH_VALUES = {"low": 0.3, "high": 1.5, "increment": 0.01, "step": 0.01}
+# Switch sweep in volts, and the bench decks with their templates and values
+SWITCH_SWEEP = {"low": 0.3, "high": 1.5, "increment": 0.01, "step": 0.01}
+BENCHES = {
+    "tgate": ("tgate.sp.j2", {"cell": "tgate_l", **SWITCH_SWEEP}),
+    "tgate_m": ("tgate.sp.j2", {"cell": "tgate_m", **SWITCH_SWEEP}),
+    "tgate_s": ("tgate.sp.j2", {"cell": "tgate_s", **SWITCH_SWEEP}),
+}
 
 
 def cells():
@@ -25,16 +30,13 @@ def cells():
 
 
 def benches(source, target):
-    """Render every bench template under benches/"""
+    """Render every bench deck from its template under benches/"""
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(source),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    templates = sorted(pathlib.Path(source).glob("*.sp.j2"))
-    if not templates:
-        raise FileNotFoundError(f"no bench template in {source}")
     target.mkdir(parents=True, exist_ok=True)
-    for template in templates:
-        deck = target / template.name.removesuffix(".j2")
-        deck.write_text(environment.get_template(template.name).render(**BENCH_VALUES))
+    for name, (template, values) in BENCHES.items():
+        deck = target / f"{name}.sp"
+        deck.write_text(environment.get_template(template).render(**values))
         print(f"build: bench {deck}")
 
 

@@ -2,10 +2,11 @@
 
 import re
 
+import jinja2
 import pytest
 
 from hoist import rules
-from hoist.build import BENCH_VALUES, benches
+from hoist.build import SWITCH_SWEEP, benches
 from hoist.netlist import render
 from hoist.primitives import rings, tgate
 
@@ -72,10 +73,11 @@ def test_switch_bench_drives_gates_from_the_corner_supply(tmp_path):
     assert gates["vdd"] == "{vdd}"
     assert gates["en_b"] == "0"
     assert "dc vlevel 0.3 1.5 0.01" in deck
-    assert BENCH_VALUES["step"] == 0.01
+    assert "xdut a b en en_b vdd vss tgate_l" in deck
+    assert SWITCH_SWEEP["step"] == 0.01
 
 
 def test_missing_bench_folder_fails(tmp_path):
     print("benches: a missing template folder is refused")
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(jinja2.TemplateNotFound):
         benches(tmp_path / "none", tmp_path / "out")

@@ -42,17 +42,17 @@ The ring check reads the GDS with the klayout module and imports nothing from th
 
 ## Sign-off
 
-signoff/primitives.toml lists every built cell, the bench `tgate` and the planted faults. The bench sweeps the input of tgate_l from 0.3 V to 1.5 V in 10 mV steps with 10 mV across the switch, drives both gates from vdd of the corner, and prints the largest on-resistance as `ron_max_ohm`. The limit is 20 kOhm at every corner, on the extracted netlist with wire resistance.
+signoff/primitives.toml lists every built cell, the switch benches and the planted faults. A switch bench sweeps the input from 0.3 V to 1.5 V in 10 mV steps with 10 mV across the switch, drives both gates from vdd of the corner, and prints the largest on-resistance as `ron_max_ohm` and the input level where it occurs as `vin_worst_v`. The bench `tgate` measures tgate_l, whose limit is 20 kOhm at every corner, on the extracted netlist with wire resistance. The benches `tgate_m` and `tgate_s` measure the smaller switches, which carry no row.
 
-| corner | largest on-resistance of tgate_l |
-|---|---|
-| tt | 533 ohm |
-| ss_cold | 14565 ohm |
-| ss_hot | 479 ohm |
-| ff_cold | 439 ohm |
-| ff_hot | 191 ohm |
+| corner | tgate_l | tgate_m | tgate_s |
+|---|---|---|---|
+| tt | 533 ohm at 1.00 V | 1014 ohm at 1.00 V | 5.52 kOhm at 0.98 V |
+| ss_cold | 14565 ohm at 0.94 V | 28.2 kOhm at 0.94 V | 162 kOhm at 0.93 V |
+| ss_hot | 479 ohm at 0.92 V | 908 ohm at 0.93 V | 4.88 kOhm at 0.90 V |
+| ff_cold | 439 ohm at 1.08 V | 833 ohm at 1.08 V | 4.61 kOhm at 1.06 V |
+| ff_hot | 191 ohm at 1.18 V | 348 ohm at 1.17 V | 1.72 kOhm at 1.14 V |
 
-These figures come from `signoff run signoff/primitives.toml` on the RC extraction of tgate_l (build/signoff/primitives/spec/values.csv). The worst corner is ss_cold at 14.6 kOhm. There the bench also prints the input level of the largest resistance, 0.94 V, in `signoff sim signoff/primitives.toml tgate --corner ss_cold`.
+The tgate_l column comes from `signoff run signoff/primitives.toml` and from `signoff sim signoff/primitives.toml tgate`, and the others from `signoff sim signoff/primitives.toml tgate_m` and `tgate_s`, all on the RC extraction. tgate_l meets its row with its worst case, 14.6 kOhm, at ss_cold.
 
 Near mid-scale at ss_cold the nfet of the switch is close to threshold, so its resistance also depends on mismatch. The stretch row tgate_ron_mismatch runs the same bench at ss_cold over 40 fixed mismatch seeds. In `signoff run signoff/primitives.toml` its 40 values lay between 13273 and 16220 ohm, all inside 20 kOhm. This row is the project's own and gates nothing.
 
