@@ -48,7 +48,7 @@ signoff/primitives.toml lists every built cell, the switch benches and the plant
 |---|---|---|---|
 | tt | 533 ohm at 1.00 V | 1014 ohm at 1.00 V | 5.52 kOhm at 0.98 V |
 | ss_cold | 14565 ohm at 0.94 V | 28.2 kOhm at 0.94 V | 162 kOhm at 0.93 V |
-| ss_hot | 479 ohm at 0.92 V | 908 ohm at 0.93 V | 4.88 kOhm at 0.90 V |
+| ss_hot | 479 ohm at 0.93 V | 908 ohm at 0.93 V | 4.88 kOhm at 0.90 V |
 | ff_cold | 439 ohm at 1.08 V | 833 ohm at 1.08 V | 4.61 kOhm at 1.06 V |
 | ff_hot | 191 ohm at 1.18 V | 348 ohm at 1.17 V | 1.72 kOhm at 1.14 V |
 
