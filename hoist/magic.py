@@ -5,6 +5,7 @@ import pathlib
 import subprocess
 
 MAGIC_UNIT = 5  # nanometres per internal unit of the sky130A technology
+CONTACTS = {"ndc", "pdc", "psc", "nsc", "pc", "viali", "via1", "via2", "via3", "mimcc"}
 
 
 def units(value):
@@ -43,9 +44,6 @@ def cell_script(cell):
 
     lines.append(f"save {cell.name}")
     return lines
-
-
-CONTACTS = {"ndc", "pdc", "psc", "nsc", "pc", "viali", "via1", "via2", "via3", "mimcc"}
 
 
 def script(cell, gds_folder="../gds"):

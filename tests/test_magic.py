@@ -1,5 +1,6 @@
 """Magic writer tests"""
 
+import klayout.db as kdb
 import pytest
 
 from hoist import magic
@@ -68,6 +69,20 @@ def test_magic_writes_gds(tmp_path):
     gds = magic.write(small_cell(), tmp_path)
     assert gds.stat().st_size > 0
     assert (tmp_path / "mag" / "probe.mag").is_file()
+
+
+def test_magic_places_a_subcell_where_asked(tmp_path):
+    print("magic: a subcell lands at its offset in the GDS")
+    top = Cell("holder")
+    top.add("metal2", 0, 0, 500, 500)
+    top.place(small_cell(), "x1", 1000, 2000)
+    layout = kdb.Layout()
+    layout.read(str(magic.write(top, tmp_path)))
+    instances = list(layout.top_cell().each_inst())
+    assert len(instances) == 1
+    assert instances[0].cell.name == "probe"
+    offset = instances[0].trans.disp
+    assert (offset.x * layout.dbu, offset.y * layout.dbu) == pytest.approx((1.0, 2.0))
 
 
 def test_magic_failure_is_reported(tmp_path):
