@@ -14,6 +14,24 @@ Each primitive comes in three sizes, named after the primitive and the size, suc
 
 The tgate sizes give the fingers and the finger width of the nfet, then of the pfet, all at L = 0.15 um. The ring sizes are the outer outlines. A ring band is 0.34 um of tap with 0.29 um of local interconnect and metal 1 on it, so signals leave a ring on metal 2. In a tgate, a and b run across both devices on metal 2, en leaves to the left and en_b to the right on metal 2, and vdd and vss are the metal 1 of the two rings.
 
+The ports of a tgate are these.
+
+| port | use |
+|---|---|
+| a, b | the two terminals of the switch, on metal 2 across the cell |
+| en | gate of the nfet, high to close the switch |
+| en_b | gate of the pfet, the complement of en |
+| vdd | n-tap ring and n-well, the body of the pfet |
+| vss | p-tap ring, the body of the nfet |
+
+The areas below are the extents of the drawn layers, implants included, as `signoff run signoff/primitives.toml` reports them.
+
+| cell | size s | size m | size l |
+|---|---|---|---|
+| ptap_ring | 13.8 um2 | 51.6 um2 | 166.6 um2 |
+| nwell_ring | 14.6 um2 | 53.2 um2 | 169.5 um2 |
+| tgate | 35.2 um2 | 82.0 um2 | 122.4 um2 |
+
 The large switch is sized from a sweep at ss_cold, where a switch passing about 0.9 V is weakest. At that corner the nfet conducts more per um of width in wide fingers and the pfet in narrow ones, hence 4 um nfet fingers beside 2 um pfet fingers.
 
 ## Building and testing
