@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all layout rings signoff test clean study-review
+.PHONY: all layout rings signoff test clean study-review study-switch
 
 all: layout rings signoff
 
@@ -23,6 +23,9 @@ test:
 clean:
 	rm -rf build
 
-# Stand-in runs behind the design review table
+# Study runs behind the design review table and the switch sizes
 study-review:
-	studies/review/run.sh
+	studies/run.sh review
+
+study-switch:
+	studies/run.sh switch_sizing

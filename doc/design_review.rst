@@ -18,7 +18,7 @@ Findings of the first review
    * - R1
      - A 2/4 um switch passing 0.9 V at ss_cold is about 120 kOhm, and a mid-scale integration step then misses 400 ns.
      - high
-     - Switches that can sit between 0.7 V and 1.1 V are sized from an ss_cold sweep. tgate_l has 6 nfet fingers of 4 um and 19 pfet fingers of 2 um.
+     - Switches that can sit between 0.7 V and 1.1 V are sized at ss_cold. tgate_l has 6 nfet fingers of 4 um and 19 pfet fingers of 2 um.
      - Row tgate_ron, met at all five corners after extraction, worst 14565 ohm at ss_cold in ``signoff run signoff/primitives.toml``. The mid-scale settle steps are not written yet (accumulator:spec:settling).
    * - R2
      - A bench that clocks at a fixed 1.8 V while vdd is 1.71 V hides the weak switch by a factor of about 7.

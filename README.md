@@ -32,7 +32,7 @@ The areas below are the extents of the drawn layers, implants included, as `sign
 | nwell_ring | 14.6 um2 | 53.2 um2 | 169.5 um2 |
 | tgate | 35.2 um2 | 82.0 um2 | 122.4 um2 |
 
-The large switch is sized from a sweep at ss_cold, where a switch passing about 0.9 V is weakest. At that corner the nfet conducts more per um of width in wide fingers and the pfet in narrow ones, hence 4 um nfet fingers beside 2 um pfet fingers.
+The large switch is sized at ss_cold, where a switch passing about 0.94 V is weakest. There one nfet finger conducts 0.94 uS per um of width at 2 um and 1.13 uS per um at 4 um, while a pfet finger conducts 1.09 uS per um at 2 um and 0.86 uS per um at 4 um. Hence tgate_l pairs 4 um nfet fingers with 2 um pfet fingers. `make study-switch` prints these figures for widths of 2 to 5 um.
 
 ## Building and testing
 
@@ -53,6 +53,7 @@ make test
 | `make signoff` | builds, then runs the sign-off of the primitive library |
 | `make test` | runs the tests |
 | `make study-review` | runs the stand-in decks behind the design review table |
+| `make study-switch` | prints the conductance of one switch finger at ss_cold for several widths |
 
 ## The ring check
 
