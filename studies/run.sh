@@ -3,6 +3,8 @@
 set -euo pipefail
 study="${1:?usage: studies/run.sh STUDY [OUTPUT]}"
 here="$(cd "$(dirname "$0")" && pwd)/$study"
+[ -d "$study" ] && here="$(cd "$study" && pwd)"
+study="$(basename "$here")"
 out="${2:-build/study/$study}"
 [ -f "$here/decks" ] || { echo "study: no list of decks in $here"; exit 1; }
 mkdir -p "$out"

@@ -13,6 +13,11 @@ set num_threads=1
 noise v(out) vin dec 100 1 8k
 let vn_8k_uv = inoise_total * 1e6
 print vn_8k_uv
+
+* Integrate the same spectrum again as a check on the total
+setplot previous
+let vn_8k_check_uv = sqrt(vecmax(integ(inoise_spectrum ^ 2))) * 1e6
+print vn_8k_check_uv
 noise v(out) vin dec 100 1 4k
 let vn_4k_uv = inoise_total * 1e6
 print vn_4k_uv

@@ -9,6 +9,9 @@ cload out 0 1p
 
 .control
 set num_threads=1
+op
+let pair_gm_us = @m.xota.xm2.msky130_fd_pr__nfet_01v8[gm] * 1e6
+print pair_gm_us
 ac dec 50 1 100meg
 let rejection = -db(v(out))
 meas ac psrr_100khz_db find rejection at=100k

@@ -1,0 +1,102 @@
+"""Study runs against hand figures"""
+
+import math
+import pathlib
+import re
+import subprocess
+
+import pytest
+
+from hoist.build import benches
+from hoist.netlist import render
+from hoist.primitives import tgate
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+RUNNER = ROOT / "studies" / "run.sh"
+
+
+def run_study(study, out):
+    result = subprocess.run(["bash", str(RUNNER), str(study), str(out)], cwd=ROOT,
+                            capture_output=True, text=True, timeout=300)
+    return result.returncode, result.stdout + result.stderr
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"^([a-z0-9_]+) += +(\S+)$", text, re.M)}
+
+
+@pytest.fixture(scope="module")
+def review(tmp_path_factory):
+    code, text = run_study("review", tmp_path_factory.mktemp("review"))
+    assert code == 0, text
+    return figures(text)
+
+
+def test_noise_total_equals_its_own_integral(review):
+    print("studies: the noise total matches the integral of its spectrum")
+    assert review["vn_8k_uv"] == pytest.approx(review["vn_8k_check_uv"], rel=0.01)
+
+
+def test_noise_band_ratio_is_that_of_flicker_noise(review):
+    print("studies: halving the band keeps the noise near the flicker-only ratio")
+    flicker_only = math.sqrt(math.log(4000) / math.log(8000))
+    thermal_only = math.sqrt(3999 / 7999)
+    ratio = review["vn_4k_uv"] / review["vn_8k_uv"]
+    assert abs(ratio - flicker_only) < 0.05
+    assert abs(ratio - thermal_only) > 0.15
+
+
+def test_supply_rejection_matches_the_miller_current_estimate(review):
+    print("studies: supply rejection at 1 MHz is gm1 over the current through Cc")
+    hand = 20 * math.log10(review["pair_gm_us"] * 1e-6 / (2 * math.pi * 1e6 * 1e-12))
+    assert review["psrr_1mhz_db"] == pytest.approx(hand, abs=1.0)
+    assert review["psrr_100khz_db"] - review["psrr_1mhz_db"] == pytest.approx(20, abs=1.0)
+
+
+def test_finger_conductance_predicts_the_switch(tmp_path):
+    print("studies: finger conductances add up to the resistance of tgate_l at ss_cold")
+    code, text = run_study("switch_sizing", tmp_path / "fingers")
+    assert code == 0, text
+    fingers = figures(text)
+    predicted = 1e6 / (6 * 4 * fingers["nfet_us_per_um_at_4"] + 19 * 2 * fingers["pfet_us_per_um_at_2"])
+
+    # Run the switch bench on the schematic at the same corner and level
+    benches("benches", tmp_path)
+    deck = (tmp_path / "tgate.sp").read_text().replace("{vdd}", "1.71")
+    deck = deck.replace("dc vlevel 0.3 1.5 0.01", "dc vlevel 0.94 0.94 0.01")
+    netlist = render("tgate.spice.j2", name="tgate_l", **tgate.devices("l"))
+    models = (tmp_path / "fingers" / "models.spice").read_text()
+    (tmp_path / "check.sp").write_text(deck.replace(".end\n", models + ".temp -40\n" + netlist + ".end\n"))
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=300)
+    measured = figures(result.stdout).get("ron_max_ohm")
+    assert measured is not None, result.stdout + result.stderr
+    assert measured == pytest.approx(predicted, rel=0.02)
+
+
+def test_study_without_deck_list_fails(tmp_path):
+    print("studies: a study folder without its list of decks is refused")
+    (tmp_path / "empty").mkdir()
+    code, text = run_study(tmp_path / "empty", tmp_path / "out")
+    assert code != 0 and "no list of decks" in text
+
+
+def test_study_missing_a_figure_fails(tmp_path):
+    print("studies: a deck that prints fewer figures than listed fails")
+    study = tmp_path / "short"
+    study.mkdir()
+    (study / "decks").write_text("one tt 2\n")
+    (study / "one.sp").write_text("* one figure\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = 1\nprint x\n.endc\n.end\n")
+    code, text = run_study(study, tmp_path / "out")
+    assert code != 0 and "printed 1 of 2 figures" in text
+
+
+def test_study_with_a_broken_deck_fails(tmp_path):
+    print("studies: a deck that ngspice cannot run fails")
+    study = tmp_path / "broken"
+    study.mkdir()
+    (study / "decks").write_text("bad tt 1\n")
+    (study / "bad.sp").write_text("* broken\nx1 a b nosuchcell\n.end\n")
+    code, text = run_study(study, tmp_path / "out")
+    assert code != 0
