@@ -95,6 +95,8 @@ def finger_row(kind, width, length, fingers, drain_bar_y=None):
     # Source and drain bars
     if drain_bar_y is None:
         drain_bar_y = lowest_drain_bar(width)
+    if drain_bar_y < lowest_drain_bar(width):
+        raise ValueError(f"drain bar at {drain_bar_y} nm would touch the gate pad")
     source_bar_y1 = -r.TERMINAL_BAR_GAP
     source_columns = columns[0::2]
     drain_columns = columns[1::2]

@@ -8,6 +8,7 @@ import pytest
 from hoist import rules
 from hoist.build import SWITCH_SWEEP, benches
 from hoist.netlist import render
+from hoist.devices import finger_row, lowest_drain_bar
 from hoist.primitives import rings, tgate
 
 
@@ -81,3 +82,29 @@ def test_missing_bench_folder_fails(tmp_path):
     print("benches: a missing template folder is refused")
     with pytest.raises(jinja2.TemplateNotFound):
         benches(tmp_path / "none", tmp_path / "out")
+
+
+@pytest.mark.parametrize("fingers", [1, 2, 19])
+def test_finger_row_draws_one_gate_a_finger(fingers):
+    print(f"devices: a row of {fingers} fingers has {fingers} gates and {fingers + 1} contact columns")
+    row = finger_row("n", 2000, 150, fingers)
+    gates = [b for b in layer_boxes(row.cell, "polysilicon") if b.width == 150]
+    columns = layer_boxes(row.cell, "ndc")
+    assert len(gates) == fingers
+    assert len(columns) == fingers + 1
+
+
+def test_finger_row_bars_clear_each_other():
+    print("devices: source bar, gate pad and drain bar keep m1.2 apart")
+    row = finger_row("p", 2000, 150, 4)
+    assert row.gate.y0 - 2000 > 0
+    assert row.drain.y0 - row.gate.y1 >= rules.M1_2_SPACING
+    assert 0 - row.source.y1 >= rules.M1_2_SPACING
+
+
+def test_drain_bar_one_grid_step_too_low_fails():
+    print("devices: a drain bar one grid step below its least height is refused")
+    lowest = lowest_drain_bar(2000)
+    assert finger_row("n", 2000, 150, 2, lowest).drain.y0 == lowest
+    with pytest.raises(ValueError, match="touch the gate pad"):
+        finger_row("n", 2000, 150, 2, lowest - rules.GRID)
