@@ -82,21 +82,20 @@ def test_study_without_deck_list_fails(tmp_path):
     assert code != 0 and "no list of decks" in text
 
 
-def test_study_missing_a_figure_fails(tmp_path):
-    print("studies: a deck that prints fewer figures than listed fails")
-    study = tmp_path / "short"
-    study.mkdir()
-    (study / "decks").write_text("one tt 2\n")
-    (study / "one.sp").write_text("* one figure\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = 1\nprint x\n.endc\n.end\n")
-    code, text = run_study(study, tmp_path / "out")
-    assert code != 0 and "printed 1 of 2 figures" in text
+BROKEN_STUDIES = {
+    "short": ("one tt 2\n", "* one figure\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = 1\nprint x\n.endc\n.end\n",
+              "printed 1 of 2 figures"),
+    "broken": ("one tt 1\n", "* unknown cell\nx1 a b nosuchcell\n.end\n", "ngspice failed on one"),
+}
 
 
-def test_study_with_a_broken_deck_fails(tmp_path):
-    print("studies: a deck that ngspice cannot run fails")
-    study = tmp_path / "broken"
+@pytest.mark.parametrize("name", BROKEN_STUDIES)
+def test_broken_study_fails(tmp_path, name):
+    print(f"studies: the {name} study fails with a clear message")
+    decks, deck, message = BROKEN_STUDIES[name]
+    study = tmp_path / name
     study.mkdir()
-    (study / "decks").write_text("bad tt 1\n")
-    (study / "bad.sp").write_text("* broken\nx1 a b nosuchcell\n.end\n")
+    (study / "decks").write_text(decks)
+    (study / "one.sp").write_text(deck)
     code, text = run_study(study, tmp_path / "out")
-    assert code != 0
+    assert code != 0 and message in text, text
