@@ -68,7 +68,6 @@ M2_5_VIA_ENCLOSURE_ONE_SIDE = 85
 # Drawn values
 GATE_TO_CONTACT = 70                                                 # licon.11 with margin
 CONTACT_SIDE_ENCLOSURE = LICON_5C_DIFF_ENCLOSURE_ONE_SIDE            # licon.5a and licon.5c
-M1_STRIP_WIDTH = CT_1_SIZE + 2 * M1_4_MCON_ENCLOSURE                 # m1.4 on both sides
 GATE_BAR_GAP = 250                                                   # poly bar above diffusion, keeps licon.14
 GATE_BAR_HEIGHT = LICON_1_SIZE + 2 * LICON_8_POLY_ENCLOSURE          # licon.8
 GATE_BAR_OVERHANG = (LICON_1_SIZE + 2 * LICON_8A_POLY_ENCLOSURE_ONE_SIDE - POLY_1A_WIDTH) // 2  # licon.8a over one finger

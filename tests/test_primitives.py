@@ -7,8 +7,8 @@ import pytest
 
 from hoist import rules
 from hoist.build import SWITCH_SWEEP, benches
-from hoist.netlist import render
 from hoist.devices import finger_row, lowest_drain_bar
+from hoist.netlist import render
 from hoist.primitives import rings, tgate
 
 

@@ -7,7 +7,7 @@ import subprocess
 
 import pytest
 
-from hoist.build import benches
+from cases.switch_bench import run_switch_bench
 from hoist.netlist import render
 from hoist.primitives import tgate
 
@@ -61,17 +61,10 @@ def test_finger_conductance_predicts_the_switch(tmp_path):
     predicted = 1e6 / (6 * 4 * fingers["nfet_us_per_um_at_4"] + 19 * 2 * fingers["pfet_us_per_um_at_2"])
 
     # Run the switch bench on the schematic at the same corner and level
-    benches("benches", tmp_path)
-    deck = (tmp_path / "tgate.sp").read_text().replace("{vdd}", "1.71")
-    deck = deck.replace("dc vlevel 0.3 1.5 0.01", "dc vlevel 0.94 0.94 0.01")
     netlist = render("tgate.spice.j2", name="tgate_l", **tgate.devices("l"))
     models = (tmp_path / "fingers" / "models.spice").read_text()
-    (tmp_path / "check.sp").write_text(deck.replace(".end\n", models + ".temp -40\n" + netlist + ".end\n"))
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=300)
-    measured = figures(result.stdout).get("ron_max_ohm")
-    assert measured is not None, result.stdout + result.stderr
+    measured = run_switch_bench(tmp_path, 1.71, models + ".temp -40\n" + netlist,
+                                sweep="dc vlevel 0.94 0.94 0.01")["ron_max_ohm"]
     assert measured == pytest.approx(predicted, rel=0.02)
 
 

@@ -1,35 +1,34 @@
-"""Switch bench against a known resistor"""
+"""Switch bench against known resistors"""
 
-import re
-import subprocess
+import pytest
 
-from hoist.build import benches
-
-STAND_IN = """
-.subckt tgate_l a b en en_b vdd vss
-rswitch a b {resistance}
-.ends
-"""
+from cases.switch_bench import run_switch_bench
 
 
-def run_bench(tmp_path, resistance):
-    benches("benches", tmp_path)
-    deck = (tmp_path / "tgate.sp").read_text().replace("{vdd}", "1.8")
-    deck = deck.replace(".end\n", STAND_IN.format(resistance=resistance) + ".end\n")
-    (tmp_path / "stand_in.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "stand_in.sp"], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-    found = re.search(r"^ron_max_ohm\s*=\s*(\S+)", result.stdout, re.M)
-    assert found, result.stdout
-    return float(found.group(1))
+def stand_in(body):
+    return f".subckt tgate_l a b en en_b vdd vss\n{body}\n.ends\n"
 
 
-def test_bench_reads_a_10_kohm_resistor(tmp_path):
-    print("switch bench: a 10 kOhm stand-in reads 10 kOhm")
-    assert abs(run_bench(tmp_path, "10k") - 10000) < 1
+@pytest.mark.parametrize("resistance, ohms", [("10k", 10000), ("2.2k", 2200)])
+def test_bench_reads_a_fixed_resistor(tmp_path, resistance, ohms):
+    print(f"switch bench: a {resistance} stand-in reads {ohms} ohm")
+    figures = run_switch_bench(tmp_path, 1.8, stand_in(f"rswitch a b {resistance}"))
+    assert figures["ron_max_ohm"] == pytest.approx(ohms, abs=1)
 
 
-def test_bench_reads_a_different_resistor(tmp_path):
-    print("switch bench: a 2.2 kOhm stand-in reads 2.2 kOhm")
-    assert abs(run_bench(tmp_path, "2.2k") - 2200) < 1
+# The level of a is the swept input plus 5 mV, so the largest value and its
+# input level follow from the expression by hand.
+SLOPES = {
+    "rising": ("1k + 10k * v(a)", 1000 + 10000 * 1.505, 1.5),
+    "falling": ("1k + 10k * (1.8 - v(a))", 1000 + 10000 * (1.8 - 0.305), 0.3),
+}
+
+
+@pytest.mark.parametrize("slope", SLOPES)
+def test_bench_finds_the_largest_resistance_at_either_end(tmp_path, slope):
+    print(f"switch bench: a {slope} resistance is largest where the hand figure says")
+    expression, ohms, level = SLOPES[slope]
+    body = f"bswitch a b i = v(a, b) / ({expression})"
+    figures = run_switch_bench(tmp_path, 1.8, stand_in(body))
+    assert figures["ron_max_ohm"] == pytest.approx(ohms, rel=1e-3)
+    assert figures["vin_worst_v"] == pytest.approx(level, abs=1e-6)
