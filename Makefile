@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all layout rings signoff test clean study-review study-switch
+.PHONY: all layout rings signoff test clean loop study-review study-switch
 
 all: layout rings signoff
 
@@ -22,6 +22,10 @@ test:
 
 clean:
 	rm -rf build
+
+# Loop model tables
+loop:
+	$(PYTHON) -m hoist.loop
 
 # Study runs behind the design review table and the switch sizes
 study-review:

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows each finding of the design review of the first accumulator, and each case of the second review that held, to the fix that the design carries and the test or run that covers it. A row whose test is not written yet says so and names its row in signoff/pending.
+This table follows each finding of the design review of the first accumulator, each case of the second review that held and each finding of the review of the OTA section, to the fix that the design carries and the test or run that covers it. A row whose test is not written yet says so and names its row in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -49,17 +49,17 @@ Findings of the first review
      - kT/C alone is 18.5 uV, but the OTA adds about 33 uV, so N = 64 gives about 13 bits.
      - medium
      - The plan states 13 bits at N = 64. R11 below shows that N = 128 alone is not enough either.
-     - Not written yet (hoist:block:ota for the noise bench, hoist:model:loop for the resolution).
+     - The loop model prints the resolution at N = 32, 64 and 128 with the kT/C of Cs at 27 C and 125 C, 18.5 uV and 13.60 bits at N = 64 and 27 C for kT/C alone (``python -m hoist.loop``, and the section Resolution and noise of Loop model of the ramp converters). The OTA's measured noise terms are not written yet (hoist:block:ota, hoist:miss:noise_at_128_cycles).
    * - R8
      - An input at the end of the DAC span overloads the second accumulator within about three cycles.
      - medium
      - The convertible input range is the part of the span over which the loop model stays bounded.
-     - Not written yet (hoist:model:loop).
+     - The loop model's range of the two-flash loop, 0.482 V to 1.395 V or 76 % of the span (``python -m hoist.loop``). The test test_an_input_at_vrefp_overloads_the_two_flash_loop finds the second accumulator out of range in the third cycle, and test_range_of_the_two_flash_loop finds the loop in range at the refined ends and out of range 1e-6 beyond them.
    * - R9
      - Roots exactly on the unit circle come out as 1 - 1.1e-16 and are called stable.
      - low
      - Jury conditions for D2 and a 1e-9 tolerance on the circle.
-     - Not written yet (hoist:model:loop).
+     - The tests test_d2_on_the_circle_is_unstable, test_d2_just_inside_and_outside_the_circle, test_root_within_the_tolerance_of_the_circle_counts_as_on_it, test_d3_on_inside_and_outside_the_circle and test_d3_triple_root_moves_by_the_cube_root_of_a_rounding_error.
    * - R10
      - Reset through a 120 kOhm switch leaves 145 uV of the last conversion.
      - low
@@ -90,3 +90,38 @@ Both cases were run on a stand-in, a plain two-stage Miller OTA at the plan's fi
      - medium
      - Return Cc to a low-impedance node referred to ground, such as the source of an NMOS cascode in the first stage, and redo the headroom and phase-margin budgets for it. A sketch of this fix at the same currents, which is not kept here, found no setting of Cc and Rz with a stable loop gain, since its cascode's gm was no larger than gm1. The design must give the cascode about three times gm1 without raising the noise.
      - The OTA is not designed yet. Listed as hoist:miss:psrr_plain_miller until the psrr bench meets 40 dB at 1 MHz.
+
+Findings of the review of the OTA section
+-----------------------------------------
+
+The rewritten OTA section was reviewed once more, and the reviewer simulated a stand-in at four times the gate area of the pair and the mirror. Those runs are the review's and are not kept here. Each row is covered once the OTA and its benches exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The OTA's broadband noise held on Cs when phi2 opens was not counted. The review measured 165 uV across Cs at tt and 196 uV at ff_hot, which reach the input like kT/C and bring the converter to 26.8 uV at tt and 30.9 uV at ff_hot at N = 128, against 21.1 uV at 14 bits.
+     - high
+     - The noise bench prints vn_sampled_uv, and the loop model weights it like kT/C. The OTA study compares Cs of 0.5 pF and 1.0 pF.
+     - The loop model's weighting of a sampled term, checked by the test test_converter_total_of_the_second_review against the review's 26.8 uV and 13.66 bits. The noise bench is not written yet (hoist:block:ota, hoist:miss:noise_at_128_cycles).
+   * - R14
+     - The noise budget held only at 27 C. kT/C at 125 C is 15.1 uV at N = 128, which leaves the OTA 14.8 uV, not 16 uV.
+     - medium
+     - The budget is closed at the hot corners, and the white part is lowered with gm1.
+     - The loop model's kT/C at 125 C, 15.1 uV at N = 128 (``python -m hoist.loop``). The noise bench at every corner is not written yet (hoist:block:ota).
+   * - R15
+     - Four times the gate area moves the mirror pole from about 109 MHz to 28 MHz, and the reset network then has 51.3 to 54.0 deg with Cc = 1 pF.
+     - medium
+     - Cc is redone at the final area, with the mirror pole and the reset network in the budget.
+     - Not written yet (accumulator:spec:phase_margin, hoist:fault:tail_quarter).
+   * - R16
+     - Topology C's cascode needs its own 15 uA, which costs headroom through the mirror or noise through sinks at its source.
+     - medium
+     - The OTA study prints C's headroom and noise with the current path in place before C can be chosen.
+     - Not written yet (hoist:block:ota).

@@ -52,6 +52,7 @@ make test
 | `make rings` | builds, then runs the ring check on every GDS |
 | `make signoff` | builds, then runs the sign-off of the primitive library |
 | `make test` | runs the tests |
+| `make loop` | prints the tables of the loop model |
 | `make study-review` | runs the stand-in decks behind the design review table |
 | `make study-switch` | prints the conductance of one switch finger at ss_cold for several widths |
 
@@ -80,9 +81,15 @@ Near mid-scale at ss_cold the nfet of the switch is close to threshold, so its r
 | ring_open | removes the right-hand segment of every guard ring | the ring check |
 | well_cut | cuts the n-well to p-tap spacing in every tgate to 0.05 um | drc |
 
+## Loop model
+
+The package hoist.loop models the converters of "Digital Assisted High-Order Multi-Bit Analog to Digital Ramp Converters" in numpy, each rebuilt from the paper's equations and description. Run it with `python -m hoist.loop` or `make loop`. It prints the resolution from equations (3), (5) and (6) with the kT/C noise of Cs, the roots and stability flag of each loop, the range of DC inputs each loop converts, and the largest swing of every accumulator against the first-order loop and against the paper's figures.
+
+In that run the target converter, the second-order loop with two 3-bit flashes, converts inputs from 0.482 V to 1.395 V, 76 % of the DAC span. Over that range its first accumulator swings 0.286 V about 0.9 V with a1 = 0.5, so it stays inside the OTA's output range of 0.3 V to 1.5 V. The guide Loop model of the ramp converters in doc/ tells you how each scheme was rebuilt and gives every table.
+
 ## Design review
 
-doc/design_review.rst follows every finding of the design review to its fix and to the test or run that covers it, and names the pending row of each test not written yet. Two cases of a second review were run on a stand-in Miller OTA in studies/review. Both held, and both now stand in signoff/pending as misses for the OTA to meet.
+The Design review table in doc/ follows every finding of the design review to its fix and to the test or run that covers it, and names the pending row of each test not written yet. Two cases of a second review were run on a stand-in Miller OTA in studies/review. Both held, and both now stand in signoff/pending as misses for the OTA to meet.
 
 ## Open items
 
