@@ -94,7 +94,7 @@ Both cases were run on a stand-in, a plain two-stage Miller OTA at the plan's fi
 Findings of the review of the OTA section
 -----------------------------------------
 
-The rewritten OTA section was reviewed once more, and the reviewer simulated a stand-in at four times the gate area of the pair and the mirror. Those runs are the review's and are not kept here. Each row is covered once the OTA and its benches exist.
+The rewritten OTA section went to one more reader, who simulated a stand-in at four times the gate area of the pair and the mirror. Those runs are the review's and are not kept here. Each row is covered once the OTA and its benches exist.
 
 .. list-table::
    :header-rows: 1

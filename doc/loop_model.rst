@@ -99,7 +99,7 @@ Stability
 
 The model forms the denominator of each loop with every flash replaced by a unit gain and finds its roots with numpy. A second-order denominator is decided by the Jury conditions, which for D2 read \|c2 + 1\| < 1, c1 + c2 > 0 and c1 < 4 + c2. They are exact for coefficients that are exact, so c1 = 1.5 and c2 = 0 are called unstable although numpy returns their roots at 1 - 1.1e-16. Any other order is decided by its roots. In both cases a root within 1e-9 of the unit circle counts as on it, and a loop with a root on or outside the circle is unstable. The triple root of D3 at the origin is held to 1e-5, since a rounding error of 1e-15 in a tap moves it by the cube root of that error.
 
-Every loop of the report is stable. The loops of Fig. 2 and Fig. 4 have their largest roots at 0.50 and 0.45. The others, and the loop of Fig. 7 with k = 1, have all their roots at the origin.
+Every loop of the report is stable in ``python -m hoist.loop``. The loop of Fig. 2 has its roots at 0.375 ± 0.331j, magnitude 0.50, and the loop of Fig. 4 at 0.1 ± 0.436j, magnitude 0.45. The others, and the loop of Fig. 7 with k = 1, have all their roots at the origin.
 
 Convertible input range
 -----------------------

@@ -220,11 +220,9 @@ def test_first_order_swing_and_residue_by_hand():
     # x = 0.3: the state runs -0.2, 0.6, 0.4, 0.2, 0.0 and repeats, so after 64 cycles it is 0.2
     run = schemes.simulate(schemes.first_order(), [0.3], 64)
     assert run.peaks[0, 0] == pytest.approx(0.6, abs=1e-12)
+    assert run.final[0, 0] == pytest.approx(0.2, abs=1e-12)
     assert run.bounded[0]
-    residue = 64 * 0.3 - 19.0
-    assert residue == pytest.approx(0.2)
-    half = schemes.simulate(schemes.first_order(), [0.3], 2)
-    assert half.peaks[0, 0] == pytest.approx(0.6, abs=1e-12)
+    assert schemes.simulate(schemes.first_order(), [0.3], 1).peaks[0, 0] == pytest.approx(0.2)
 
 
 def test_an_input_at_vrefp_overloads_the_two_flash_loop():

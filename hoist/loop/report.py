@@ -97,10 +97,11 @@ def stability_table(built):
         method = "Jury" if coefficients.size == 3 else "roots"
         rows.append([scheme.figure, scheme.name,
                      " ".join(f"{c:+.4g}" for c in coefficients),
+                     " ".join(f"{z:.4g}" for z in np.sort_complex(found)),
                      f"{radius:.4f}", method,
                      "stable" if stability.stable(coefficients) else "unstable"])
     table("Denominator of each loop with unit-gain flashes, in powers of 1/z",
-          ["figure", "scheme", "denominator", "largest |z|", "method", "flag"], rows)
+          ["figure", "scheme", "denominator", "roots", "largest |z|", "method", "flag"], rows)
 
 
 def describe(span):

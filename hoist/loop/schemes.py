@@ -85,6 +85,7 @@ class Run:
     peaks: np.ndarray
     dac_peak: np.ndarray
     exit_cycle: np.ndarray
+    final: np.ndarray
 
     @property
     def bounded(self):
@@ -128,7 +129,7 @@ def simulate(scheme, inputs, cycles, limit=1.0):
         left = (exit_cycle < 0) & ~np.all(swing <= limit, axis=0)
         exit_cycle[left] = cycle
 
-    return Run(inputs, peaks, dac_peak, exit_cycle)
+    return Run(inputs, peaks, dac_peak, exit_cycle, state)
 
 
 def first_order():
