@@ -203,6 +203,19 @@ def test_override_reaches_the_scheme():
     assert built["two_flash"].taps == ((0.75,), (1.0,))
 
 
+@pytest.mark.parametrize("changes, words", [
+    ({"watched": (2,), "taps": ((1.0,),)}, "does not exist"),
+    ({"taps": ()}, "one tap list per flash"),
+    ({"bits": 0}, "at least one bit"),
+    ({"gains": (1.0,)}, "one gain and one injection"),
+])
+def test_malformed_scheme_fails(changes, words):
+    fields = dict(name="broken", figure="none", title="broken", order=2, gains=(1.0, 1.0),
+                  injections=(0.0, 0.0), watched=(1,), taps=((1.0,),))
+    with pytest.raises(ValueError, match=words):
+        schemes.Scheme(**{**fields, **changes})
+
+
 # Flash
 
 def test_flash_reads_ties_and_limits():
@@ -266,6 +279,15 @@ def test_range_needs_mid_scale_in_range():
     run = schemes.simulate(scheme, sweep.grid(8), 64, limit=0.1)
     with pytest.raises(RuntimeError, match="mid-scale"):
         sweep.input_range(scheme, run, cycles=64, limit=0.1)
+
+
+def test_range_needs_a_grid_through_mid_scale():
+    scheme = schemes.two_flash()
+    run = schemes.simulate(scheme, np.linspace(-0.5, 0.5, 6), 64)
+    with pytest.raises(ValueError, match="mid-scale"):
+        sweep.input_range(scheme, run, cycles=64)
+    with pytest.raises(ValueError, match="even count"):
+        sweep.grid(7)
 
 
 def test_range_of_the_two_flash_loop():
