@@ -210,7 +210,7 @@ def test_override_reaches_the_scheme():
     ({"gains": (1.0,)}, "one gain and one injection"),
 ])
 def test_malformed_scheme_fails(changes, words):
-    fields = dict(name="broken", figure="none", title="broken", order=2, gains=(1.0, 1.0),
+    fields = dict(name="broken", figure="none", order=2, gains=(1.0, 1.0),
                   injections=(0.0, 0.0), watched=(1,), taps=((1.0,),))
     with pytest.raises(ValueError, match=words):
         schemes.Scheme(**{**fields, **changes})
@@ -261,8 +261,8 @@ def test_largest_of_bad_swings_fails(values, inputs):
 
 
 def test_common_range_in_both_orders():
-    wide = sweep.InputRange(-0.45, 0.40, True, True)
-    narrow = sweep.InputRange(-0.30, 0.45, True, False)
+    wide = sweep.InputRange(-0.45, 0.40)
+    narrow = sweep.InputRange(-0.30, 0.45)
     for pair in ([wide, narrow], [narrow, wide]):
         found = sweep.common(pair)
         assert (found.low, found.high) == (-0.30, 0.40)
@@ -270,31 +270,23 @@ def test_common_range_in_both_orders():
 
 def test_disjoint_ranges_fail():
     with pytest.raises(ValueError):
-        sweep.common([sweep.InputRange(0.1, 0.2, True, True),
-                      sweep.InputRange(-0.2, -0.1, True, True)])
+        sweep.common([sweep.InputRange(0.1, 0.2), sweep.InputRange(-0.2, -0.1)])
 
 
 def test_range_needs_mid_scale_in_range():
-    scheme = schemes.fir_third()
-    run = schemes.simulate(scheme, sweep.grid(8), 64, limit=0.1)
     with pytest.raises(RuntimeError, match="mid-scale"):
-        sweep.input_range(scheme, run, cycles=64, limit=0.1)
+        sweep.input_range(schemes.fir_third(), cycles=64, limit=0.1, points=8)
 
 
-def test_range_needs_a_grid_through_mid_scale():
-    scheme = schemes.two_flash()
-    run = schemes.simulate(scheme, np.linspace(-0.5, 0.5, 6), 64)
-    with pytest.raises(ValueError, match="mid-scale"):
-        sweep.input_range(scheme, run, cycles=64)
+@pytest.mark.parametrize("points", [7, 0])
+def test_range_needs_a_grid_through_mid_scale(points):
     with pytest.raises(ValueError, match="even count"):
-        sweep.grid(7)
+        sweep.input_range(schemes.two_flash(), cycles=64, points=points)
 
 
 def test_range_of_the_two_flash_loop():
     scheme = schemes.two_flash()
-    run = schemes.simulate(scheme, sweep.grid(), sweep.CYCLES)
-    span = sweep.input_range(scheme, run)
-    assert span.low_limited and span.high_limited
+    span = sweep.input_range(scheme)
     assert -0.5 < span.low < 0 < span.high < 0.5
     just_out = schemes.simulate(scheme, [span.low - 1e-6, span.high + 1e-6], sweep.CYCLES)
     assert not just_out.bounded.any()
@@ -304,8 +296,7 @@ def test_range_of_the_two_flash_loop():
 
 def test_range_of_one_conversion_equals_the_long_run():
     scheme = schemes.two_flash()
-    spans = [sweep.input_range(scheme, schemes.simulate(scheme, sweep.grid(), cycles), cycles)
-             for cycles in (128, sweep.CYCLES)]
+    spans = [sweep.input_range(scheme, cycles) for cycles in (128, sweep.CYCLES)]
     assert (spans[0].low, spans[0].high) == (spans[1].low, spans[1].high)
 
 
@@ -315,7 +306,7 @@ def test_two_flash_second_accumulator_beside_the_conventional_loop():
     conventional = schemes.simulate(schemes.incremental_second(), inputs, sweep.CYCLES).peaks[1]
     assert np.all(two < conventional)
     scheme = schemes.two_flash()
-    span = sweep.input_range(scheme, schemes.simulate(scheme, sweep.grid(), sweep.CYCLES))
+    span = sweep.input_range(scheme)
     assert sweep.swings(scheme, span).peaks[1] == pytest.approx(1.0, abs=1e-6)
 
 
@@ -323,7 +314,7 @@ def test_two_flash_second_accumulator_beside_the_conventional_loop():
 
 def test_first_accumulator_fits_the_output_range_at_a1_of_one_half():
     scheme = schemes.two_flash()
-    span = sweep.input_range(scheme, schemes.simulate(scheme, sweep.grid(), sweep.CYCLES))
+    span = sweep.input_range(scheme)
     peak = sweep.swings(scheme, span).peaks[0]
     low, high = report.output_swing(peak, 0.5)
     assert 0.3 <= low and high <= 1.5

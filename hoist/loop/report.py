@@ -148,9 +148,8 @@ def main(arguments=None):
     ranges = {}
     for scheme in built:
         print(f"loop: {scheme.name}: {sweep.GRID + 1} inputs from reset for {sweep.CYCLES} cycles")
-        run = schemes.simulate(scheme, sweep.grid(), sweep.CYCLES, sweep.RANGE)
         try:
-            ranges[scheme.name] = sweep.input_range(scheme, run)
+            ranges[scheme.name] = sweep.input_range(scheme)
         except RuntimeError:
             ranges[scheme.name] = None
     rows = [[scheme.figure, scheme.name, *describe(ranges[scheme.name])] for scheme in built]

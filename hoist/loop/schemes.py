@@ -34,7 +34,6 @@ class Scheme:
 
     name: str
     figure: str
-    title: str
     order: int
     gains: tuple
     injections: tuple
@@ -57,15 +56,6 @@ class Scheme:
                                  f"which does not exist")
         if self.bits < 1:
             raise ValueError(f"{self.name}: a flash needs at least one bit")
-
-    @property
-    def levels(self):
-        return 2 ** self.bits
-
-    @property
-    def step(self):
-        """Flash and DAC step in DAC spans"""
-        return 1.0 / (self.levels - 1)
 
 
 def quantize(values, bits):
@@ -133,54 +123,54 @@ def simulate(scheme, inputs, cycles, limit=1.0):
 
 
 def first_order():
-    return Scheme("first_order", "Fig. 1", "first-order incremental, comparator",
+    return Scheme("first_order", "Fig. 1",
                   order=1, gains=(1.0,), injections=(0.0,), watched=(0,), taps=((1.0,),),
                   bits=1)
 
 
 def incremental_second(bits=3):
-    return Scheme("incremental_2", "Fig. 2, k1 = k2 = 1", "second-order incremental",
+    return Scheme("incremental_2", "Fig. 2, k1 = k2 = 1",
                   order=2, gains=(1.0, 1.0), injections=(0.0, 1.0), watched=(1,),
                   taps=((1.0,),), bits=bits)
 
 
 def injection(k1=0.5, k2=0.75, bits=3):
     k1, k2 = coefficient("k1", k1), coefficient("k2", k2)
-    return Scheme("injection", "Fig. 2", f"second order, k1 = {k1:g}, k2 = {k2:g}",
+    return Scheme("injection", "Fig. 2",
                   order=2, gains=(1.0, k1), injections=(0.0, k2), watched=(1,),
                   taps=((1.0,),), bits=bits, counterpart="incremental_2")
 
 
 def fir_second(c1=2.0, c2=-1.0, bits=3):
     c1, c2 = coefficient("c1", c1), coefficient("c2", c2)
-    return Scheme("fir_2", "Fig. 3", f"second order, FIR {c1:g}, {c2:g}",
+    return Scheme("fir_2", "Fig. 3",
                   order=2, gains=(1.0, 1.0), injections=(0.0, 0.0), watched=(1,),
                   taps=((c1, c2),), bits=bits, counterpart="incremental_2")
 
 
 def two_flash(k1=0.8, k2=1.0, bits=3):
     k1, k2 = coefficient("k1", k1), coefficient("k2", k2)
-    return Scheme("two_flash", "Fig. 4", f"second order, two flashes, k1 = {k1:g}, k2 = {k2:g}",
+    return Scheme("two_flash", "Fig. 4",
                   order=2, gains=(1.0, 1.0), injections=(0.0, 0.0), watched=(0, 1),
                   taps=((k1,), (k2,)), bits=bits, dac_span=1.0, counterpart="incremental_2")
 
 
 def incremental_third(bits=3):
-    return Scheme("incremental_3", "Fig. 8, top", "third-order incremental",
+    return Scheme("incremental_3", "Fig. 8, top",
                   order=3, gains=(1.0, 1.0, 1.0), injections=(0.0, 1.0, 1.0), watched=(2,),
                   taps=((1.0,),), bits=bits)
 
 
 def fir_third(c1=3.0, c2=-3.0, c3=1.0, bits=3):
     c1, c2, c3 = coefficient("c1", c1), coefficient("c2", c2), coefficient("c3", c3)
-    return Scheme("fir_3", "Fig. 6", f"third order, FIR {c1:g}, {c2:g}, {c3:g}",
+    return Scheme("fir_3", "Fig. 6",
                   order=3, gains=(1.0, 1.0, 1.0), injections=(0.0, 0.0, 0.0), watched=(2,),
                   taps=((c1, c2, c3),), bits=bits, counterpart="incremental_3")
 
 
 def three_flash(k=1.0, bits=3):
     k = coefficient("k", k)
-    return Scheme("three_flash", "Fig. 7", f"third order, three flashes, k = {k:g}",
+    return Scheme("three_flash", "Fig. 7",
                   order=3, gains=(1.0, 1.0, 1.0), injections=(0.0, 0.0, 0.0), watched=(0, 1, 2),
                   taps=((k,), (k,), (k,)), bits=bits, counterpart="incremental_3")
 

@@ -16,12 +16,10 @@ REFINE_ROUNDS = 4
 
 @dataclass
 class InputRange:
-    """DC inputs in DAC spans from mid-scale, and whether each end is set by the loop"""
+    """DC inputs in DAC spans from mid-scale"""
 
     low: float
     high: float
-    low_limited: bool
-    high_limited: bool
 
     @property
     def width(self):
@@ -62,33 +60,26 @@ def _edge(scheme, inside, outside, cycles, limit):
     return float(inside)
 
 
-def input_range(scheme, run, cycles=CYCLES, limit=RANGE):
-    """The interval around mid-scale over which every accumulator stays in range from reset
-
-    The run must come from the same cycles and limit over grid().
-    """
-    bounded = run.bounded
-    centre = bounded.size // 2
-    if run.inputs[centre] != 0.0:
-        raise ValueError("the input grid does not hold mid-scale")
+def input_range(scheme, cycles=CYCLES, limit=RANGE, points=GRID):
+    """The interval around mid-scale over which every accumulator stays in range from reset"""
+    inputs = grid(points)
+    bounded = simulate(scheme, inputs, cycles, limit).bounded
+    centre = points // 2
     if not bounded[centre]:
         raise RuntimeError(f"{scheme.name}: an accumulator leaves its range at mid-scale")
 
     # Walk out from mid-scale to the first grid point out of range on each side
-    last = bounded.size - 1
     high = centre
-    while high < last and bounded[high + 1]:
+    while high < points and bounded[high + 1]:
         high += 1
     low = centre
     while low > 0 and bounded[low - 1]:
         low -= 1
 
-    # Refine each limited end between its last bounded point and the next one out
-    inputs = run.inputs
-    high_limited, low_limited = high < last, low > 0
-    top = _edge(scheme, inputs[high], inputs[high + 1], cycles, limit) if high_limited else inputs[last]
-    bottom = _edge(scheme, inputs[low], inputs[low - 1], cycles, limit) if low_limited else inputs[0]
-    return InputRange(float(bottom), float(top), low_limited, high_limited)
+    # Refine each end that the loop sets between its last bounded point and the next one out
+    top = _edge(scheme, inputs[high], inputs[high + 1], cycles, limit) if high < points else 0.5
+    bottom = _edge(scheme, inputs[low], inputs[low - 1], cycles, limit) if low > 0 else -0.5
+    return InputRange(float(bottom), float(top))
 
 
 def common(ranges):
@@ -100,8 +91,7 @@ def common(ranges):
     high = min(r.high for r in ranges)
     if low > 0.0 or high < 0.0:
         raise ValueError("the ranges share no input")
-    return InputRange(low, high, any(r.low == low and r.low_limited for r in ranges),
-                      any(r.high == high and r.high_limited for r in ranges))
+    return InputRange(low, high)
 
 
 @dataclass
@@ -109,7 +99,6 @@ class Swing:
     peaks: list
     inputs: list
     dac_peak: float
-    runaway: list
 
 
 def swings(scheme, span, cycles=CYCLES, grid_points=GRID):
@@ -117,8 +106,7 @@ def swings(scheme, span, cycles=CYCLES, grid_points=GRID):
     points = grid(grid_points)
     inputs = np.concatenate(([span.low], points[(points > span.low) & (points < span.high)],
                              [span.high]))
-    run = simulate(scheme, inputs, cycles, RUNAWAY)
+    run = simulate(scheme, inputs, cycles)
     picks = [largest(run.peaks[index], inputs) for index in range(scheme.order)]
     dac_peak, _ = largest(run.dac_peak, inputs)
-    runaway = [float(x) for x in inputs[~run.bounded]]
-    return Swing([p for p, _ in picks], [x for _, x in picks], dac_peak, runaway)
+    return Swing([p for p, _ in picks], [x for _, x in picks], dac_peak)
