@@ -78,6 +78,16 @@ def test_combined_bits_lose_half_a_bit_at_equal_noise():
     assert resolution.combined_bits(14, noise) == pytest.approx(13.5, abs=1e-9)
 
 
+@pytest.mark.parametrize("arguments", [
+    dict(capacitance=0.0), dict(capacitance=-0.5e-12), dict(celsius=-274.0),
+    dict(sampled_uv="lots"), dict(band_uv=None),
+])
+def test_bad_noise_term_fails(arguments):
+    values = {"n": 128, "capacitance": 0.5e-12, "celsius": 27.0, **arguments}
+    with pytest.raises(ValueError):
+        resolution.input_noise_uv(**values)
+
+
 @pytest.mark.parametrize("bad", [0.0, -1.0, "lots", None])
 def test_bad_noise_fails(bad):
     with pytest.raises(ValueError):
