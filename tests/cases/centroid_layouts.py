@@ -1,0 +1,173 @@
+"""Centroid check test layouts"""
+
+# Sizes are in um. Fingers and contact columns are subcells of the top cell, so
+# the check must read the layers recursively. A met1 stub crosses the met2
+# straps of other nets without a via.
+import klayout.db as kdb
+
+L = {"diff": (65, 20), "poly": (66, 20), "licon": (66, 44), "li1": (67, 20),
+     "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+     "nsdm": (93, 44), "met1_label": (68, 5)}
+LENGTH = 0.15            # gate length
+WIDTH = 1.0              # finger width, the diff height
+COLUMN = 0.6             # source or drain column between two fingers
+PITCH = LENGTH + COLUMN
+CUT = 0.17               # licon and mcon
+VIA = 0.15
+HEAD = 0.33              # poly head, li1 pad
+PAD = 0.23               # met1 pad and stub width
+HEAD_GAP = 0.3           # diff edge to poly head
+STRAP = 0.3              # met2 strap height
+
+# Gate nets of the fingers and nets of the columns, left to right, with a dummy
+# on vss at each end
+PAIR_FINGERS = ["vss", "ga", "gb", "gb", "ga", "vss"]
+PAIR_COLUMNS = ["vss", "da", "s", "db", "s", "da", "vss"]
+MIRROR_FINGERS = ["vss"] + ["in"] * 10 + ["vss"]
+MIRROR_COLUMNS = ["vss", "vss", "out", "vss", "out", "vss", "in", "vss", "out", "vss",
+                  "out", "vss", "vss"]
+# Strap centre of each net, with gate heads pointing to the strap of their net
+PAIR_STRAPS = {"ga": 2.0, "gb": 2.6, "da": -1.2, "db": -1.8, "s": -2.4, "vss": -3.0}
+MIRROR_STRAPS = {"in": 2.0, "out": -1.2, "vss": -1.8}
+
+
+def _box(cell, name, x0, y0, x1, y1):
+    cell.shapes(cell.layout().layer(*L[name])).insert(
+        kdb.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def _square(cell, name, x, y, size):
+    _box(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def _label(cell, text, x, y):
+    cell.shapes(cell.layout().layer(*L["met1_label"])).insert(kdb.DText(text, x, y))
+
+
+def finger_cell(layout, up):
+    """One poly finger with its head above (up) or below the diff, at x = 0."""
+    name = "finger_up" if up else "finger_down"
+    cell = layout.cell(name)
+    if cell:
+        return cell
+    cell = layout.create_cell(name)
+    head = WIDTH + HEAD_GAP + HEAD / 2 if up else -HEAD_GAP - HEAD / 2
+    _box(cell, "poly", -LENGTH / 2, -0.13 if up else WIDTH + 0.13, LENGTH / 2, head)
+    _square(cell, "poly", 0, head, HEAD)
+    _square(cell, "licon", 0, head, CUT)
+    _square(cell, "li1", 0, head, HEAD)
+    _square(cell, "mcon", 0, head, CUT)
+    _square(cell, "met1", 0, head, PAD)
+    return cell
+
+
+def column_cell(layout):
+    """Contacts of one source or drain column at x = 0."""
+    cell = layout.cell("column")
+    if cell:
+        return cell
+    cell = layout.create_cell("column")
+    for y in (0.25, WIDTH - 0.25):
+        _square(cell, "licon", 0, y, CUT)
+    _box(cell, "li1", -CUT / 2, 0.17, CUT / 2, WIDTH - 0.17)
+    _square(cell, "mcon", 0, WIDTH / 2, CUT)
+    _square(cell, "met1", 0, WIDTH / 2, PAD)
+    return cell
+
+
+def _head_y(net, straps):
+    return WIDTH + HEAD_GAP + HEAD / 2 if straps[net] > 0 else -HEAD_GAP - HEAD / 2
+
+
+def _row(cell, fingers, columns, straps, shift, labels):
+    """Draw a row; shift maps finger index to a move along x."""
+    layout = cell.layout()
+    finger_x = [COLUMN + LENGTH / 2 + i * PITCH + shift.get(i, 0.0)
+                for i in range(len(fingers))]
+    column_x = [COLUMN / 2 + i * PITCH for i in range(len(columns))]
+    x1 = column_x[-1] + COLUMN / 2
+    _box(cell, "diff", 0, 0, x1, WIDTH)
+    _box(cell, "nsdm", -0.125, -0.125, x1 + 0.125, WIDTH + 0.125)
+
+    # Stubs to the straps
+    ends = {}
+    stubs = [(x, _head_y(n, straps), n, True) for x, n in zip(finger_x, fingers)]
+    stubs += [(x, WIDTH / 2, n, False) for x, n in zip(column_x, columns)]
+    for x, y, net, gate in stubs:
+        up = gate and straps[net] > 0
+        cell.insert(kdb.DCellInstArray(
+            (finger_cell(layout, up) if gate else column_cell(layout)).cell_index(),
+            kdb.DTrans(x, 0)))
+        strap = straps[net]
+        end = strap + (PAD / 2 if strap > y else -PAD / 2)
+        _box(cell, "met1", x - PAD / 2, y, x + PAD / 2, end)
+        _square(cell, "via", x, strap, VIA)
+        lo, hi = ends.get(net, (x, x))
+        ends[net] = (min(lo, x), max(hi, x))
+        if net in labels:
+            _label(cell, net, x, y)
+            labels.discard(net)
+
+    # Straps
+    for net, (lo, hi) in ends.items():
+        _box(cell, "met2", lo - 0.2, straps[net] - STRAP / 2, hi + 0.2, straps[net] + STRAP / 2)
+
+
+def _write(path, top, dbu, draw):
+    layout = kdb.Layout()
+    layout.dbu = dbu
+    cell = layout.create_cell(top)
+    draw(cell)
+    layout.write(str(path))
+    return str(path)
+
+
+def write_pair(path, shift=None, dbu=0.001, top="pair", skip_label=None, stray_label=None):
+    """An ABBA nfet pair with a dummy at each end.
+
+    shift: {finger index: move in um}; fingers 1 and 4 are A, 2 and 3 are B.
+    skip_label: a net drawn without its label.
+    stray_label: a label text placed away from every shape.
+    """
+    def draw(cell):
+        labels = set(PAIR_STRAPS) - {skip_label}
+        _row(cell, PAIR_FINGERS, PAIR_COLUMNS, PAIR_STRAPS, shift or {}, labels)
+        if stray_label:
+            _label(cell, stray_label, -2.0, 0.5)
+    return _write(path, top, dbu, draw)
+
+
+def write_mirror(path, dbu=0.001, top="mirror"):
+    """A 1:4 nfet mirror O O R O O in two-finger units, with end dummies.
+
+    The reference drain column runs up on met1 to the strap of the common gate.
+    """
+    def draw(cell):
+        _row(cell, MIRROR_FINGERS, MIRROR_COLUMNS, MIRROR_STRAPS, {}, set(MIRROR_STRAPS))
+    return _write(path, top, dbu, draw)
+
+
+def write_metal_only(path):
+    """Labelled met1 and li1, no diff and no poly."""
+    def draw(cell):
+        _box(cell, "met1", 0, 0, 2, 0.5)
+        _box(cell, "li1", 0, 1, 2, 1.5)
+        _label(cell, "ga", 1, 0.25)
+    return _write(path, "metal_only", 0.001, draw)
+
+
+def write_two_tops(path):
+    """The pair beside a second, unrelated top cell."""
+    def draw(cell):
+        _row(cell, PAIR_FINGERS, PAIR_COLUMNS, PAIR_STRAPS, {}, set(PAIR_STRAPS))
+        other = cell.layout().create_cell("other_top")
+        _box(other, "met1", 0, 0, 1, 1)
+    return _write(path, "pair", 0.001, draw)
+
+
+def write_truncated(path, source):
+    """The first half of a good GDS file."""
+    data = open(source, "rb").read()
+    with open(path, "wb") as f:
+        f.write(data[:len(data) // 2])
+    return str(path)
