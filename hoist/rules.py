@@ -65,6 +65,16 @@ M2_2_SPACING = 140
 M2_4_VIA_ENCLOSURE = 55
 M2_5_VIA_ENCLOSURE_ONE_SIDE = 85
 
+# Via 2
+VIA2_1A_SIZE = 200
+VIA2_4_M2_ENCLOSURE = 40
+VIA2_4A_M2_ENCLOSURE_ONE_SIDE = 85
+
+# Metal 3
+M3_1_WIDTH = 300
+M3_2_SPACING = 300
+M3_4_VIA2_ENCLOSURE = 65
+
 # Drawn values
 GATE_TO_CONTACT = 70                                                 # licon.11 with margin
 CONTACT_SIDE_ENCLOSURE = LICON_5C_DIFF_ENCLOSURE_ONE_SIDE            # licon.5a and licon.5c
@@ -77,3 +87,6 @@ TAP_BAND = LICON_1_SIZE + 2 * 85                                     # difftap.4
 RING_METAL_BAND = CT_1_SIZE + 2 * M1_5_MCON_ENCLOSURE_ONE_SIDE       # m1.5 on both sides
 RING_CLEARANCE = 400                                                 # device shapes to the inner edge of a ring
 PTAP_TO_NWELL_GAP = 270                                              # difftap.11 with margin
+MATCHED_BAR_GAP = 350                                                # poly bar to diffusion, clears the other device's endcap by poly.2
+DUMMY_TIE_GAP = 250                                                  # dummy gate contact below diffusion, licon.9 with psdm.5a for a pfet
+SOURCE_BAR_HEIGHT = 480                                              # wide enough that its drop stays far below the mirror error
