@@ -2,9 +2,9 @@
 
 PYTHON ?= python3
 
-.PHONY: all layout rings signoff test clean loop study-review study-switch
+.PHONY: all layout rings centroids signoff test clean loop study-review study-switch
 
-all: layout rings signoff
+all: layout rings centroids signoff
 
 # Layouts, netlists and benches
 layout:
@@ -13,6 +13,18 @@ layout:
 # Own guard ring check on every built cell
 rings: layout
 	$(PYTHON) -m hoist.checks.ring build/gds/*.gds
+
+# Own centroid check on every matched cell, sides as GATE/DRAIN
+centroids: layout
+	$(PYTHON) -m hoist.checks.centroid build/gds/diffpair_s.gds ga/da gb/db
+	$(PYTHON) -m hoist.checks.centroid build/gds/diffpair_m.gds ga/da gb/db
+	$(PYTHON) -m hoist.checks.centroid build/gds/diffpair_l.gds ga/da gb/db
+	$(PYTHON) -m hoist.checks.centroid build/gds/mirror_s.gds in/in in/out --ratio 1:1
+	$(PYTHON) -m hoist.checks.centroid build/gds/mirror_m.gds in/in in/out --ratio 1:4
+	$(PYTHON) -m hoist.checks.centroid build/gds/mirror_l.gds in/in in/out --ratio 1:8
+	$(PYTHON) -m hoist.checks.centroid build/gds/mirror_p_s.gds in/in in/out --ratio 1:1
+	$(PYTHON) -m hoist.checks.centroid build/gds/mirror_p_m.gds in/in in/out --ratio 1:4
+	$(PYTHON) -m hoist.checks.centroid build/gds/mirror_p_l.gds in/in in/out --ratio 1:8
 
 signoff: layout
 	signoff run signoff/primitives.toml

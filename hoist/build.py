@@ -8,7 +8,7 @@ import jinja2
 
 from hoist import magic
 from hoist.netlist import render
-from hoist.primitives import rings, tgate
+from hoist.primitives import diffpair, mirror, rings, tgate
 
 SIZES = ("s", "m", "l")
 
@@ -18,6 +18,9 @@ BENCHES = {
     "tgate": ("tgate.sp.j2", {"cell": "tgate_l", **SWITCH_SWEEP}),
     "tgate_m": ("tgate.sp.j2", {"cell": "tgate_m", **SWITCH_SWEEP}),
     "tgate_s": ("tgate.sp.j2", {"cell": "tgate_s", **SWITCH_SWEEP}),
+    "mirror": ("mirror.sp.j2", {"cell": "mirror_m", "ratio": 4, "current": 5}),
+    "pair": ("pair.sp.j2", {"cell": "diffpair_m", "load": "mirror_p_s", "tail": 10, "common_mode": 0.9,
+                            "span": 20, "step": 0.05}),
 }
 
 
@@ -27,6 +30,11 @@ def cells():
         yield rings.ptap_ring(size), render("ring.spice.j2", name=f"ptap_ring_{size}", port="vss")
         yield rings.nwell_ring(size), render("ring.spice.j2", name=f"nwell_ring_{size}", port="vdd")
         yield tgate.tgate(size), render("tgate.spice.j2", name=f"tgate_{size}", **tgate.devices(size))
+        yield diffpair.diffpair(size), render("diffpair.spice.j2", name=f"diffpair_{size}",
+                                              **diffpair.devices(size))
+        for kind in ("n", "p"):
+            yield mirror.mirror(kind, size), render("mirror.spice.j2", name=mirror.name(kind, size),
+                                                    **mirror.devices(kind, size))
 
 
 def benches(source, target):

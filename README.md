@@ -11,6 +11,9 @@ Each primitive comes in three sizes, named after the primitive and the size, suc
 | ptap_ring | closed ring of p-tap, local interconnect and metal 1 | vss | 4 by 3 um | 8 by 6 um | 16 by 10 um |
 | nwell_ring | closed ring of n-tap, local interconnect and metal 1 in an n-well | vdd | 4 by 3 um | 8 by 6 um | 16 by 10 um |
 | tgate | nfet in a p-tap ring beside a pfet in an n-well ring, in parallel | a, b, en, en_b, vdd, vss | 1 by 2 um and 2 by 2 um | 3 by 4 um and 10 by 2 um | 6 by 4 um and 19 by 2 um |
+| diffpair | ABBA common-centroid nfet pair with a shared source and dummies, in a p-tap ring | da, db, ga, gb, s, vss | 2 fingers a side | 4 fingers a side | 8 fingers a side, ABBA over BAAB |
+| mirror | interdigitated nfet mirror with dummies, in a p-tap ring | in, out, vss | 1:1 | 1:4 | 1:8 |
+| mirror_p | interdigitated pfet mirror with dummies, in an n-well ring | in, out, vdd | 1:1 | 1:4 | 1:8 |
 
 The tgate sizes give the fingers and the finger width of the nfet, then of the pfet, all at L = 0.15 um. The ring sizes are the outer outlines. A ring band is 0.34 um of tap with 0.29 um of local interconnect and metal 1 on it, so signals leave a ring on metal 2. In a tgate, a and b run across both devices on metal 2, en leaves to the left and en_b to the right on metal 2, and vdd and vss are the metal 1 of the two rings.
 
@@ -24,6 +27,19 @@ The ports of a tgate are these.
 | vdd | n-tap ring and n-well, the body of the pfet |
 | vss | p-tap ring, the body of the nfet |
 
+Every diffpair finger is 5 um wide and 2 um long, so diffpair_m holds 20/2 um a side, the four times the gate area that the OTA's noise needs. The pair is drawn as two-finger units around their drains, except diffpair_s, whose single fingers put da at both ends of the row and db in the middle. The nfet mirror units are two fingers of 2/1 um, the pfet mirror units two fingers of 5/2 um, and the reference sits in the middle of the row, as in ROOR, OOROO and OOOOROOOO. Cells of the pfet mirror are named mirror_p_s, mirror_p_m and mirror_p_l.
+
+A matched row has one dummy finger at each end. A dummy's gate goes through a poly contact below the row and local interconnect to the ring, so it is held off on the ring's rail. The fingers of the first device join a poly bar above the row, those of the second a bar below it, and each bar is reached on metal 2 at a free column. Sources run down to a metal 1 bar and drains up to one metal 2 line each, and every metal 2 line crosses the whole cell, so you reach the ports at either edge. In a mirror the gate bar meets the reference drains through mcon, and the source bar is joined to the ring along its length, so the rail reaches every source with the same drop. In diffpair_l the two rows are joined by metal 3 straps at the sides, ga and da on the left and gb and db on the right, and the source bars by a metal 1 strap on the left.
+
+| port | cell | use |
+|---|---|---|
+| da, db | diffpair | drains of the devices A and B |
+| ga, gb | diffpair | gates of A and B |
+| s | diffpair | the shared source, to the tail |
+| in | mirror, mirror_p | the diode, gate and drain of the reference |
+| out | mirror, mirror_p | drain of the output device |
+| vss, vdd | all | the ring's rail, the body of every device and the source of a mirror |
+
 The areas below are the extents of the drawn layers, implants included, as `signoff run signoff/primitives.toml` reports them.
 
 | cell | size s | size m | size l |
@@ -31,6 +47,9 @@ The areas below are the extents of the drawn layers, implants included, as `sign
 | ptap_ring | 13.8 um2 | 51.6 um2 | 166.6 um2 |
 | nwell_ring | 14.6 um2 | 53.2 um2 | 169.5 um2 |
 | tgate | 35.2 um2 | 82.0 um2 | 122.4 um2 |
+| diffpair | 151.8 um2 | 240.2 um2 | 514.1 um2 |
+| mirror | 82.6 um2 | 96.9 um2 | 154.2 um2 |
+| mirror_p | 216.4 um2 | 256.0 um2 | 414.4 um2 |
 
 The large switch is sized at ss_cold, where a switch passing about 0.94 V is weakest. There one nfet finger conducts 0.94 uS per um of width at 2 um and 1.13 uS per um at 4 um, while a pfet finger conducts 1.09 uS per um at 2 um and 0.86 uS per um at 4 um. Hence tgate_l pairs 4 um nfet fingers with 2 um pfet fingers. `make study-switch` prints these figures for widths of 2 to 5 um.
 
@@ -44,12 +63,13 @@ make
 make test
 ```
 
-`make` builds every layout, netlist and bench from source into build/, runs the project's ring check on every GDS, and then runs `signoff run signoff/primitives.toml` whole. `make test` runs the tests with pytest. Nothing under build/ is committed.
+`make` builds every layout, netlist and bench from source into build/, runs the project's ring check on every GDS and its centroid check on every matched cell, and then runs `signoff run signoff/primitives.toml` whole. `make test` runs the tests with pytest. Nothing under build/ is committed.
 
 | command | what it does |
 |---|---|
 | `make layout` | writes build/mag, build/gds, build/spice and build/benches |
 | `make rings` | builds, then runs the ring check on every GDS |
+| `make centroids` | builds, then runs the centroid check on every pair and mirror |
 | `make signoff` | builds, then runs the sign-off of the primitive library |
 | `make test` | runs the tests |
 | `make loop` | prints the tables of the loop model |
@@ -60,9 +80,19 @@ make test
 
 The ring check reads the GDS with the klayout module and imports nothing from the generators. For the top cell of each file it confirms that every tap shape is one closed loop, that local interconnect and metal 1 each close a loop on it around its opening, that the ring carries licon and mcon cuts, and that every diffusion and poly shape lies inside the opening of a ring. Run it as `python3 -m hoist.checks.ring build/gds/*.gds`. It prints a line for each cell and each fault, and ends with `ring check: PASS` or `ring check: FAIL`.
 
+## The centroid check
+
+The centroid check also reads only the GDS. It extracts the nets from the drawn layers and their labels, and sorts the gates, where poly crosses diffusion, into two sides. You name a side as GATE/DRAIN, and a gate belongs to it when its poly is on the net GATE and one of its source and drain pieces is on the net DRAIN. A pair's sides are ga/da and gb/db, and a mirror's are in/in for the reference and in/out for the output, so the dummies, whose gates sit on the rail, belong to neither. The check passes when the gate-area centroids of the two sides lie within 5 nm of each other and the ratio of their gate areas equals the given ratio within a part in a million.
+
+```
+python3 -m hoist.checks.centroid build/gds/mirror_m.gds in/in in/out --ratio 1:4
+```
+
+It prints the gates, area and centroid of each side, their distance and the area ratio, and ends with `centroid check: PASS` or `centroid check: FAIL`. Every drawn cell passes with its centroids 0.0 nm apart in `make centroids`. A shift of one finger moves its side's centroid by the shift over the side's finger count, so with two or more fingers a side the check does not see a finger moved by one 5 nm grid step. That test case stays in as the listed miss hoist:miss:centroid_one_grid_step.
+
 ## Sign-off
 
-signoff/primitives.toml lists every built cell, the switch benches and the planted faults. A switch bench sweeps the input from 0.3 V to 1.5 V in 10 mV steps with 10 mV across the switch, drives both gates from vdd of the corner, and prints the largest on-resistance as `ron_max_ohm` and the input level where it occurs as `vin_worst_v`. The bench `tgate` measures tgate_l, whose limit is 20 kOhm at every corner, on the extracted netlist with wire resistance. The benches `tgate_m` and `tgate_s` measure the smaller switches, which carry no row.
+signoff/primitives.toml lists every built cell, the switch, mirror and pair benches and the planted faults. A switch bench sweeps the input from 0.3 V to 1.5 V in 10 mV steps with 10 mV across the switch, drives both gates from vdd of the corner, and prints the largest on-resistance as `ron_max_ohm` and the input level where it occurs as `vin_worst_v`. The bench `tgate` measures tgate_l, whose limit is 20 kOhm at every corner, on the extracted netlist with wire resistance. The benches `tgate_m` and `tgate_s` measure the smaller switches, which carry no row.
 
 | corner | tgate_l | tgate_m | tgate_s |
 |---|---|---|---|
@@ -75,6 +105,20 @@ signoff/primitives.toml lists every built cell, the switch benches and the plant
 The tgate_l column comes from `signoff run signoff/primitives.toml` and from `signoff sim signoff/primitives.toml tgate`, and the others from `signoff sim signoff/primitives.toml tgate_m` and `tgate_s`, all on the RC extraction. tgate_l meets its row with its worst case, 14.6 kOhm, at ss_cold.
 
 Near mid-scale at ss_cold the nfet of the switch is close to threshold, so its resistance also depends on mismatch. The stretch row tgate_ron_mismatch runs the same bench at ss_cold over 40 fixed mismatch seeds. In `signoff run signoff/primitives.toml` its 40 values lay between 13273 and 16220 ohm, all inside 20 kOhm. This row is the project's own and gates nothing.
+
+The bench `mirror` feeds 5 uA into the diode of mirror_m and holds its output at the diode's voltage with an ideal follower, so both drains sit at the same level. It prints the output current as `iout_ua`, the diode voltage as `vgs_v`, and the error of the 1:4 ratio as `ratio_err_pct`. The row mirror_ratio allows 1 % at every corner on the RC extraction.
+
+| corner | ratio_err_pct | iout_ua | vgs_v |
+|---|---|---|---|
+| tt | 0.049 % | 20.010 uA | 0.672 V |
+| ss_cold | 0.057 % | 20.011 uA | 0.729 V |
+| ss_hot | 0.041 % | 20.008 uA | 0.646 V |
+| ff_cold | 0.058 % | 20.012 uA | 0.691 V |
+| ff_hot | 0.042 % | 20.008 uA | 0.607 V |
+
+The ratio errors come from `signoff run signoff/primitives.toml`, and the currents and voltages from `signoff sim` of the bench at each corner, both on the extraction. With `signoff sim signoff/primitives.toml mirror --corner tt --schematic` the error is below 1e-9 %, so the 0.05 % comes with the extraction.
+
+The bench `pair` loads diffpair_m with mirror_p_s, the pfet mirror of 20/2 um a side, and feeds its tail with an ideal 10 uA. With gb at 0.9 V it sweeps ga from 20 mV below gb to 20 mV above it in 0.05 mV steps and prints as `vos_mv` the input, ga minus gb, at which both drains sit at the same voltage. Over the 40 fixed seeds of `signoff run signoff/primitives.toml` at tt the offsets lay between -2.34 mV and +1.56 mV, with a mean of -0.09 mV and a sigma of 0.99 mV. Three sigma about the mean reaches -3.07 mV, just outside the 3 mV of the stretch row pair_offset. That row gates nothing, and the miss stays listed as hoist:miss:pair_offset.
 
 | planted fault | what the patch does | what must fail |
 |---|---|---|
