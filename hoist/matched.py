@@ -19,7 +19,6 @@ class MatchedRow:
     source: Box
     lines: dict = field(default_factory=dict)
     ties: list = field(default_factory=list)
-    gates: list = field(default_factory=list)
 
 
 def column_nets(gates, drains, source, first):
@@ -66,7 +65,7 @@ def mcon(cell, center_x, contact):
     cell.add("viali", center_x - half, contact.y0, center_x - half + r.CT_1_SIZE, contact.y1)
 
 
-def matched_row(kind, width, length, gates, columns, gate_nets, body):
+def matched_row(kind, width, length, gates, columns, gate_nets):
     """One diffusion row of matched fingers with dummies at both ends
 
     The fingers of the device whose gate comes first join a poly bar above
@@ -100,6 +99,8 @@ def matched_row(kind, width, length, gates, columns, gate_nets, body):
     if len(order) == 2 and inner != list(range(inner[0], inner[-1] + 1)):
         raise ValueError("the fingers of the second gate net must sit side by side")
     drains = [net for net in dict.fromkeys(columns) if net != source]
+    if len(order) == 2 and order[1] in drains:
+        raise ValueError(f"the gate {order[1]} below the row cannot be tied to a drain")
 
     # Diffusion and source and drain contacts
     cell.add(layers["diff"], 0, 0, right, width)
@@ -116,7 +117,7 @@ def matched_row(kind, width, length, gates, columns, gate_nets, body):
         bars[net] = poly_bar(cell, fingers[members[0]], fingers[members[-1]] + length, y0)
 
     # Fingers run from their bar to an endcap on the far side
-    for i, (x, key) in enumerate(zip(fingers, gates)):
+    for x, key in zip(fingers, gates):
         if key is None:
             continue
         if gate_nets[key] == order[0]:
@@ -190,5 +191,4 @@ def matched_row(kind, width, length, gates, columns, gate_nets, body):
     # Metal 2 lines across the row
     for net, y in lines.items():
         cell.add("metal2", 0, y - PAD // 2, right, y + PAD // 2)
-    gate_list = [(x, key) for x, key in zip(fingers, gates)]
-    return MatchedRow(cell, source_bar, lines, ties, gate_list)
+    return MatchedRow(cell, source_bar, lines, ties)

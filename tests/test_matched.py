@@ -53,23 +53,23 @@ def test_second_gate_net_apart_is_refused():
     print("matched: a second gate net split into two groups is refused")
     gates = [None, "a", "b", "a", "b", None]
     with pytest.raises(ValueError, match="side by side"):
-        matched_row("n", 2000, 1000, gates, ["s"] * 7, {"a": "ga", "b": "gb"}, "vss")
+        matched_row("n", 2000, 1000, gates, ["s"] * 7, {"a": "ga", "b": "gb"})
 
 
 def test_finger_too_short_for_a_poly_contact_is_refused():
     print("matched: a finger of 325 nm, one grid step short of a poly contact, is refused")
     gates = [None, "r", "r", None]
     columns = ["vss", "vss", "in", "vss", "vss"]
-    assert matched_row("n", 2000, 330, gates, columns, {"r": "in"}, "vss").lines == {"in": 2485}
+    assert matched_row("n", 2000, 330, gates, columns, {"r": "in"}).lines == {"in": 2485}
     with pytest.raises(ValueError, match="long enough to hold a poly contact"):
-        matched_row("n", 2000, 325, gates, columns, {"r": "in"}, "vss")
+        matched_row("n", 2000, 325, gates, columns, {"r": "in"})
 
 
 def test_gate_without_a_free_column_is_refused():
     print("matched: a gate bar with no free column for its contact is refused")
     gates = [None, "a", "a", None]
     with pytest.raises(ValueError, match="no free column"):
-        matched_row("n", 2000, 1000, gates, ["s", "s", "da", "s", "s"], {"a": "ga"}, "vss")
+        matched_row("n", 2000, 1000, gates, ["s", "s", "da", "s", "s"], {"a": "ga"})
 
 
 @pytest.mark.parametrize("size, fingers", [("s", 2), ("m", 4), ("l", 8)])
@@ -113,3 +113,11 @@ def test_centroid_of_diffpair_m_matches_a_hand_calculation(tmp_path):
     assert found.first.centroid == pytest.approx((x / 1000, y / 1000), abs=1e-9)
     assert found.first.area == pytest.approx(4 * 5 * 2)
     assert found.distance_nm == 0
+
+
+def test_diode_on_the_lower_bar_is_refused():
+    print("matched: a second gate net tied to a drain is refused")
+    gates = [None, "a", "a", "b", "b", None]
+    columns = ["s", "s", "da", "s", "gb", "s", "s"]
+    with pytest.raises(ValueError, match="cannot be tied to a drain"):
+        matched_row("n", 2000, 1000, gates, columns, {"a": "ga", "b": "gb"})

@@ -55,7 +55,7 @@ def diffpair(size):
     drawn = []
     y = 0
     for gates, columns in rows(size):
-        row = matched_row("n", width, length, gates, columns, GATES, "vss")
+        row = matched_row("n", width, length, gates, columns, GATES)
         box = row.cell.bbox()
         dy = y - box.y0
         cell.paste(row.cell, 0, dy)

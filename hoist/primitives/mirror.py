@@ -51,7 +51,7 @@ def mirror(kind, size):
     rail = values["rail"]
     cell = Cell(name(kind, size))
     gates, columns = row(kind, size)
-    drawn = matched_row(kind, values["width"], values["length"], gates, columns, GATES, rail)
+    drawn = matched_row(kind, values["width"], values["length"], gates, columns, GATES)
     cell.paste(drawn.cell)
     inner = cell.bbox()
 
