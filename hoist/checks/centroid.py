@@ -2,12 +2,13 @@
 
 import argparse
 import math
-import os
 import sys
 from fractions import Fraction
 from typing import NamedTuple
 
 import klayout.db as kdb
+
+from hoist.checks.gds import load
 
 DIFF, POLY = (65, 20), (66, 20)
 DRAWN = {"tap": (65, 44), "licon": (66, 44), "li1": (67, 20), "mcon": (67, 44),
@@ -21,7 +22,6 @@ JOINS = [("sd", "licon"), ("poly", "licon"), ("tap", "licon"), ("licon", "li1"),
 LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 LIMIT_NM = 5
 RATIO_TOLERANCE = Fraction(1, 10**6)
-GDS_HEADER = b"\x00\x06\x00\x02"  # every GDS file opens with this record
 USAGE = "python3 -m hoist.checks.centroid FILE.gds GATE/DRAIN GATE/DRAIN [--ratio A:B]"
 
 
@@ -83,25 +83,6 @@ def _ratio_text(ratio):
         return ":".join(str(p) for p in ratio)
     except TypeError:
         return str(ratio)
-
-
-def _load(path):
-    """Return (layout, top cell); raise ValueError with a message for the file."""
-    if not os.path.isfile(path):
-        raise ValueError("no such file")
-    try:
-        with open(path, "rb") as f:
-            if f.read(4) != GDS_HEADER:
-                raise ValueError("not a GDS file (no GDS HEADER record at the start)")
-        layout = kdb.Layout()
-        layout.read(path)
-    except (OSError, RuntimeError) as err:
-        raise ValueError(f"cannot read as GDS: {err}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(c.name for c in tops) or "none"
-        raise ValueError(f"expected exactly one top cell, found {len(tops)} ({names})")
-    return layout, tops[0]
 
 
 def _moments(points):
@@ -200,7 +181,7 @@ def _measure(path, first, second):
     except ValueError as err:
         return path, None, [str(err)]
     try:
-        layout, top = _load(path)
+        layout, top = load(path)
     except ValueError as err:
         return path, None, [str(err)]
     name, dbu = top.name, layout.dbu

@@ -1,34 +1,15 @@
 """Guard ring check"""
 
-import os
 import sys
 
 import klayout.db as kdb
+
+from hoist.checks.gds import load
 
 TAP, DIFF, POLY = (65, 44), (65, 20), (66, 20)
 LOOPS = {"li1": (67, 20), "met1": (68, 20)}
 CUTS = {"licon": (66, 44), "mcon": (67, 44)}
 DEVICES = {"diff": DIFF, "poly": POLY}
-GDS_HEADER = b"\x00\x06\x00\x02"  # every GDS file opens with this record
-
-
-def _load(path):
-    """Return (layout, top cell); raise ValueError with a message for the file."""
-    if not os.path.isfile(path):
-        raise ValueError("no such file")
-    try:
-        with open(path, "rb") as f:
-            if f.read(4) != GDS_HEADER:
-                raise ValueError("not a GDS file (no GDS HEADER record at the start)")
-        layout = kdb.Layout()
-        layout.read(path)
-    except (OSError, RuntimeError) as err:
-        raise ValueError(f"cannot read as GDS: {err}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(c.name for c in tops) or "none"
-        raise ValueError(f"expected exactly one top cell, found {len(tops)} ({names})")
-    return layout, tops[0]
 
 
 def _region(layout, cell, lp):
@@ -51,7 +32,7 @@ def _encloses(poly, opening):
 def inspect(path):
     """Return (name, messages, progress); progress is None if the file did not load."""
     try:
-        layout, top = _load(path)
+        layout, top = load(path)
     except ValueError as err:
         return path, [str(err)], None
     dbu = layout.dbu
