@@ -42,6 +42,16 @@ def column_nets(gates, drains, source, first):
     return columns
 
 
+def finger_nets(gates, columns, gate_nets, source, rail):
+    """Drain, gate and source nets of every finger, with a dummy's gate on the rail"""
+    listed = []
+    for i, key in enumerate(gates):
+        left, right = columns[i], columns[i + 1]
+        drain, own_source = (left, right) if right == source else (right, left)
+        listed.append({"drain": drain, "gate": gate_nets[key] if key else rail, "source": own_source})
+    return listed
+
+
 def via2(cell, center_x, center_y):
     """A via 2 on a metal 2 line at least a via pad tall, under a metal 3 strap"""
     cut = VIA2_DRAWN // 2

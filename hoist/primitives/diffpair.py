@@ -3,7 +3,7 @@
 from hoist import rules as r
 from hoist.cell import Box, Cell
 from hoist.devices import PAD, ring
-from hoist.matched import M3_PAD, column_nets, matched_row, via2
+from hoist.matched import M3_PAD, column_nets, finger_nets, matched_row, via2
 
 # Fingers a position, rows, finger width and length in nm
 SIZES = {
@@ -32,13 +32,8 @@ def rows(size):
 
 def fingers(size):
     """Every finger as drain, gate and source nets, dummies included"""
-    listed = []
-    for gates, columns in rows(size):
-        for i, key in enumerate(gates):
-            left, right = columns[i], columns[i + 1]
-            drain, source = (left, right) if right == "s" else (right, left)
-            listed.append({"drain": drain, "gate": GATES[key] if key else "vss", "source": source})
-    return listed
+    return [finger for gates, columns in rows(size)
+            for finger in finger_nets(gates, columns, GATES, "s", "vss")]
 
 
 def devices(size):

@@ -3,7 +3,7 @@
 from hoist import rules as r
 from hoist.cell import Box, Cell
 from hoist.devices import PAD, ring
-from hoist.matched import column_nets, matched_row
+from hoist.matched import column_nets, finger_nets, matched_row
 
 # Two-finger units of reference (r) and output (o), the reference in the middle
 UNITS = {"s": "roor", "m": "ooroo", "l": "ooooroooo"}
@@ -30,13 +30,7 @@ def row(kind, size):
 def fingers(kind, size):
     """Every finger as drain, gate and source nets, dummies included"""
     rail = KINDS[kind]["rail"]
-    gates, columns = row(kind, size)
-    listed = []
-    for i, key in enumerate(gates):
-        left, right = columns[i], columns[i + 1]
-        drain, source = (left, right) if right == rail else (right, left)
-        listed.append({"drain": drain, "gate": GATES[key] if key else rail, "source": source})
-    return listed
+    return finger_nets(*row(kind, size), GATES, rail, rail)
 
 
 def devices(kind, size):
