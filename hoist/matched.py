@@ -52,6 +52,16 @@ def finger_nets(gates, columns, gate_nets, source, rail):
     return listed
 
 
+def tie_dummies(cell, row, outline, dy=0):
+    """Local interconnect from each dummy's poly contact to the middle of the ring band"""
+    left, right = row.ties
+    middle = r.TAP_BAND // 2
+    cell.add("locali", outline.x0 + middle, left.y0 + dy,
+             left.x1 + r.LI_5_LICON_ENCLOSURE_ONE_SIDE, left.y1 + dy)
+    cell.add("locali", right.x0 - r.LI_5_LICON_ENCLOSURE_ONE_SIDE, right.y0 + dy,
+             outline.x1 - middle, right.y1 + dy)
+
+
 def via2(cell, center_x, center_y):
     """A via 2 on a metal 2 line at least a via pad tall, under a metal 3 strap"""
     cut = VIA2_DRAWN // 2

@@ -49,3 +49,10 @@ def test_pair_bench_gives_no_figure_past_its_sweep(tmp_path, offset):
     print(f"pair bench: an offset of {offset}V, past the 20 mV sweep, prints no figure")
     found, output = run_bench(tmp_path, "pair", 1.8, pair_stand_in(offset))
     assert "vos_mv" not in found, output
+
+
+@pytest.mark.parametrize("bench", ["mirror", "pair"])
+def test_bench_without_its_cell_prints_no_figure(tmp_path, bench):
+    print(f"{bench} bench: a deck whose cells are missing prints no figure")
+    found, output = run_bench(tmp_path, bench, 1.8, "", check=False)
+    assert not {"ratio_err_pct", "vos_mv"} & set(found), output

@@ -3,7 +3,7 @@
 from hoist import rules as r
 from hoist.cell import Box, Cell
 from hoist.devices import PAD, ring
-from hoist.matched import M3_PAD, column_nets, finger_nets, matched_row, via2
+from hoist.matched import M3_PAD, column_nets, finger_nets, matched_row, tie_dummies, via2
 
 # Fingers a position, rows, finger width and length in nm
 SIZES = {
@@ -63,15 +63,10 @@ def diffpair(size):
     margin = r.RING_CLEARANCE + r.TAP_BAND
     outline = Box(inner.x0 - margin - side, inner.y0 - margin, inner.x1 + margin + side, inner.y1 + margin)
     vss = ring(cell, "ptap", outline)
-    tap_middle = r.TAP_BAND // 2
 
-    # Dummy gates to the ring on local interconnect
+    # Dummy gates to the ring
     for row, dy in drawn:
-        left, right = row.ties
-        cell.add("locali", outline.x0 + tap_middle, left.y0 + dy,
-                 left.x1 + r.LI_5_LICON_ENCLOSURE_ONE_SIDE, left.y1 + dy)
-        cell.add("locali", right.x0 - r.LI_5_LICON_ENCLOSURE_ONE_SIDE, right.y0 + dy,
-                 outline.x1 - tap_middle, right.y1 + dy)
+        tie_dummies(cell, row, outline, dy)
 
     # Metal 2 lines across the cell
     for row, dy in drawn:

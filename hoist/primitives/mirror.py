@@ -3,7 +3,7 @@
 from hoist import rules as r
 from hoist.cell import Box, Cell
 from hoist.devices import PAD, ring
-from hoist.matched import column_nets, finger_nets, matched_row
+from hoist.matched import column_nets, finger_nets, matched_row, tie_dummies
 
 # Two-finger units of reference (r) and output (o), the reference in the middle
 UNITS = {"s": "roor", "m": "ooroo", "l": "ooooroooo"}
@@ -56,13 +56,8 @@ def mirror(kind, size):
     source = drawn.source
     cell.add("metal1", source.x0, band.y0, source.x1, source.y1)
 
-    # Dummy gates to the ring on local interconnect
-    left, right = drawn.ties
-    tap_middle = r.TAP_BAND // 2
-    cell.add("locali", outline.x0 + tap_middle, left.y0,
-             left.x1 + r.LI_5_LICON_ENCLOSURE_ONE_SIDE, left.y1)
-    cell.add("locali", right.x0 - r.LI_5_LICON_ENCLOSURE_ONE_SIDE, right.y0,
-             outline.x1 - tap_middle, right.y1)
+    # Dummy gates to the ring
+    tie_dummies(cell, drawn, outline)
 
     # Drain lines across the cell
     for port, net in enumerate(("in", "out"), start=1):

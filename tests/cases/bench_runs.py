@@ -8,7 +8,7 @@ from hoist.build import benches
 SPICE_INIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
-def run_bench(folder, name, vdd, extra, replace=None):
+def run_bench(folder, name, vdd, extra, replace=None, check=True):
     """Render a bench, add the given lines before .end, run ngspice and return what it printed"""
     benches("benches", folder)
     deck = (folder / f"{name}.sp").read_text().replace("{vdd}", str(vdd))
@@ -19,6 +19,7 @@ def run_bench(folder, name, vdd, extra, replace=None):
     (folder / ".spiceinit").write_text(SPICE_INIT)
     result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True,
                             text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
+    if check:
+        assert result.returncode == 0, result.stdout + result.stderr
     found = dict(re.findall(r"^([a-z0-9_]+) += +(\S+)$", result.stdout, re.M))
     return {key: float(value) for key, value in found.items()}, result.stdout + result.stderr
