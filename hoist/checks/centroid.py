@@ -10,25 +10,42 @@ import klayout.db as kdb
 
 from hoist.checks.gds import load
 
-DIFF, POLY = (65, 20), (66, 20)
+DIFF, POLY, CAPM = (65, 20), (66, 20), (89, 44)
 DRAWN = {"tap": (65, 44), "licon": (66, 44), "li1": (67, 20), "mcon": (67, 44),
          "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
-         "met3": (70, 20)}
+         "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": CAPM}
 # lower layer -> upper layer, each joined where they overlap
 JOINS = [("sd", "licon"), ("poly", "licon"), ("tap", "licon"), ("licon", "li1"),
          ("li1", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2"),
-         ("met2", "via2"), ("via2", "met3")]
+         ("met2", "via2"), ("via2", "met3"), ("met3", "via3_metal"), ("via3_metal", "met4"),
+         ("capm", "via3_capm"), ("via3_capm", "met4")]
 # drawing layer -> its label layer
-LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5),
+          "met4": (71, 5)}
 LIMIT_NM = 5
 RATIO_TOLERANCE = Fraction(1, 10**6)
-USAGE = "python3 -m hoist.checks.centroid FILE.gds GATE/DRAIN GATE/DRAIN [--ratio A:B]"
+
+
+class Kind(NamedTuple):
+    """How a side of one kind of device is written and what it counts."""
+    side: str
+    unit: str
+
+
+KINDS = {"mos": Kind("GATE/DRAIN", "gate"), "mim": Kind("TOP/BOTTOM", "unit")}
+
+
+def _usage(kind):
+    """Usage line of the command, naming the sides of kind."""
+    side = KINDS[kind].side
+    choice = "--kind mim" if kind == "mim" else "[--kind mos|mim]"
+    return f"python3 -m hoist.checks.centroid FILE.gds {side} {side} [--ratio A:B] {choice}"
 
 
 class Side(NamedTuple):
-    """Gates of one side: count, area in um2 and centroid in um."""
+    """Gates or capacitor units of one side: count, area in um2 and centroid in um."""
     name: str
-    gates: int
+    count: int
     area: float
     centroid: tuple
 
@@ -41,23 +58,24 @@ class Measurement(NamedTuple):
 
 
 class _Figures(NamedTuple):
-    """Exact figures of one side in dbu: twice the gate area and the centroid."""
+    """Exact figures of one side in dbu: twice the area and the centroid."""
     name: str
-    gates: int
+    count: int
     area2: int
     x: Fraction
     y: Fraction
 
     def side(self, dbu):
-        return Side(self.name, self.gates, float(self.area2 * dbu * dbu / 2),
+        return Side(self.name, self.count, float(self.area2 * dbu * dbu / 2),
                     (float(self.x * dbu), float(self.y * dbu)))
 
 
-def parse_side(text):
-    """Return (gate net, drain net) from 'GATE/DRAIN'; raise ValueError if malformed."""
+def parse_side(text, kind="mos"):
+    """Return the two nets of 'GATE/DRAIN' or 'TOP/BOTTOM'; raise ValueError if malformed."""
     parts = str(text).split("/")
     if len(parts) != 2 or not all(p and p == p.strip() for p in parts):
-        raise ValueError(f"malformed side '{text}' (expected GATE/DRAIN, two net names)")
+        raise ValueError(f"malformed side '{text}' "
+                         f"(expected {KINDS[kind].side}, two net names)")
     return parts[0], parts[1]
 
 
@@ -97,7 +115,7 @@ def _moments(points):
     return sign * area, sign * mx, sign * my
 
 
-def _gate_moments(region):
+def _region_moments(region):
     """Exact area sum and first moments of all polygons, holes taken out."""
     total = [0, 0, 0]
     for poly in region.each():
@@ -123,13 +141,21 @@ class _Nets:
         self.diff, self.poly = layer("diff", DIFF), layer("poly", POLY)
         self.layers = {name: layer(name, lp) for name, lp in DRAWN.items()}
         self.layers["poly"] = self.poly
-        # Keep a flat copy of the gates to compare with the net shapes
+        # Keep flat copies of the gates and capm units to compare with the net shapes
         self.gates = kdb.Region(list((self.diff & self.poly).merged().each()))
+        self.units = kdb.Region(list(self.layers["capm"].merged().each()))
         self.sd = self.diff - self.poly
         self.l2n.register(self.sd, "sd")
         self.layers["sd"] = self.sd
         self.texts = {name: self.l2n.make_text_layer(layout.layer(*lp), f"{name}_label")
                       for name, lp in LABELS.items()}
+
+        # Join only the via3 cuts outside capm to metal3, since a cut over capm
+        # lands on the top plate and not on the metal3 below it.
+        capm, via3 = self.layers["capm"], self.layers.pop("via3")
+        for name, region in (("via3_capm", via3 & capm), ("via3_metal", via3 - capm)):
+            self.l2n.register(region, name)
+            self.layers[name] = region
 
         # Conductors and their cuts
         for region in self.layers.values():
@@ -168,16 +194,23 @@ class _Nets:
             region += self.l2n.polygons_of_net(net, self.l2n.layer_of(layer))
         return region.merged()
 
-    def side(self, gate, drain):
+    def gate_side(self, gate, drain):
         """Gates whose poly is on gate and which touch a source or drain on drain."""
         return self.gates.overlapping(self.shapes(gate, self.poly)).interacting(
             self.shapes(drain, self.sd))
 
+    def unit_side(self, top, bottom):
+        """Capm units on top which lie over metal3 of bottom."""
+        return self.units.overlapping(self.shapes(top, self.layers["capm"])).overlapping(
+            self.shapes(bottom, self.layers["met3"]))
 
-def _measure(path, first, second):
+
+def _measure(path, first, second, kind):
     """Return (cell name, exact figures or None, messages)."""
+    if kind not in KINDS:
+        return path, None, [f"unknown kind '{kind}' (expected {' or '.join(KINDS)})"]
     try:
-        sides = [parse_side(first), parse_side(second)]
+        sides = [parse_side(first, kind), parse_side(second, kind)]
     except ValueError as err:
         return path, None, [str(err)]
     try:
@@ -194,19 +227,28 @@ def _measure(path, first, second):
         c = poly.bbox().center()
         return f"({c.x * dbu:.3f}, {c.y * dbu:.3f})"
 
-    # Gates, labels and sides
-    if nets.gates.is_empty():
+    # Gates or capacitor units
+    if kind == "mos" and nets.gates.is_empty():
         return name, None, [f"no gates: poly {POLY[0]}/{POLY[1]} crosses no diff "
                             f"{DIFF[0]}/{DIFF[1]}"]
+    if kind == "mim" and nets.units.is_empty():
+        return name, None, [f"no units: no capm {CAPM[0]}/{CAPM[1]} shape"]
+
+    # Labels and sides
     labels = dict.fromkeys(n for side in sides for n in side)
     faults = [f for f in map(nets.label_fault, labels) if f]
     if faults:
         return name, None, faults
     names = [str(first), str(second)]
-    regions = [nets.side(*side) for side in sides]
-    messages = [f"side {n} has no gates: no gate on net {g} has a source or drain on net {d}"
-                for n, (g, d), r in zip(names, sides, regions) if r.is_empty()]
-    messages += [f"gate at {at(p)} belongs to both {names[0]} and {names[1]}"
+    if kind == "mos":
+        regions = [nets.gate_side(*side) for side in sides]
+        empty = "side {} has no gates: no gate on net {} has a source or drain on net {}"
+    else:
+        regions = [nets.unit_side(*side) for side in sides]
+        empty = "side {} has no units: no capm on net {} lies over metal3 of net {}"
+    messages = [empty.format(n, *side) for n, side, r in zip(names, sides, regions)
+                if r.is_empty()]
+    messages += [f"{KINDS[kind].unit} at {at(p)} belongs to both {names[0]} and {names[1]}"
                  for p in regions[0].overlapping(regions[1]).each()]
     if messages:
         return name, None, messages
@@ -214,7 +256,7 @@ def _measure(path, first, second):
     # Exact areas and centroids in dbu
     figures = []
     for n, region in zip(names, regions):
-        area2, mx, my = _gate_moments(region)
+        area2, mx, my = _region_moments(region)
         figures.append(_Figures(n, region.count(), area2, Fraction(mx, 3 * area2),
                                 Fraction(my, 3 * area2)))
     return name, (figures, Fraction(repr(dbu))), []
@@ -227,9 +269,9 @@ def _nanometres(figures, dbu):
     return square, math.sqrt(square) * float(dbu) * 1000
 
 
-def measure(path, first, second):
+def measure(path, first, second, kind="mos"):
     """Measurement of both sides; raise ValueError with the messages if none."""
-    name, exact, messages = _measure(str(path), first, second)
+    name, exact, messages = _measure(str(path), first, second, kind)
     if messages:
         raise ValueError("; ".join(f"{name}: {m}" for m in messages))
     figures, dbu = exact
@@ -237,19 +279,20 @@ def measure(path, first, second):
     return Measurement(name, *(f.side(dbu) for f in figures), distance)
 
 
-def inspect(path, first, second, ratio=(1, 1)):
+def inspect(path, first, second, ratio=(1, 1), kind="mos"):
     """Return (name, messages, progress lines)."""
     path = str(path)
     try:
         a, b = parse_ratio(ratio)
     except ValueError as err:
         return path, [str(err)], []
-    name, exact, messages = _measure(path, first, second)
+    name, exact, messages = _measure(path, first, second, kind)
     if messages:
         return name, messages, []
     figures, dbu = exact
     sides = [f.side(dbu) for f in figures]
-    progress = [f"{s.name} {s.gates} gate{'' if s.gates == 1 else 's'} {s.area:.3f} um2 "
+    unit = KINDS[kind].unit
+    progress = [f"{s.name} {s.count} {unit}{'' if s.count == 1 else 's'} {s.area:.3f} um2 "
                 f"at ({s.centroid[0]:.3f}, {s.centroid[1]:.3f}) um" for s in sides]
 
     # Compare the distance exactly in dbu
@@ -272,9 +315,9 @@ def inspect(path, first, second, ratio=(1, 1)):
     return name, messages, progress
 
 
-def check_file(path, first, second, ratio=(1, 1)):
+def check_file(path, first, second, ratio=(1, 1), kind="mos"):
     """Failure messages for one GDS file, each 'CELL: MESSAGE'; empty when clean."""
-    name, messages, _ = inspect(path, first, second, ratio)
+    name, messages, _ = inspect(path, first, second, ratio, kind)
     return [f"{name}: {m}" for m in messages]
 
 
@@ -289,17 +332,40 @@ def _argument(parse):
     return convert
 
 
+def _kind_of(argv):
+    """The --kind given in argv if it is known, else mos."""
+    for i, arg in enumerate(argv):
+        if arg == "--kind" and i + 1 < len(argv):
+            kind = argv[i + 1]
+        elif arg.startswith("--kind="):
+            kind = arg.split("=", 1)[1]
+        else:
+            continue
+        return kind if kind in KINDS else "mos"
+    return "mos"
+
+
 def main(argv):
-    parser = argparse.ArgumentParser(prog="python3 -m hoist.checks.centroid", usage=USAGE,
-                                     description="Compare the gate-area centroids and "
-                                     "areas of two sides of a matched device.")
+    # Read the kind ahead of the sides so that the usage and the side errors
+    # name the right nets. An unknown kind is refused by the parser below.
+    kind = _kind_of(argv)
+    parser = argparse.ArgumentParser(prog="python3 -m hoist.checks.centroid",
+                                     usage=_usage(kind), allow_abbrev=False,
+                                     description="Compare the centroids and areas of the "
+                                     "gates or capacitor units of two sides of a matched "
+                                     "device.")
     parser.add_argument("path", metavar="FILE.gds")
-    parser.add_argument("first", metavar="SIDE", type=_argument(parse_side))
-    parser.add_argument("second", metavar="SIDE", type=_argument(parse_side))
+    side = _argument(lambda text: parse_side(text, kind))
+    parser.add_argument("first", metavar="SIDE", type=side)
+    parser.add_argument("second", metavar="SIDE", type=side)
     parser.add_argument("--ratio", metavar="A:B", default="1:1", type=_argument(parse_ratio),
                         help="area of the second side over the first is B/A (default 1:1)")
+    parser.add_argument("--kind", default="mos", choices=list(KINDS),
+                        help="mos transistors, sides GATE/DRAIN, or mim capacitors, sides "
+                        "TOP/BOTTOM (default mos)")
     args = parser.parse_args(argv)
-    name, messages, progress = inspect(args.path, args.first, args.second, args.ratio)
+    name, messages, progress = inspect(args.path, args.first, args.second, args.ratio,
+                                       args.kind)
     for line in progress + messages:
         print(f"centroid check: {name}: {line}")
     print(f"centroid check: {'FAIL' if messages else 'PASS'}")

@@ -7,7 +7,9 @@ import klayout.db as kdb
 
 L = {"diff": (65, 20), "poly": (66, 20), "licon": (66, 44), "li1": (67, 20),
      "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-     "nsdm": (93, 44), "met1_label": (68, 5)}
+     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+     "capm": (89, 44), "nsdm": (93, 44), "met1_label": (68, 5), "met3_label": (70, 5),
+     "met4_label": (71, 5)}
 LENGTH = 0.15            # gate length
 WIDTH = 1.0              # finger width, the diff height
 COLUMN = 0.6             # source or drain column between two fingers
@@ -30,6 +32,26 @@ MIRROR_COLUMNS = ["vss", "vss", "out", "vss", "out", "vss", "in", "vss", "out", 
 PAIR_STRAPS = {"ga": 2.0, "gb": 2.6, "da": -1.2, "db": -1.8, "s": -2.4, "vss": -3.0}
 MIRROR_STRAPS = {"in": 2.0, "out": -1.2, "vss": -1.8}
 
+# MiM units on a square pitch, centred on their capm. Groups a and b have top
+# plates ta and tb and bottom plates ba and bb unless given other nets, and a
+# dummy d has both plates on vss. Every top plate via3 lies over the metal3
+# bottom plate as well.
+MIM_NETS = {"a": ("ta", "ba"), "b": ("tb", "bb"), "d": ("vss", "vss")}
+MIM_SIDE = 5.0           # capm square
+MIM_PITCH = 8.0
+MIM_ENCLOSURE = 0.2      # met3 plate around the capm
+MIM_STRIP = 1.2          # met3 plate below the capm, holding the bottom plate vias
+MIM_LINE = 0.4           # met2 and met4 lines
+MIM_CUT = 0.2            # via2 and via3
+MIM_BUS = 0.8
+MIM_VIA_Y = -(MIM_SIDE + MIM_STRIP) / 2
+# Unit x of the top plate via3 and of the bottom plate via2, by group
+MIM_TOP_X = {"a": -1.5, "b": 1.5, "d": -0.5}
+MIM_BOTTOM_X = {"a": -2.0, "b": 2.0, "d": 0.5}
+# Met3 buses, bottom plates below the lowest row and top plates above the highest
+MIM_BUS_OFFSET = 5.0     # row centre to the nearest bus centre
+MIM_BUS_PITCH = 1.2
+
 
 def _box(cell, name, x0, y0, x1, y1):
     cell.shapes(cell.layout().layer(*L[name])).insert(
@@ -40,8 +62,8 @@ def _square(cell, name, x, y, size):
     _box(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def _label(cell, text, x, y):
-    cell.shapes(cell.layout().layer(*L["met1_label"])).insert(kdb.DText(text, x, y))
+def _label(cell, text, x, y, layer="met1"):
+    cell.shapes(cell.layout().layer(*L[f"{layer}_label"])).insert(kdb.DText(text, x, y))
 
 
 def finger_cell(layout, up):
@@ -144,6 +166,89 @@ def write_mirror(path, dbu=0.001, top="mirror"):
     """
     def draw(cell):
         _row(cell, MIRROR_FINGERS, MIRROR_COLUMNS, MIRROR_STRAPS, {}, set(MIRROR_STRAPS))
+    return _write(path, top, dbu, draw)
+
+
+def _mim_unit(cell, group, x, y):
+    """One unit centred at (x, y) with its plate vias, and for a dummy the tie."""
+    half = MIM_SIDE / 2
+    _box(cell, "met3", x - half - MIM_ENCLOSURE, y - half - MIM_STRIP,
+         x + half + MIM_ENCLOSURE, y + half + MIM_ENCLOSURE)
+    _square(cell, "capm", x, y, MIM_SIDE)
+    _square(cell, "via3", x + MIM_TOP_X[group], y, MIM_CUT)
+    _square(cell, "via2", x + MIM_BOTTOM_X[group], y + MIM_VIA_Y, MIM_CUT)
+
+    # Tie a dummy's top plate down to its bottom plate beside the capm
+    if group == "d":
+        tie = x + MIM_TOP_X[group]
+        _square(cell, "via3", tie, y + MIM_VIA_Y, MIM_CUT)
+        _box(cell, "met4", tie - MIM_LINE / 2, y + MIM_VIA_Y - MIM_LINE / 2,
+             tie + MIM_LINE / 2, y + MIM_LINE / 2)
+
+
+def write_mim(path, pattern=("ab", "ba"), shift=None, nets=None, dbu=0.001, top="mim",
+              skip_label=None, top_labels="met4"):
+    """A MiM array of groups a and b and dummies d, pattern rows top first.
+
+    shift: {(row, column): (dx, dy) in um}, moving one unit with its plate vias.
+    nets: {group: (top net, bottom net)} in place of MIM_NETS.
+    skip_label: a net drawn without its label.
+    top_labels: met4 puts the top plate labels on a met4 line, met3 on their buses.
+    """
+    shift = shift or {}
+    nets = {**MIM_NETS, **(nets or {})}
+
+    def draw(cell):
+        rows, columns = len(pattern), len(pattern[0])
+        for row, line in enumerate(pattern):
+            for column, group in enumerate(line):
+                dx, dy = shift.get((row, column), (0.0, 0.0))
+                _mim_unit(cell, group, column * MIM_PITCH + dx,
+                          (rows - 1 - row) * MIM_PITCH + dy)
+
+        # Buses of the nets in use
+        groups = [group for group in "dab" if any(group in line for line in pattern)]
+        below = dict.fromkeys(nets[group][1] for group in groups)
+        above = dict.fromkeys(nets[group][0] for group in groups if group != "d")
+        highest = (rows - 1) * MIM_PITCH
+        buses = {net: -MIM_BUS_OFFSET - i * MIM_BUS_PITCH for i, net in enumerate(below)}
+        buses.update((net, highest + MIM_BUS_OFFSET + i * MIM_BUS_PITCH)
+                     for i, net in enumerate(above))
+        left = -MIM_SIDE / 2 - 0.5
+        right = (columns - 1) * MIM_PITCH + MIM_SIDE / 2 + 0.5
+        for y in buses.values():
+            _box(cell, "met3", left, y - MIM_BUS / 2, right, y + MIM_BUS / 2)
+
+        # Column lines, bottom plates on met2 down and top plates on met4 up
+        tops = {}
+        for column in range(columns):
+            x = column * MIM_PITCH
+            for group in "abd":
+                ys = [(rows - 1 - row) * MIM_PITCH for row in range(rows)
+                      if pattern[row][column] == group]
+                if not ys:
+                    continue
+                top_net, bottom_net = nets[group]
+                line, bus = x + MIM_BOTTOM_X[group], buses[bottom_net]
+                _box(cell, "met2", line - MIM_LINE / 2, bus - MIM_LINE / 2,
+                     line + MIM_LINE / 2, max(ys) + MIM_VIA_Y + MIM_LINE / 2)
+                _square(cell, "via2", line, bus, MIM_CUT)
+                if group == "d":
+                    continue
+                line, bus = x + MIM_TOP_X[group], buses[top_net]
+                _box(cell, "met4", line - MIM_LINE / 2, min(ys) - MIM_LINE / 2,
+                     line + MIM_LINE / 2, bus + MIM_LINE / 2)
+                _square(cell, "via3", line, bus, MIM_CUT)
+                tops.setdefault(top_net, (line, min(ys)))
+
+        # Labels
+        for net, y in buses.items():
+            if net == skip_label:
+                continue
+            if net in tops and top_labels == "met4":
+                _label(cell, net, *tops[net], layer="met4")
+            else:
+                _label(cell, net, left + MIM_BUS / 2, y, layer="met3")
     return _write(path, top, dbu, draw)
 
 
