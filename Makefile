@@ -14,7 +14,7 @@ layout:
 rings: layout
 	$(PYTHON) -m hoist.checks.ring build/gds/*.gds
 
-# Own centroid check on every matched cell, sides as GATE/DRAIN
+# Own centroid check on every matched cell, sides as GATE/DRAIN or TOP/BOTTOM
 centroids: layout
 	$(PYTHON) -m hoist.checks.centroid build/gds/diffpair_s.gds ga/da gb/db
 	$(PYTHON) -m hoist.checks.centroid build/gds/diffpair_m.gds ga/da gb/db
@@ -25,6 +25,9 @@ centroids: layout
 	$(PYTHON) -m hoist.checks.centroid build/gds/mirror_p_s.gds in/in in/out --ratio 1:1
 	$(PYTHON) -m hoist.checks.centroid build/gds/mirror_p_m.gds in/in in/out --ratio 1:4
 	$(PYTHON) -m hoist.checks.centroid build/gds/mirror_p_l.gds in/in in/out --ratio 1:8
+	$(PYTHON) -m hoist.checks.centroid build/gds/cap_array_s.gds ta/ba tb/bb --kind mim
+	$(PYTHON) -m hoist.checks.centroid build/gds/cap_array_m.gds ta/ba tb/bb --kind mim --ratio 1:2
+	$(PYTHON) -m hoist.checks.centroid build/gds/cap_array_l.gds ta/ba tb/bb --kind mim --ratio 1:2
 
 signoff: layout
 	signoff run signoff/primitives.toml

@@ -8,7 +8,7 @@ import jinja2
 
 from hoist import magic
 from hoist.netlist import render
-from hoist.primitives import diffpair, mirror, rings, tgate
+from hoist.primitives import cap_array, diffpair, mirror, rings, tgate
 
 SIZES = ("s", "m", "l")
 
@@ -21,6 +21,8 @@ BENCHES = {
     "mirror": ("mirror.sp.j2", {"cell": "mirror_m", "ratio": 4, "current": 5}),
     "pair": ("pair.sp.j2", {"cell": "diffpair_m", "load": "mirror_p_s", "tail": 10, "common_mode": 0.9,
                             "span": 20, "step": 0.05}),
+    "caps": ("caps.sp.j2", {"cell": "cap_array_m", "frequency": "1e6",
+                            "units_a": cap_array.count("m", "a"), "units_b": cap_array.count("m", "b")}),
 }
 
 
@@ -35,6 +37,8 @@ def cells():
         for kind in ("n", "p"):
             yield mirror.mirror(kind, size), render("mirror.spice.j2", name=mirror.name(kind, size),
                                                     **mirror.devices(kind, size))
+        yield cap_array.cap_array(size), render("cap_array.spice.j2", name=f"cap_array_{size}",
+                                                **cap_array.devices(size))
 
 
 def benches(source, target):

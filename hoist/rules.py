@@ -75,6 +75,21 @@ M3_1_WIDTH = 300
 M3_2_SPACING = 300
 M3_4_VIA2_ENCLOSURE = 65
 
+# Via 3 and metal 4
+VIA3_1_SIZE = 200
+VIA3_4_M3_ENCLOSURE = 60
+M4_3_VIA3_ENCLOSURE = 65
+
+# MiM capacitor
+CAPM_1_WIDTH = 1000
+CAPM_2A_SPACING = 840
+CAPM_2B_BOTTOM_PLATE_SPACING = 1200
+CAPM_3_M3_ENCLOSURE = 140
+CAPM_4_VIA3_ENCLOSURE = 140
+CAPM_5_VIA3_SPACING = 140
+CAPM_8_VIA2_SPACING = 140
+CAPM_11_M3_SPACING = 1340
+
 # Drawn values
 GATE_TO_CONTACT = 70                                                 # licon.11 with margin
 CONTACT_SIDE_ENCLOSURE = LICON_5C_DIFF_ENCLOSURE_ONE_SIDE            # licon.5a and licon.5c
@@ -90,3 +105,7 @@ PTAP_TO_NWELL_GAP = 270                                              # difftap.1
 MATCHED_BAR_GAP = 350                                                # poly bar to diffusion, clears the other device's endcap by poly.2
 DUMMY_TIE_GAP = 250                                                  # dummy gate contact below diffusion, licon.9 with psdm.5a for a pfet
 SOURCE_BAR_HEIGHT = 480                                              # wide enough that its drop stays far below the mirror error
+MIM_UNIT = 7750                                                      # side of a unit of about 125 fF
+MIM_COLUMN_GAP = 1500                                                # capm.11 from the next bottom plate with margin
+MIM_STRIP = 450                                                      # bottom plate below the top plate, holds a via 2 and a via 3 by capm.5 and capm.8
+MIM_ROW_GAP = MIM_STRIP + CAPM_11_M3_SPACING + 10                    # capm.11 from the strip of the unit above

@@ -4,7 +4,7 @@ HOIST, the High-Order Incremental Stage Toolkit, is a library of layout primitiv
 
 ## Primitives
 
-Each primitive comes in three sizes, named after the primitive and the size, such as tgate_s, tgate_m and tgate_l. Every transistor sits inside its own guard ring, so each cell is clean on its own. Every port is labelled on metal in the top cell.
+Each primitive comes in three sizes, named after the primitive and the size, such as tgate_s, tgate_m and tgate_l. Every transistor and every capacitor array sits inside its own guard ring, so each cell is clean on its own. Every port is labelled on metal in the top cell.
 
 | cell | what it draws | ports | size s | size m | size l |
 |---|---|---|---|---|---|
@@ -14,6 +14,7 @@ Each primitive comes in three sizes, named after the primitive and the size, suc
 | diffpair | ABBA common-centroid nfet pair with a shared source and dummies, in a p-tap ring | da, db, ga, gb, s, vss | 2 fingers a side | 4 fingers a side | 8 fingers a side, ABBA over BAAB |
 | mirror | interdigitated nfet mirror with dummies, in a p-tap ring | in, out, vss | 1:1 | 1:4 | 1:8 |
 | mirror_p | interdigitated pfet mirror with dummies, in an n-well ring | in, out, vdd | 1:1 | 1:4 | 1:8 |
+| cap_array | common-centroid array of MiM units in two groups, inside a ring of dummy units and a p-tap ring | ta, ba, tb, bb, vss | 2 by 2 units, 2 and 2 | 4 by 4 units, 4 and 8 | 6 by 6 units, 8 and 16 |
 
 The tgate sizes give the fingers and the finger width of the nfet, then of the pfet, all at L = 0.15 um. The ring sizes are the outer outlines. A ring band is 0.34 um of tap with 0.29 um of local interconnect and metal 1 on it, so signals leave a ring on metal 2. In a tgate, a and b run across both devices on metal 2, en leaves to the left and en_b to the right on metal 2, and vdd and vss are the metal 1 of the two rings.
 
@@ -36,9 +37,23 @@ A matched row has one dummy finger at each end. A dummy's gate goes through a po
 | da, db | diffpair | drains of the devices A and B |
 | ga, gb | diffpair | gates of A and B |
 | s | diffpair | the shared source, to the tail |
+| ta, tb | cap_array | top plates of the groups A and B |
+| ba, bb | cap_array | bottom plates of A and B |
 | in | mirror, mirror_p | the diode, gate and drain of the reference |
 | out | mirror, mirror_p | drain of the output device |
-| vss, vdd | all | the ring's rail, the body of every device and the source of a mirror |
+| vss, vdd | all | the ring's rail, the body of every device, the source of a mirror and both plates of every dummy capacitor |
+
+A cap_array unit is a 7.75 by 7.75 um sky130_fd_pr__cap_mim_m3_1, 124.8 fF at tt by the kit's model. Units repeat every 9.25 um across and every 9.55 um up. The gap across keeps the 1.2 um between bottom plates of capm.2b, and the gap up also holds a 0.45 um strip of bottom plate below each top plate for its vias. The groups lie symmetric about the middle of the array in both axes, so their centroids coincide. In cap_array_m the four A units fill the middle, the eight B units surround them, and the four corners inside the ring are dummies. That holds Cs and Cf of the accumulator at 0.5 pF and 1.0 pF. cap_array_l holds 1.0 pF and 2.0 pF, the larger choice of Cs and Cf, in the same way with twelve inner dummies, and cap_array_s holds two matched units a side on the diagonals.
+
+| cell | units inside the ring | units of A and B | unit | pitch across and up | area |
+|---|---|---|---|---|---|
+| cap_array_s | 2 by 2 | 2 and 2 | 7.75 by 7.75 um | 9.25 um and 9.55 um | 1685.3 um2 |
+| cap_array_m | 4 by 4 | 4 and 8 | 7.75 by 7.75 um | 9.25 um and 9.55 um | 3586.3 um2 |
+| cap_array_l | 6 by 6 | 8 and 16 | 7.75 by 7.75 um | 9.25 um and 9.55 um | 6194.0 um2 |
+
+The areas come from `signoff run signoff/primitives.toml`, and include the buses and the p-tap ring.
+
+Every unit of a group is wired alike. Its top plate is contacted by a column of via 3 cuts and reached by a metal 4 line that runs up its column of units to a metal 3 bus above the array. Its bottom plate drops through a via 2 to a metal 2 line that runs down to a metal 3 bus below the array. Each dummy ties its top plate to its bottom plate with a via 3 in the strip, and its metal 2 line runs down to the p-tap ring, which is vss. The netlist names each unit's top plate first, and lists the dummies as capacitors with both plates on vss.
 
 The areas below are the extents of the drawn layers, implants included, as `signoff run signoff/primitives.toml` reports them.
 
@@ -50,6 +65,7 @@ The areas below are the extents of the drawn layers, implants included, as `sign
 | diffpair | 151.8 um2 | 240.2 um2 | 514.1 um2 |
 | mirror | 82.6 um2 | 96.9 um2 | 154.2 um2 |
 | mirror_p | 216.4 um2 | 256.0 um2 | 414.4 um2 |
+| cap_array | 1685.3 um2 | 3586.3 um2 | 6194.0 um2 |
 
 The large switch is sized at ss_cold, where a switch passing about 0.94 V is weakest. There one nfet finger conducts 0.94 uS per um of width at 2 um and 1.13 uS per um at 4 um, while a pfet finger conducts 1.09 uS per um at 2 um and 0.86 uS per um at 4 um. Hence tgate_l pairs 4 um nfet fingers with 2 um pfet fingers. `make study-switch` prints these figures for widths of 2 to 5 um.
 
@@ -69,7 +85,7 @@ make test
 |---|---|
 | `make layout` | writes build/mag, build/gds, build/spice and build/benches |
 | `make rings` | builds, then runs the ring check on every GDS |
-| `make centroids` | builds, then runs the centroid check on every pair and mirror |
+| `make centroids` | builds, then runs the centroid check on every pair, mirror and capacitor array |
 | `make signoff` | builds, then runs the sign-off of the primitive library |
 | `make test` | runs the tests |
 | `make loop` | prints the tables of the loop model |
@@ -88,11 +104,17 @@ The centroid check also reads only the GDS. It extracts the nets from the drawn 
 python3 -m hoist.checks.centroid build/gds/mirror_m.gds in/in in/out --ratio 1:4
 ```
 
-It prints the gates, area and centroid of each side, their distance and the area ratio, and ends with `centroid check: PASS` or `centroid check: FAIL`. Every drawn cell passes with its centroids 0.0 nm apart in `make centroids`. A shift of one finger moves its side's centroid by the shift over the side's finger count, so with two or more fingers a side the check does not see a finger moved by one 5 nm grid step. That test case stays in as the listed miss hoist:miss:centroid_one_grid_step.
+For a capacitor array you add `--kind mim` and name a side as TOP/BOTTOM. A unit then belongs to a side when its capm shape is on the net TOP and lies over metal 3 of the net BOTTOM, and the check compares the centroids and areas of the capm shapes. A via 3 over capm joins the top plate to metal 4 and never the metal 3 below it.
+
+```
+python3 -m hoist.checks.centroid build/gds/cap_array_m.gds ta/ba tb/bb --kind mim --ratio 1:2
+```
+
+It prints the gates or units, area and centroid of each side, their distance and the area ratio, and ends with `centroid check: PASS` or `centroid check: FAIL`. Every drawn cell passes with its centroids 0.0 nm apart in `make centroids`. A shift of one finger moves its side's centroid by the shift over the side's finger count, so with two or more fingers a side the check does not see a finger moved by one 5 nm grid step. That test case stays in as the listed miss hoist:miss:centroid_one_grid_step.
 
 ## Sign-off
 
-signoff/primitives.toml lists every built cell, the switch, mirror and pair benches and the planted faults. A switch bench sweeps the input from 0.3 V to 1.5 V in 10 mV steps with 10 mV across the switch, drives both gates from vdd of the corner, and prints the largest on-resistance as `ron_max_ohm` and the input level where it occurs as `vin_worst_v`. The bench `tgate` measures tgate_l, whose limit is 20 kOhm at every corner, on the extracted netlist with wire resistance. The benches `tgate_m` and `tgate_s` measure the smaller switches, which carry no row.
+signoff/primitives.toml lists every built cell, the switch, mirror, pair and caps benches and the planted faults. A switch bench sweeps the input from 0.3 V to 1.5 V in 10 mV steps with 10 mV across the switch, drives both gates from vdd of the corner, and prints the largest on-resistance as `ron_max_ohm` and the input level where it occurs as `vin_worst_v`. The bench `tgate` measures tgate_l, whose limit is 20 kOhm at every corner, on the extracted netlist with wire resistance. The benches `tgate_m` and `tgate_s` measure the smaller switches, which carry no row.
 
 | corner | tgate_l | tgate_m | tgate_s |
 |---|---|---|---|
@@ -119,6 +141,18 @@ The bench `mirror` feeds 5 uA into the diode of mirror_m and holds its output at
 The ratio errors come from `signoff run signoff/primitives.toml`, and the currents and voltages from `signoff sim` of the bench at each corner, both on the extraction. With `signoff sim signoff/primitives.toml mirror --corner tt --schematic` the error is below 1e-9 %, so the 0.05 % comes with the extraction.
 
 The bench `pair` loads diffpair_m with mirror_p_s, the pfet mirror of 20/2 um a side, and feeds its tail with an ideal 10 uA. With gb at 0.9 V it sweeps ga from 20 mV below gb to 20 mV above it in 0.05 mV steps and prints as `vos_mv` the input, ga minus gb, at which both drains sit at the same voltage. Over the 40 fixed seeds of `signoff run signoff/primitives.toml` at tt the offsets lay between -2.34 mV and +1.56 mV, with a mean of -0.09 mV and a sigma of 0.99 mV. Three sigma about the mean reaches -3.07 mV, just outside the 3 mV of the stretch row pair_offset. That row gates nothing, and the miss stays listed as hoist:miss:pair_offset.
+
+The bench `caps` holds every plate of cap_array_m at half the corner's supply. In one copy of the array it drives the bottom plate of A with 1 V of AC at 1 MHz and reads the current into the top plate of A, and in a second copy it does the same for B. All other pins sit at AC ground, so wiring from a plate to ground or to the other group adds nothing, and only wiring across the group itself counts. It prints each group's capacitance as `ca_ff` and `cb_ff`, their ratio, and as `ratio_err_pct` the error of that ratio against the drawn 8 to 4 units. The row cap_ratio allows 0.5 % at every corner on the RC extraction.
+
+| corner | ratio_err_pct | ca_ff | cb_ff |
+|---|---|---|---|
+| tt | 0.028 % | 503.5 fF | 1007.3 fF |
+| ss_cold | 0.025 % | 574.4 fF | 1149.0 fF |
+| ss_hot | 0.025 % | 574.4 fF | 1149.0 fF |
+| ff_cold | 0.033 % | 438.0 fF | 876.2 fF |
+| ff_hot | 0.033 % | 438.0 fF | 876.2 fF |
+
+The ratio errors come from `signoff run signoff/primitives.toml`, and the capacitances from `signoff sim signoff/primitives.toml caps` at each corner, both on the extraction. The ss corners take the kit's high MiM values and the ff corners its low ones. On the schematic at tt, with `--schematic`, group A reads 499.28 fF and the error 0 %. The kit's model widens each side of a unit by 0.15 um at tt and gives 2 fF per um2 of the widened area, so a 7.75 um unit holds 120.1 fF of area, 4.65 fF of perimeter and 0.05 fF at the corners, 124.82 fF in all, and four units make 499.28 fF. A test compares the bench with this figure. At tt the extraction adds 1.05 fF of wiring across each unit of A and 1.09 fF across each unit of B, so the ratio moves by 0.03 %.
 
 | planted fault | what the patch does | what must fail |
 |---|---|---|
