@@ -3,6 +3,7 @@
 from hoist import rules as r
 from hoist.cell import Box, Cell
 from hoist.devices import PAD, ring, via1
+from hoist.matched import VIA2_DRAWN, via2
 
 # Groups inside the ring, top row first: a and b are the two capacitors and d a dummy
 PATTERNS = {
@@ -26,7 +27,6 @@ SIDE = r.MIM_UNIT
 CENTRE = SIDE // 2
 PITCH_X = SIDE + r.MIM_COLUMN_GAP
 PITCH_Y = SIDE + r.MIM_ROW_GAP
-VIA2_DRAWN = r.VIA2_1A_SIZE + 2 * r.VIA2_4_M2_ENCLOSURE
 VIA3_DRAWN = r.VIA3_1_SIZE + 2 * r.VIA3_4_M3_ENCLOSURE
 LINE = 400                  # metal 2 and metal 4 lines, m2.5 and m4.3 around a via
 TOP_CONTACT = 1600          # height of the via 3 column on a top plate
@@ -95,8 +95,7 @@ def unit(cell, group, x, y):
 
     # Bottom plate via 2
     bottom = x + BOTTOM_X[group]
-    cell.add("via2", bottom - VIA2_DRAWN // 2, y + VIA2_TOP - VIA2_DRAWN,
-             bottom + VIA2_DRAWN // 2, y + VIA2_TOP)
+    via2(cell, bottom, y + VIA2_TOP - VIA2_DRAWN // 2)
 
     # Tie a dummy's top plate to its bottom plate
     if group == "d":
@@ -148,7 +147,7 @@ def cap_array(size):
             middle = centre(below[bottom_net])
             cell.add("metal2", line - LINE // 2, middle - VIA2_DRAWN // 2 - OVERHANG,
                      line + LINE // 2, max(rows) * PITCH_Y)
-            square(cell, "via2", line, middle, VIA2_DRAWN)
+            via2(cell, line, middle)
             middle = centre(above[top_net])
             line = x + TOP_X[group]
             lowest = min(rows) * PITCH_Y + CENTRE - TOP_CONTACT // 2 - CONTACT_COVER
