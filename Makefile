@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all layout rings centroids signoff test clean loop study-review study-switch
+.PHONY: all layout rings centroids signoff test clean loop study-review study-switch study-ota
 
 all: layout rings centroids signoff
 
@@ -42,9 +42,12 @@ clean:
 loop:
 	$(PYTHON) -m hoist.loop
 
-# Study runs behind the design review table and the switch sizes
+# Study runs behind the design review table, the switch sizes and the OTA topology
 study-review:
 	studies/run.sh review
 
 study-switch:
 	studies/run.sh switch_sizing
+
+study-ota:
+	studies/run.sh ota_topology

@@ -52,11 +52,26 @@ def benches(source, target):
         print(f"build: bench {deck}")
 
 
+def netlists(names):
+    """Print the netlists of the named cells"""
+    found = {cell.name: netlist for cell, netlist in cells()}
+    unknown = [name for name in names if name not in found]
+    if unknown:
+        print(f"build: no cell named {', '.join(unknown)}", file=sys.stderr)
+        return 1
+    for name in names:
+        print(found[name], end="")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hoist.build")
     parser.add_argument("--out", default="build", help="output folder")
     parser.add_argument("--benches", default="benches", help="bench template folder")
+    parser.add_argument("--netlists", nargs="+", metavar="CELL", help="print these cells' netlists and build nothing")
     args = parser.parse_args(argv)
+    if args.netlists:
+        return netlists(args.netlists)
     out = pathlib.Path(args.out)
     spice = out / "spice"
     spice.mkdir(parents=True, exist_ok=True)

@@ -6,21 +6,57 @@ here="$(cd "$(dirname "$0")" && pwd)/$study"
 [ -d "$study" ] && here="$(cd "$study" && pwd)"
 study="$(basename "$here")"
 out="${2:-build/study/$study}"
+root="$(cd "$(dirname "$0")/.." && pwd)"
+combined="${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/combined"
 [ -f "$here/decks" ] || { echo "study: no list of decks in $here"; exit 1; }
 mkdir -p "$out"
 shopt -s nullglob
 sources=("$here"/*.sp "$here"/*.spice)
 cp "${sources[@]}" "$out"/
 printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$out/.spiceinit"
+
+# Write the library cells that the study names
+if [ -f "$here/cells" ]; then
+    echo "study: $study: library cells $(tr '\n' ' ' < "$here/cells")"
+    (cd "$root" && "${PYTHON:-python3}" -m hoist.build --netlists $(cat "$here/cells")) > "$out/library.spice"
+fi
 cd "$out"
+
+# Write the models of a corner of the specification, or of a bare process
+models() {
+    local process supply celsius passives
+    case "$1" in
+        tt) process=tt supply=1.8 celsius=27 passives=typical ;;
+        ss_cold) process=ss supply=1.71 celsius=-40 passives=high ;;
+        ss_hot) process=ss supply=1.71 celsius=125 passives=high ;;
+        ff_cold) process=ff supply=1.89 celsius=-40 passives=low ;;
+        ff_hot) process=ff supply=1.89 celsius=125 passives=low ;;
+        *) printf '.lib %s/sky130.lib.spice %s\n' "$combined" "$1"; return ;;
+    esac
+
+    # Swap the passive corner into the process section, since the kit pairs it with typical devices only
+    sed -n "/^\.lib $process\$/,/^\.endl/p" "$combined/sky130.lib.spice" | grep '^\.\(param\|include\)' |
+        sed "s|^\.include |.include $combined/|" |
+        if [ "$passives" = typical ]; then cat; else
+            sed "s/res_nom/res_$passives/; s/cap_nom/cap_$passives/; s/res_typical__cap_typical/res_${passives}__cap_$passives/"
+        fi
+    printf '.temp %s\n.param vdd=%s\n' "$celsius" "$supply"
+}
 
 # Run each deck at its corner and insist on every figure it prints
 while read -r deck corner count; do
     [ -n "$deck" ] || continue
     echo "study: $study: $deck at $corner"
-    printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice %s\n' "${PDK_ROOT:?PDK_ROOT is not set}" "$corner" > models.spice
-    ngspice -b "$deck.sp" > "$deck.out" 2>&1 || { echo "study: ngspice failed on $deck, see $out/$deck.out"; exit 1; }
-    grep -E '^[a-z0-9_]+ += ' "$deck.out" || true
-    found=$(grep -cE '^[a-z0-9_]+ += ' "$deck.out" || true)
+    models "$corner" > models.spice
+    ngspice -b "$deck.sp" > "$deck.$corner.out" 2>&1 || { echo "study: ngspice failed on $deck, see $out/$deck.$corner.out"; exit 1; }
+
+    # Refuse a run whose control script met an error, since ngspice goes on and exits 0
+    if grep -qE '^Error|Warning from checkvalid' "$deck.$corner.out"; then
+        grep -E '^Error|Warning from checkvalid' "$deck.$corner.out" | head -3
+        echo "study: ngspice reported an error on $deck, see $out/$deck.$corner.out"
+        exit 1
+    fi
+    grep -E '^[a-z0-9_]+ += ' "$deck.$corner.out" || true
+    found=$(grep -cE '^[a-z0-9_]+ += ' "$deck.$corner.out" || true)
     [ "$found" -eq "$count" ] || { echo "study: $deck printed $found of $count figures"; exit 1; }
 done < "$here/decks"

@@ -6,7 +6,7 @@ import jinja2
 import pytest
 
 from hoist import rules
-from hoist.build import SWITCH_SWEEP, benches
+from hoist.build import SWITCH_SWEEP, benches, netlists
 from hoist.devices import finger_row, lowest_drain_bar
 from hoist.netlist import render
 from hoist.primitives import rings, tgate
@@ -108,3 +108,18 @@ def test_drain_bar_one_grid_step_too_low_fails():
     assert finger_row("n", 2000, 150, 2, lowest).drain.y0 == lowest
     with pytest.raises(ValueError, match="touch the gate pad"):
         finger_row("n", 2000, 150, 2, lowest - rules.GRID)
+
+
+def test_netlists_print_the_named_cells_in_order(capsys):
+    print("build: two named netlists print in the order asked")
+    assert netlists(["cap_array_m", "tgate_l"]) == 0
+    printed = capsys.readouterr().out
+    names = re.findall(r"^\.subckt (\S+)", printed, re.M)
+    assert names == ["cap_array_m", "tgate_l"]
+
+
+def test_netlist_of_an_unknown_cell_fails(capsys):
+    print("build: a cell name that the library lacks prints nothing and fails")
+    assert netlists(["tgate_l", "nocell"]) == 1
+    captured = capsys.readouterr()
+    assert "no cell named nocell" in captured.err and ".subckt" not in captured.out

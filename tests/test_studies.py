@@ -3,16 +3,28 @@
 import math
 import pathlib
 import re
+import shutil
 import subprocess
 
 import pytest
 
 from cases.switch_bench import run_switch_bench
+from hoist.loop import resolution
 from hoist.netlist import render
 from hoist.primitives import tgate
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RUNNER = ROOT / "studies" / "run.sh"
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+CHOSEN = "a_one"
+TOPOLOGY_FIGURES = (
+    "pair_margin_v tail_margin_v output_margin_v gain_db gain_min_db pm_reset_deg pm_hold_deg pm_integrate_deg "
+    "pm_deg gain_margin_db crossover_integrate_mhz psrr_1mhz_db psrr_100khz_db pair_gm_us output_gm_us cc_pf cs_pf "
+    "vn_4k_uv vn_8k_uv vn_500k_uv vn_sampled_uv vn_sampled_pair_uv pair_channel_nv vn_switches_uv ktc_term_uv "
+    "sampled_term_uv band_term_uv converter_uv converter_bits idd_ua offset_mv pair_area_um2 mirror_area_um2"
+).split()
+SETTLE_FIGURES = ["settle_ns", "settle_flat_ns", "droop_uv_per_us"]
+BOLTZMANN = 1.380649e-23
 
 
 def run_study(study, out):
@@ -79,6 +91,8 @@ BROKEN_STUDIES = {
     "short": ("one tt 2\n", "* one figure\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = 1\nprint x\n.endc\n.end\n",
               "printed 1 of 2 figures"),
     "broken": ("one tt 1\n", "* unknown cell\nx1 a b nosuchcell\n.end\n", "ngspice failed on one"),
+    "script": ("one tt 1\n", "* script error\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = 1\nprint x\n"
+               "let y = nosuchvector\n.endc\n.end\n", "ngspice reported an error on one"),
 }
 
 
@@ -92,3 +106,141 @@ def test_broken_study_fails(tmp_path, name):
     (study / "one.sp").write_text(deck)
     code, text = run_study(study, tmp_path / "out")
     assert code != 0 and message in text, text
+
+
+@pytest.fixture(scope="module")
+def topology(tmp_path_factory):
+    print(f"studies: OTA topology, {CHOSEN} and its settling at tt")
+    out = tmp_path_factory.mktemp("ota")
+    shutil.copytree(ROOT / "studies" / "ota_topology", out / "ota_topology")
+    decks = f"{CHOSEN} tt {len(TOPOLOGY_FIGURES)}\n{CHOSEN}_settle tt {len(SETTLE_FIGURES)}\n"
+    (out / "ota_topology" / "decks").write_text(decks)
+    code, text = run_study(out / "ota_topology", out / "run")
+    assert code == 0, text
+    return figures(text)
+
+
+def test_topology_deck_prints_every_figure(topology):
+    print("studies: the chosen candidate's decks print every figure, each a finite number")
+    assert sorted(topology) == sorted(TOPOLOGY_FIGURES + SETTLE_FIGURES)
+    assert all(math.isfinite(value) for value in topology.values())
+
+
+def test_least_margin_and_least_gain_are_the_least(topology):
+    print("studies: the least phase margin and the least gain are no larger than any of theirs")
+    networks = [topology[f"pm_{name}_deg"] for name in ("reset", "hold", "integrate")]
+    assert topology["pm_deg"] == min(networks)
+    assert topology["gain_min_db"] <= topology["gain_db"]
+
+
+def test_supply_rejection_matches_the_miller_current_estimate_of_a(topology):
+    print("studies: supply rejection of topology A at 1 MHz is near gm1 over the current through Cc")
+    hand = 20 * math.log10(topology["pair_gm_us"] * 1e-6 / (2 * math.pi * 1e6 * topology["cc_pf"] * 1e-12))
+    assert topology["psrr_1mhz_db"] == pytest.approx(hand, abs=1.0)
+
+
+def test_converter_noise_matches_the_loop_model(topology):
+    print("studies: the deck's converter noise equals the loop model's from the same three terms")
+    capacitance = topology["cs_pf"] * 1e-12
+    ktc = resolution.ktc_uv(capacitance, 27.0) * resolution.noise_gain(128)
+    assert topology["ktc_term_uv"] == pytest.approx(ktc, rel=1e-3)
+    total = resolution.input_noise_uv(128, capacitance, 27.0, band_uv=topology["vn_4k_uv"],
+                                      sampled_uv=topology["vn_sampled_uv"])
+    assert topology["converter_uv"] == pytest.approx(total, rel=1e-3)
+    assert topology["converter_bits"] == pytest.approx(resolution.noise_bits(total), abs=1e-3)
+
+
+def test_sampled_pair_noise_beside_the_one_pole_figure(topology):
+    print("studies: the pair's sampled noise is the one-pole figure of its own channel noise, within 30 %")
+    crossover = topology["crossover_integrate_mhz"] * 1e6
+    density = (topology["pair_channel_nv"] * 1e-9) ** 2
+    one_pole = math.sqrt(2 * density * 1.57 * crossover) * 1e6
+    assert 1.0 < topology["vn_sampled_pair_uv"] / one_pole < 1.3
+    assert topology["vn_sampled_uv"] > topology["vn_sampled_pair_uv"]
+
+
+def test_pair_channel_noise_beside_8kt_over_3gm(topology):
+    print("studies: the kit's channel noise of a pair device lies 1.2 to 1.8 times above 8kT/3gm1 in rms")
+    long_channel = math.sqrt(8 * BOLTZMANN * 300.15 / (3 * topology["pair_gm_us"] * 1e-6)) * 1e9
+    assert 1.2 < topology["pair_channel_nv"] / long_channel < 1.8
+
+
+def test_settling_of_a_one_pole_transconductor(tmp_path):
+    print("studies: the settle deck on a one-pole transconductor of 100 uS against 9.21 time constants")
+    shutil.copytree(ROOT / "studies" / "ota_topology", tmp_path / "ota_topology")
+    shutil.copy(CASES / "one_pole_ota.spice", tmp_path / "ota_topology" / "ota_a.spice")
+    (tmp_path / "ota_topology" / "decks").write_text(f"a_one_settle tt {len(SETTLE_FIGURES)}\n")
+    code, text = run_study(tmp_path / "ota_topology", tmp_path / "run")
+    assert code == 0, text
+
+    # Take beta and the load of the drawn capacitors alone; the switches' resistance and capacitance add the rest
+    beta = 2.0 / 3.0
+    load = 1e-12 + 2e-12 * (1 - beta)
+    hand = load / (beta * 100e-6) * math.log(0.6 / 60e-6) * 1e9
+    assert 1.0 < figures(text)["settle_ns"] / hand < 1.25
+
+
+def test_loop_gain_probe_on_a_loop_of_known_gain(tmp_path):
+    print("studies: voltage and current injection give the loop gain of a known loop at 1 MHz")
+    shutil.copy(CASES / "loop_probe.sp", tmp_path)
+    result = subprocess.run(["ngspice", "-b", "loop_probe.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = figures(result.stdout)
+    impedance = 1 / (1 / 100e3 + 1 / 20e3 + 2j * math.pi * 1e6 * 1e-12)
+    expected = 1e-3 * impedance * 0.5
+    assert found["loop_real"] == pytest.approx(expected.real, rel=1e-4)
+    assert found["loop_imag"] == pytest.approx(expected.imag, rel=1e-4)
+
+
+CORNER_DECK = """* Corner of the models
+.include models.spice
+vsupply vdd 0 {vdd}
+btemperature celsius 0 v=temper
+vdrive drive 0 dc 0 ac 1
+vsense sense 0 dc 0
+xunit sense drive sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
+.control
+op
+let supply_v = v(vdd)
+let celsius_c = v(celsius)
+print supply_v
+print celsius_c
+ac lin 1 1meg 1meg
+let unit_ff = imag(i(vsense)) / (2 * pi * 1e6) * 1e15
+print unit_ff
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def corners(tmp_path_factory):
+    print("studies: the runner sets supply, temperature and MiM corner of tt, ss_cold and ff_hot")
+    study = tmp_path_factory.mktemp("corners") / "corners"
+    study.mkdir()
+    (study / "unit.sp").write_text(CORNER_DECK)
+    (study / "decks").write_text("unit tt 3\nunit ss_cold 3\nunit ff_hot 3\n")
+    code, text = run_study(study, study.parent / "out")
+    assert code == 0, text
+    return [figures(part) for part in text.split("study: corners: unit at ")[1:]]
+
+
+def test_corners_of_the_specification(corners):
+    typical, slow, fast = corners
+    assert (typical["supply_v"], typical["celsius_c"]) == (1.8, 27.0)
+    assert (slow["supply_v"], slow["celsius_c"]) == (1.71, -40.0)
+    assert (fast["supply_v"], fast["celsius_c"]) == (1.89, 125.0)
+    assert typical["unit_ff"] == pytest.approx(124.82, abs=0.01)
+    assert slow["unit_ff"] > typical["unit_ff"] * 1.05
+    assert fast["unit_ff"] < typical["unit_ff"] * 0.95
+
+
+def test_unknown_corner_fails(tmp_path):
+    print("studies: a deck at a corner that the kit does not have fails")
+    study = tmp_path / "nocorner"
+    study.mkdir()
+    (study / "unit.sp").write_text(CORNER_DECK)
+    (study / "decks").write_text("unit nokit 3\n")
+    code, text = run_study(study, tmp_path / "out")
+    assert code != 0 and "ngspice failed on unit" in text, text

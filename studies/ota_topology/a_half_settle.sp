@@ -1,0 +1,7 @@
+* Topology A settling with Cs of 0.5 pF
+.include models.spice
+.include library.spice
+.include ota_a.spice
+.include caps_half.spice
+.include settle.spice
+.end

@@ -1,0 +1,7 @@
+* Topology C settling with Cs of 1.0 pF
+.include models.spice
+.include library.spice
+.include ota_c.spice
+.include caps_one.spice
+.include settle.spice
+.end

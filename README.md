@@ -91,6 +91,7 @@ make test
 | `make loop` | prints the tables of the loop model |
 | `make study-review` | runs the stand-in decks behind the design review table |
 | `make study-switch` | prints the conductance of one switch finger at ss_cold for several widths |
+| `make study-ota` | runs the OTA topology study, both candidates with both capacitor sizes, and prints every figure |
 
 ## The ring check
 
@@ -167,7 +168,7 @@ In that run the target converter, the second-order loop with two 3-bit flashes, 
 
 ## Design review
 
-The Design review table in doc/ follows every finding of the design review to its fix and to the test or run that covers it, and names the pending row of each test not written yet. Two cases of a second review were run on a stand-in Miller OTA in studies/review. Both held, and both now stand in signoff/pending as misses for the OTA to meet.
+The Design review table in doc/ follows every finding of the design review to its fix and to the test or run that covers it, and names the pending row of each test not written yet. Two cases of a second review were run on a stand-in Miller OTA in studies/review, and both held. The OTA topology study in studies/ota_topology then sized two candidates for the OTA, plain Miller compensation (A) and Cc returned to the source of an NMOS cascode (C), and measured both in the integration stage with the library's switches and capacitor arrays. Its guide, OTA topology study in doc/, gives every figure side by side and takes A with Cs of 1.0 pF, the only candidate whose converter noise at N = 128 stays inside 14 bits at 125 C. A's supply rejection stays in signoff/pending as a miss.
 
 ## Open items
 
