@@ -20,7 +20,7 @@ set num_threads=1
 tran 0.2n 8800n 0 0.2n
 
 * Settling of each step into 0.01 % of 0.6 V about a line through the last 0.5 us of its held phase
-* The line follows the droop from leakage at the virtual ground, which sets settle_flat_ns, the band about the end alone.
+* The line follows the drift from leakage at the virtual ground. settle_flat_ns keeps the band about the end value alone.
 let settle = vector(4)
 let settle_flat = vector(4)
 let droop = vector(4)
