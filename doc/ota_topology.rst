@@ -140,7 +140,7 @@ Each candidate runs in two decks at each corner, one for the small-signal figure
 
 The switches' own noise is left out of vn_sampled_uv, because the kT/C term already counts the charge that the switches leave on Cs. The study's tests check the converter figure against the loop model's ``input_noise_uv`` at tt.
 
-The settling band about a line differs from the settle bench of HOIST architecture (Benches), which centres the band on the end of the held phase. The held output drifts at 24 uV/us at tt and 110 uV/us at ff_hot with Cf of 2.0 pF, and at twice that with 1.0 pF. A drift that halves when Cf doubles and grows with temperature is leakage into the virtual ground. Centred on the end value alone, the band then reads that drift, as settle_flat_ns shows. The line keeps the OTA's own settling visible. With a one-pole transconductor of 100 uS in place of the OTA, the settle deck reads 269 ns at tt against 230 ns from 9.21 time constants of the drawn capacitors alone. The switches' resistance and capacitance make the difference, and the study's tests hold the ratio between 1 and 1.25. That stand-in drifts at 24 uV/us at tt as A does, so the drift does not come from the OTA. It belongs to the integration stage and stays listed as a miss.
+The settling band about a line differs from the settle bench of HOIST architecture (Benches), which centres the band on the end of the held phase. The held output drifts at 24 uV/us at tt and 110 uV/us at ff_hot with Cf of 2.0 pF, and at twice that with 1.0 pF. A drift that halves when Cf doubles and grows with temperature is leakage into the virtual ground. Centred on the end value alone, the band then reads that drift, as settle_flat_ns shows. The line keeps the OTA's own settling visible. With a one-pole transconductor of 100 uS in place of the OTA, as the study's test test_settling_of_a_one_pole_transconductor runs it, the settle deck reads 269 ns at tt against 230 ns from 9.21 time constants of the drawn capacitors alone. The switches' resistance and capacitance make the difference, and the study's tests hold the ratio between 1 and 1.25. That stand-in drifts at 24 uV/us at tt as A does, so the drift does not come from the OTA. It belongs to the integration stage and stays listed as a miss.
 
 Results with Cs of 1.0 pF
 -------------------------

@@ -111,12 +111,10 @@ foreach shift -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.5 0.6
   let {$results}.gains[{$results}.index] = db(v(out_open))
   let {$results}.index = {$results}.index + 1
 end
-let output_side = abs(@m.xopen.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xopen.xm2.msky130_fd_pr__nfet_01v8[vdsat])
-let diode_side = abs(@m.xopen.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xopen.xm1.msky130_fd_pr__nfet_01v8[vdsat])
-let {$results}.pair_margin_v = output_side
-if diode_side < output_side
-  let {$results}.pair_margin_v = diode_side
-end
+let sides = vector(2)
+let sides[0] = abs(@m.xopen.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xopen.xm1.msky130_fd_pr__nfet_01v8[vdsat])
+let sides[1] = abs(@m.xopen.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xopen.xm2.msky130_fd_pr__nfet_01v8[vdsat])
+let {$results}.pair_margin_v = vecmin(sides)
 let {$results}.tail_margin_v = abs(@m.xopen.xm5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xopen.xm5.msky130_fd_pr__nfet_01v8[vdsat])
 let {$results}.output_margin_v = abs(@m.xopen.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xopen.xm6.msky130_fd_pr__pfet_01v8[vdsat])
 if cascode > 0
