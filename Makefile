@@ -2,9 +2,9 @@
 
 PYTHON ?= python3
 
-.PHONY: all layout rings centroids signoff test clean loop study-review study-switch study-ota
+.PHONY: all layout rings centroids signoff resolution test clean loop study-review study-switch study-ota study-ota-point study-ota-settle
 
-all: layout rings centroids signoff
+all: layout rings centroids signoff resolution
 
 # Layouts, netlists and benches
 layout:
@@ -19,6 +19,7 @@ centroids: layout
 	$(PYTHON) -m hoist.checks.centroid build/gds/diffpair_s.gds ga/da gb/db
 	$(PYTHON) -m hoist.checks.centroid build/gds/diffpair_m.gds ga/da gb/db
 	$(PYTHON) -m hoist.checks.centroid build/gds/diffpair_l.gds ga/da gb/db
+	$(PYTHON) -m hoist.checks.centroid build/gds/diffpair_xl.gds ga/da gb/db
 	$(PYTHON) -m hoist.checks.centroid build/gds/mirror_s.gds in/in in/out --ratio 1:1
 	$(PYTHON) -m hoist.checks.centroid build/gds/mirror_m.gds in/in in/out --ratio 1:4
 	$(PYTHON) -m hoist.checks.centroid build/gds/mirror_l.gds in/in in/out --ratio 1:8
@@ -31,6 +32,11 @@ centroids: layout
 
 signoff: layout
 	signoff run signoff/primitives.toml
+	signoff run signoff/accumulator.toml
+
+# Converter resolution from the noise bench of the last accumulator sign-off
+resolution:
+	$(PYTHON) -m hoist.loop.measured build/signoff/accumulator
 
 test:
 	$(PYTHON) -m pytest -v tests
@@ -42,7 +48,7 @@ clean:
 loop:
 	$(PYTHON) -m hoist.loop
 
-# Study runs behind the design review table, the switch sizes and the OTA topology
+# Study runs behind the design review table, the switch sizes, the OTA topology and the OTA's design
 study-review:
 	studies/run.sh review
 
@@ -51,3 +57,9 @@ study-switch:
 
 study-ota:
 	studies/run.sh ota_topology
+
+study-ota-point:
+	studies/run.sh ota_point
+
+study-ota-settle:
+	studies/run.sh ota_settle

@@ -7,6 +7,7 @@ import sys
 import jinja2
 
 from hoist import magic
+from hoist.blocks import ota
 from hoist.netlist import render
 from hoist.primitives import cap_array, diffpair, mirror, rings, tgate
 
@@ -25,6 +26,20 @@ BENCHES = {
                             "units_a": cap_array.count("m", "a"), "units_b": cap_array.count("m", "b")}),
 }
 
+# OTA benches, with the accumulator's switch and capacitor array around it in the networks
+OTA = {"cell": ota.NAME, "bias": "5u", "common_mode": 0.9, "load": "1p"}
+NETWORK = {"switch": "tgate_l", "capacitors": "cap_array_l", "points": 50}
+SWING = {"low": 0.3, "high": 1.5, "step": 0.1,
+         "shifts": [round(0.1 * level - 0.9, 1) for level in range(3, 16)]}
+BENCHES.update({
+    "ac": ("ac.sp.j2", OTA),
+    "swing": ("swing.sp.j2", {**OTA, **SWING}),
+    "loop": ("loop.sp.j2", {**OTA, **NETWORK, "start": "1k", "stop": "1g"}),
+    "offset": ("offset.sp.j2", OTA),
+    "psrr": ("psrr.sp.j2", {**OTA, "points": 50}),
+    "noise": ("noise.sp.j2", {**OTA, **NETWORK, "band_stop": "500e3", "spectrum_stop": "1meg", "sampled_start": "10k", "sampled_stop": "2g"}),
+})
+
 
 def cells():
     """Every primitive cell with its netlist"""
@@ -32,13 +47,19 @@ def cells():
         yield rings.ptap_ring(size), render("ring.spice.j2", name=f"ptap_ring_{size}", port="vss")
         yield rings.nwell_ring(size), render("ring.spice.j2", name=f"nwell_ring_{size}", port="vdd")
         yield tgate.tgate(size), render("tgate.spice.j2", name=f"tgate_{size}", **tgate.devices(size))
-        yield diffpair.diffpair(size), render("diffpair.spice.j2", name=f"diffpair_{size}",
-                                              **diffpair.devices(size))
         for kind in ("n", "p"):
             yield mirror.mirror(kind, size), render("mirror.spice.j2", name=mirror.name(kind, size),
                                                     **mirror.devices(kind, size))
         yield cap_array.cap_array(size), render("cap_array.spice.j2", name=f"cap_array_{size}",
                                                 **cap_array.devices(size))
+    for size in diffpair.SIZES:
+        yield diffpair.diffpair(size), render("diffpair.spice.j2", name=f"diffpair_{size}",
+                                              **diffpair.devices(size))
+
+
+def blocks():
+    """Every block with its netlist"""
+    yield ota.NAME, ota.netlist()
 
 
 def benches(source, target):
@@ -55,6 +76,7 @@ def benches(source, target):
 def netlists(names):
     """Print the netlists of the named cells"""
     found = {cell.name: netlist for cell, netlist in cells()}
+    found.update(blocks())
     unknown = [name for name in names if name not in found]
     if unknown:
         print(f"build: no cell named {', '.join(unknown)}", file=sys.stderr)
@@ -81,6 +103,11 @@ def main(argv=None):
         gds = magic.write(cell, out)
         (spice / f"{cell.name}.spice").write_text(netlist)
         print(f"build: {cell.name}: {gds} and {spice / cell.name}.spice")
+
+    # Block netlists
+    for name, netlist in blocks():
+        (spice / f"{name}.spice").write_text(netlist)
+        print(f"build: {name}: {spice / name}.spice")
 
     benches(args.benches, out / "benches")
     return 0

@@ -14,9 +14,10 @@ DRAINS = {"a": "da", "b": "db"}
 
 
 def netlists():
-    for size in "sml":
+    for size in diffpair.SIZES:
         yield diffpair.diffpair(size), render("diffpair.spice.j2", name=f"diffpair_{size}",
                                               **diffpair.devices(size))
+    for size in "sml":
         for kind in ("n", "p"):
             yield mirror.mirror(kind, size), render("mirror.spice.j2", name=mirror.name(kind, size),
                                                     **mirror.devices(kind, size))
@@ -72,7 +73,7 @@ def test_gate_without_a_free_column_is_refused():
         matched_row("n", 2000, 1000, gates, ["s", "s", "da", "s", "s"], {"a": "ga"})
 
 
-@pytest.mark.parametrize("size, fingers", [("s", 2), ("m", 4), ("l", 8)])
+@pytest.mark.parametrize("size, fingers", [("s", 2), ("m", 4), ("l", 8), ("xl", 24)])
 def test_pair_has_its_fingers_a_side_and_off_dummies(size, fingers):
     print(f"matched: diffpair_{size} has {fingers} fingers a side of 5/2 um and dummies off on vss")
     netlist = render("diffpair.spice.j2", name=f"diffpair_{size}", **diffpair.devices(size))
@@ -83,6 +84,16 @@ def test_pair_has_its_fingers_a_side_and_off_dummies(size, fingers):
     assert all(d[1] == "db" and d[3] == "s" for d in sides["gb"])
     assert len(sides["vss"]) == 2 * diffpair.SIZES[size][1]
     assert all(d[6:] == ["w=5.0", "l=2.0"] for d in devices)
+
+
+def test_diffpair_xl_rows_hold_24_fingers_a_side():
+    print("matched: diffpair_xl draws ABBA, BAAB and ABBA of four-finger units, 24 fingers a side")
+    found = [gates for gates, _ in diffpair.rows("xl")]
+    assert len(found) == 3
+    for gates, pattern in zip(found, ["abba", "baab", "abba"]):
+        assert gates == [None] + [key for key in pattern for _ in range(4)] + [None]
+    keys = [key for gates in found for key in gates]
+    assert keys.count("a") == keys.count("b") == 24
 
 
 @pytest.mark.parametrize("kind", ["n", "p"])

@@ -10,8 +10,9 @@ SIZES = {
     "s": (1, 1, 5000, 2000),
     "m": (2, 1, 5000, 2000),
     "l": (2, 2, 5000, 2000),
+    "xl": (4, 3, 5000, 2000),
 }
-PATTERNS = ("abba", "baab")
+PATTERNS = ("abba", "baab", "abba")
 GATES = {"a": "ga", "b": "gb"}
 DRAINS = {"a": "da", "b": "db"}
 PORTS = ("da", "db", "ga", "gb", "s", "vss")
@@ -58,7 +59,7 @@ def diffpair(size):
         y = box.y1 + dy + ROW_SPACING
     inner = cell.bbox()
 
-    # Guard ring, wider at the sides where two rows join on metal 3
+    # Guard ring, wider at the sides where the rows join on metal 3
     side = 3 * JOIN_PITCH if count > 1 else 0
     margin = r.RING_CLEARANCE + r.TAP_BAND
     outline = Box(inner.x0 - margin - side, inner.y0 - margin, inner.x1 + margin + side, inner.y1 + margin)

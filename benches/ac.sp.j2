@@ -1,0 +1,21 @@
+* AC bench: open-loop gain of {{ cell }} at an output of {{ common_mode }} V with the {{ load }} load
+
+* Supply, bias and input
+vsupply vdd 0 {vdd}
+ibias vdd bias {{ bias }}
+vin inp 0 dc {{ common_mode }} ac 1
+
+* Servo that holds the output at the input level, open above a few microhertz
+xdut vdd 0 bias inp inn out {{ cell }}
+lservo out inn 1g
+cservo inn 0 1
+cload out 0 {{ load }}
+
+.control
+set num_threads=1
+op
+ac lin 1 1 1
+let gain_db = db(v(out))
+print gain_db
+.endc
+.end

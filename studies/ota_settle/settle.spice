@@ -1,0 +1,1 @@
+../ota_topology/settle.spice

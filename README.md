@@ -4,14 +4,14 @@ HOIST, the High-Order Incremental Stage Toolkit, is a library of layout primitiv
 
 ## Primitives
 
-Each primitive comes in three sizes, named after the primitive and the size, such as tgate_s, tgate_m and tgate_l. Every transistor and every capacitor array sits inside its own guard ring, so each cell is clean on its own. Every port is labelled on metal in the top cell.
+Each primitive comes in three sizes, named after the primitive and the size, such as tgate_s, tgate_m and tgate_l. The diffpair also comes in a fourth size, xl. Every transistor and every capacitor array sits inside its own guard ring, so each cell is clean on its own. Every port is labelled on metal in the top cell.
 
 | cell | what it draws | ports | size s | size m | size l |
 |---|---|---|---|---|---|
 | ptap_ring | closed ring of p-tap, local interconnect and metal 1 | vss | 4 by 3 um | 8 by 6 um | 16 by 10 um |
 | nwell_ring | closed ring of n-tap, local interconnect and metal 1 in an n-well | vdd | 4 by 3 um | 8 by 6 um | 16 by 10 um |
 | tgate | nfet in a p-tap ring beside a pfet in an n-well ring, in parallel | a, b, en, en_b, vdd, vss | 1 by 2 um and 2 by 2 um | 3 by 4 um and 10 by 2 um | 6 by 4 um and 19 by 2 um |
-| diffpair | ABBA common-centroid nfet pair with a shared source and dummies, in a p-tap ring | da, db, ga, gb, s, vss | 2 fingers a side | 4 fingers a side | 8 fingers a side, ABBA over BAAB |
+| diffpair | ABBA common-centroid nfet pair with a shared source and dummies, in a p-tap ring, and in size xl the OTA's input pair of 24 fingers a side in three rows, ABBA, BAAB and ABBA | da, db, ga, gb, s, vss | 2 fingers a side | 4 fingers a side | 8 fingers a side, ABBA over BAAB |
 | mirror | interdigitated nfet mirror with dummies, in a p-tap ring | in, out, vss | 1:1 | 1:4 | 1:8 |
 | mirror_p | interdigitated pfet mirror with dummies, in an n-well ring | in, out, vdd | 1:1 | 1:4 | 1:8 |
 | cap_array | common-centroid array of MiM units in two groups, inside a ring of dummy units and a p-tap ring | ta, ba, tb, bb, vss | 2 by 2 units, 2 and 2 | 4 by 4 units, 4 and 8 | 6 by 6 units, 8 and 16 |
@@ -28,9 +28,9 @@ The ports of a tgate are these.
 | vdd | n-tap ring and n-well, the body of the pfet |
 | vss | p-tap ring, the body of the nfet |
 
-Every diffpair finger is 5 um wide and 2 um long, so diffpair_m holds 20/2 um a side, the four times the gate area that the OTA's noise needs. The pair is drawn as two-finger units around their drains, except diffpair_s, whose single fingers put da at both ends of the row and db in the middle. The nfet mirror units are two fingers of 2/1 um, the pfet mirror units two fingers of 5/2 um, and the reference sits in the middle of the row, as in ROOR, OOROO and OOOOROOOO. Cells of the pfet mirror are named mirror_p_s, mirror_p_m and mirror_p_l.
+Every diffpair finger is 5 um wide and 2 um long, so diffpair_m holds 20/2 um a side, the four times the gate area that the OTA's noise needs. The pair is drawn as two-finger units around their drains, except diffpair_s, whose single fingers put da at both ends of the row and db in the middle. diffpair_xl is the OTA's input pair. It holds 24 fingers a side, 120/2 um, as four-finger units in three rows, ABBA, BAAB and ABBA. The nfet mirror units are two fingers of 2/1 um, the pfet mirror units two fingers of 5/2 um, and the reference sits in the middle of the row, as in ROOR, OOROO and OOOOROOOO. Cells of the pfet mirror are named mirror_p_s, mirror_p_m and mirror_p_l.
 
-A matched row has one dummy finger at each end. A dummy's gate goes through a poly contact below the row and local interconnect to the ring, so it is held off on the ring's rail. The fingers of the first device join a poly bar above the row, those of the second a bar below it, and each bar is reached on metal 2 at a free column. Sources run down to a metal 1 bar and drains up to one metal 2 line each, and every metal 2 line crosses the whole cell, so you reach the ports at either edge. In a mirror the gate bar meets the reference drains through mcon, and the source bar is joined to the ring along its length, so the rail reaches every source with the same drop. In diffpair_l the two rows are joined by metal 3 straps at the sides, ga and da on the left and gb and db on the right, and the source bars by a metal 1 strap on the left.
+A matched row has one dummy finger at each end. A dummy's gate goes through a poly contact below the row and local interconnect to the ring, so it is held off on the ring's rail. The fingers of the first device join a poly bar above the row, those of the second a bar below it, and each bar is reached on metal 2 at a free column. Sources run down to a metal 1 bar and drains up to one metal 2 line each, and every metal 2 line crosses the whole cell, so you reach the ports at either edge. In a mirror the gate bar meets the reference drains through mcon, and the source bar is joined to the ring along its length, so the rail reaches every source with the same drop. In diffpair_l and diffpair_xl the rows are joined by metal 3 straps at the sides, ga and da on the left and gb and db on the right, and the source bars by a metal 1 strap on the left.
 
 | port | cell | use |
 |---|---|---|
@@ -67,6 +67,8 @@ The areas below are the extents of the drawn layers, implants included, as `sign
 | mirror_p | 216.4 um2 | 256.0 um2 | 414.4 um2 |
 | cap_array | 1685.3 um2 | 3586.3 um2 | 6194.0 um2 |
 
+diffpair_xl covers 1232.8 um2, as `signoff run signoff/primitives.toml --only drc,lvs,pex` reports it.
+
 The large switch is sized at ss_cold, where a switch passing about 0.94 V is weakest. There one nfet finger conducts 0.94 uS per um of width at 2 um and 1.13 uS per um at 4 um, while a pfet finger conducts 1.09 uS per um at 2 um and 0.86 uS per um at 4 um. Hence tgate_l pairs 4 um nfet fingers with 2 um pfet fingers. `make study-switch` prints these figures for widths of 2 to 5 um.
 
 ## Building and testing
@@ -79,19 +81,22 @@ make
 make test
 ```
 
-`make` builds every layout, netlist and bench from source into build/, runs the project's ring check on every GDS and its centroid check on every matched cell, and then runs `signoff run signoff/primitives.toml` whole. `make test` runs the tests with pytest. Nothing under build/ is committed.
+`make` builds every layout, netlist and bench from source into build/, runs the project's ring check on every GDS and its centroid check on every matched cell, runs `signoff run signoff/primitives.toml` and `signoff run signoff/accumulator.toml` whole, and prints the converter's resolution from the measured OTA noise. `make test` runs the tests with pytest. Nothing under build/ is committed.
 
 | command | what it does |
 |---|---|
 | `make layout` | writes build/mag, build/gds, build/spice and build/benches |
 | `make rings` | builds, then runs the ring check on every GDS |
 | `make centroids` | builds, then runs the centroid check on every pair, mirror and capacitor array |
-| `make signoff` | builds, then runs the sign-off of the primitive library |
+| `make signoff` | builds, then runs the sign-off of the primitive library and of the first accumulator |
+| `make resolution` | prints the converter's resolution from the noise bench of the last accumulator sign-off |
 | `make test` | runs the tests |
 | `make loop` | prints the tables of the loop model |
 | `make study-review` | runs the stand-in decks behind the design review table |
 | `make study-switch` | prints the conductance of one switch finger at ss_cold for several widths |
 | `make study-ota` | runs the OTA topology study, both candidates with both capacitor sizes, and prints every figure |
+| `make study-ota-point` | prints the OTA's operating point, capacitances and open-loop response at the five corners |
+| `make study-ota-settle` | runs the topology study's settle deck on the OTA in the integration stage at the five corners |
 
 ## The ring check
 
@@ -160,6 +165,21 @@ The ratio errors come from `signoff run signoff/primitives.toml`, and the capaci
 | ring_open | removes the right-hand segment of every guard ring | the ring check |
 | well_cut | cuts the n-well to p-tap spacing in every tgate to 0.05 um | drc |
 
+## The OTA
+
+The cell ota is the two-stage Miller OTA of the first accumulator, topology A of the OTA topology study. Its input pair is diffpair_xl and its load mirror_p_s, and a replica-biased nulling nfet sits in series with 16 MiM units of Cc. One nfet diode fed by 5 uA at ibias sets every NMOS current, 15 uA in the tail and 60 uA in the second stage. hoist/blocks/ota.py holds its sizes and writes build/spice/ota.spice with the subcircuits of the two library cells before it. Its layout is not drawn yet.
+
+| port | use |
+|---|---|
+| vdd, vss | analog rail and ground |
+| ibias | 5 uA reference current, sunk by an nfet diode |
+| inp, inn | non-inverting and inverting inputs |
+| out | output |
+
+signoff/accumulator.toml holds the OTA to the rows of the specification with six benches, ac, swing, loop, offset, psrr and noise, rendered from benches/ like the library's. The loop and noise benches build the reset, hold and integration networks of the accumulator with tgate_l switches and cap_array_l, which the configuration takes on their RC extraction. The row noise_4k is the project's own stretch row on the noise of the band of N = 128. The planted fault miller_half halves Cc and must fail the phase_margin row.
+
+In `signoff run signoff/accumulator.toml` the OTA meets dc_gain, phase_margin and swing_gain on its schematic at all five corners, with a least gain of 78.5 dB, a least phase margin of 64.2 deg at ff_cold and a least gain from 0.3 V to 1.5 V of 66.6 dB at ss_hot. The stretch rows offset, noise and noise_4k are met, and psrr misses 40 dB by 14 to 20 dB at 1 MHz. The resolution report of that run gives 14.04 bits at N = 128 and 13.32 bits at N = 64 at ff_hot. The guide OTA in doc/ gives the circuit, the operating point with its hand figures, every bench figure at each corner and the sizing steps.
+
 ## Loop model
 
 The package hoist.loop models the converters of "Digital Assisted High-Order Multi-Bit Analog to Digital Ramp Converters" in numpy, each rebuilt from the paper's equations and description. Run it with `python -m hoist.loop` or `make loop`. It prints the resolution from equations (3), (5) and (6) with the kT/C noise of Cs, the roots and stability flag of each loop, the range of DC inputs each loop converts, and the largest swing of every accumulator against the first-order loop and against the paper's figures.
@@ -168,7 +188,7 @@ In that run the target converter, the second-order loop with two 3-bit flashes, 
 
 ## Design review
 
-The Design review table in doc/ follows every finding of the design review to its fix and to the test or run that covers it, and names the pending row of each test not written yet. Two cases of a second review were run on a stand-in Miller OTA in studies/review, and both held. The OTA topology study in studies/ota_topology then sized two candidates for the OTA, plain Miller compensation (A) and Cc returned to the source of an NMOS cascode (C), and measured both in the integration stage with the library's switches and capacitor arrays. Its guide, OTA topology study in doc/, gives every figure side by side and takes A with Cs of 1.0 pF, the only candidate whose converter noise at N = 128 stays inside 14 bits at 125 C. A's supply rejection stays in signoff/pending as a miss.
+The Design review table in doc/ follows every finding of the design review to its fix and to the test or run that covers it, and names the pending row of each test not written yet. Two cases of a second review were run on a stand-in Miller OTA in studies/review, and both held. The OTA topology study in studies/ota_topology then sized two candidates for the OTA, plain Miller compensation (A) and Cc returned to the source of an NMOS cascode (C), and measured both in the integration stage with the library's switches and capacitor arrays. Its guide, OTA topology study in doc/, gives every figure side by side and takes A with Cs of 1.0 pF, the only candidate whose converter noise at N = 128 stays inside 14 bits at 125 C. The OTA is designed from A, and its supply rejection stays in signoff/pending as a miss.
 
 ## Open items
 
