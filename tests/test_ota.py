@@ -39,8 +39,7 @@ def test_ota_holds_only_kit_devices_and_library_cells():
     for line in found["ota"]:
         words = line.split()
         assert words[0][0] == "x", line
-        model = next(word for word in words[1:] if not re.fullmatch(r"[a-z0-9_]+", word) or word in KIT
-                     or word in ota.cells())
+        model = [word for word in words if "=" not in word][-1]
         assert model in KIT | set(ota.cells()), line
         assert " m=" not in line
 
