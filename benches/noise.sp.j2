@@ -56,8 +56,8 @@ let psd = inoise_spectrum ^ 2
 let bands = vector(3)
 let stops = vector(3)
 let stops[0] = {{ band_stop }}
-let stops[1] = 4e3
-let stops[2] = 8e3
+let stops[1] = {{ band_128 }}
+let stops[2] = {{ band_64 }}
 let band = 0
 while band < 3
   let stop = stops[band]

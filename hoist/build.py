@@ -29,15 +29,18 @@ BENCHES = {
 # OTA benches, with the accumulator's switch and capacitor array around it in the networks
 OTA = {"cell": ota.NAME, "bias": "5u", "common_mode": 0.9, "load": "1p"}
 NETWORK = {"switch": "tgate_l", "capacitors": "cap_array_l", "points": 50}
-SWING = {"low": 0.3, "high": 1.5, "step": 0.1,
-         "shifts": [round(0.1 * level - 0.9, 1) for level in range(3, 16)]}
+SWING = {"low": 0.3, "high": 1.5, "step": 0.1}
+SWING["shifts"] = [round(SWING["low"] + index * SWING["step"] - OTA["common_mode"], 1)
+                   for index in range(round((SWING["high"] - SWING["low"]) / SWING["step"]) + 1)]
+NOISE = {"band_stop": "500e3", "band_128": "4e3", "band_64": "8e3", "spectrum_stop": "1meg",
+         "sampled_start": "10k", "sampled_stop": "2g"}
 BENCHES.update({
     "ac": ("ac.sp.j2", OTA),
     "swing": ("swing.sp.j2", {**OTA, **SWING}),
     "loop": ("loop.sp.j2", {**OTA, **NETWORK, "start": "1k", "stop": "1g"}),
     "offset": ("offset.sp.j2", OTA),
     "psrr": ("psrr.sp.j2", {**OTA, "points": 50}),
-    "noise": ("noise.sp.j2", {**OTA, **NETWORK, "band_stop": "500e3", "spectrum_stop": "1meg", "sampled_start": "10k", "sampled_stop": "2g"}),
+    "noise": ("noise.sp.j2", {**OTA, **NETWORK, **NOISE}),
 })
 
 
