@@ -8,6 +8,7 @@ import subprocess
 
 import pytest
 
+from cases.study_runs import figures, run_study
 from hoist.blocks import ota
 from hoist.build import BENCHES, benches
 
@@ -71,7 +72,7 @@ def test_ota_bench_takes_every_level_from_the_corner_supply(tmp_path, bench):
     supplies = [line.split() for line in deck.splitlines() if line.startswith("vsupply")]
     assert supplies and all(words[3] in ("{vdd}", "dc") for words in supplies)
     assert all("{vdd}" in words for words in supplies)
-    assert not re.search(r"\b1\.[6-9]\d*\b|\b1\.8\b", deck)
+    assert not re.search(r"\b1\.[6-9]\d*\b", deck)
 
     # Phase pins of each integration network
     for line in deck.splitlines():
@@ -102,10 +103,9 @@ def point(tmp_path_factory):
     out = tmp_path_factory.mktemp("point")
     shutil.copytree(ROOT / "studies" / "ota_point", out / "ota_point")
     (out / "ota_point" / "decks").write_text(f"point tt {POINT_FIGURES}\n")
-    result = subprocess.run(["bash", str(ROOT / "studies" / "run.sh"), str(out / "ota_point"), str(out / "run")],
-                            cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return {name: float(value) for name, value in re.findall(r"^([a-z0-9_]+) += +(\S+)$", result.stdout, re.M)}
+    code, text = run_study(out / "ota_point", out / "run")
+    assert code == 0, text
+    return figures(text)
 
 
 def test_point_deck_visits_every_finger_of_the_pair_and_load():

@@ -155,6 +155,14 @@ BROKEN = {
 }
 
 
+@pytest.mark.parametrize("bench", ["ac", "swing", "offset", "psrr", "noise"])
+def test_bench_without_an_ota_prints_no_figure(tmp_path, bench):
+    print(f"{bench} bench: no OTA gives an error and no figure")
+    found, output = run_bench(tmp_path, bench, 1.8, network(), check=False)
+    assert "unknown subckt" in output
+    assert found == {}, output
+
+
 @pytest.mark.parametrize("broken", ["missing", "unparsed", "ignored"])
 def test_loop_bench_without_a_sound_ota_prints_no_margin(tmp_path, broken):
     description, extra, error = BROKEN[broken]

@@ -2,19 +2,18 @@
 
 import math
 import pathlib
-import re
 import shutil
 import subprocess
 
 import pytest
 
+from cases.study_runs import figures, run_study
 from cases.switch_bench import run_switch_bench
 from hoist.loop import resolution
 from hoist.netlist import render
 from hoist.primitives import tgate
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-RUNNER = ROOT / "studies" / "run.sh"
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 CHOSEN = "a_one"
 TOPOLOGY_FIGURES = (
@@ -25,16 +24,6 @@ TOPOLOGY_FIGURES = (
 ).split()
 SETTLE_FIGURES = ["settle_ns", "settle_flat_ns", "droop_uv_per_us"]
 BOLTZMANN = 1.380649e-23
-
-
-def run_study(study, out):
-    result = subprocess.run(["bash", str(RUNNER), str(study), str(out)], cwd=ROOT,
-                            capture_output=True, text=True, timeout=300)
-    return result.returncode, result.stdout + result.stderr
-
-
-def figures(text):
-    return {name: float(value) for name, value in re.findall(r"^([a-z0-9_]+) += +(\S+)$", text, re.M)}
 
 
 @pytest.fixture(scope="module")
