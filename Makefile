@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all layout rings centroids signoff resolution test clean loop study-review study-switch study-ota study-ota-point study-ota-settle
+.PHONY: all layout rings centroids signoff ota-schematic resolution test clean loop study-review study-switch study-ota study-ota-point study-ota-settle
 
 all: layout rings centroids signoff resolution
 
@@ -14,7 +14,7 @@ layout:
 rings: layout
 	$(PYTHON) -m hoist.checks.ring build/gds/*.gds
 
-# Own centroid check on every matched cell, sides as GATE/DRAIN or TOP/BOTTOM
+# Own centroid check on every matched cell and on the OTA's pair and load, sides as GATE/DRAIN or TOP/BOTTOM
 centroids: layout
 	$(PYTHON) -m hoist.checks.centroid build/gds/diffpair_s.gds ga/da gb/db
 	$(PYTHON) -m hoist.checks.centroid build/gds/diffpair_m.gds ga/da gb/db
@@ -29,10 +29,16 @@ centroids: layout
 	$(PYTHON) -m hoist.checks.centroid build/gds/cap_array_s.gds ta/ba tb/bb --kind mim
 	$(PYTHON) -m hoist.checks.centroid build/gds/cap_array_m.gds ta/ba tb/bb --kind mim --ratio 1:2
 	$(PYTHON) -m hoist.checks.centroid build/gds/cap_array_l.gds ta/ba tb/bb --kind mim --ratio 1:2
+	$(PYTHON) -m hoist.checks.centroid build/gds/ota.gds inn/d1 inp/n1
+	$(PYTHON) -m hoist.checks.centroid build/gds/ota.gds d1/d1 d1/n1
 
 signoff: layout
 	signoff run signoff/primitives.toml
 	signoff run signoff/accumulator.toml
+
+# Every OTA bench with the OTA on its schematic and the networks on their extraction
+ota-schematic: layout
+	signoff sim signoff/accumulator.toml ac swing loop offset psrr noise -D ota_layout= --out build/signoff/ota_schematic
 
 # Converter resolution from the noise bench of the last accumulator sign-off
 resolution:

@@ -29,6 +29,9 @@ iprobe_integrate 0 out_integrate dc 0 ac 0
 cload_integrate out_integrate 0 {{ load }}
 rdc_integrate sum_integrate out_integrate 10g
 
+* Solve with KLU, which is faster on the extracted OTA
+.option klu
+
 .control
 set num_threads=1
 

@@ -26,6 +26,7 @@ xmeasure_cs sense_cs drive_cs free_top free_bottom 0 {{ capacitors }}
 rfree_top free_top 0 1
 rfree_bottom free_bottom 0 1
 
+* Keep the default solver, since ngspice runs no noise analysis under KLU
 .control
 set num_threads=1
 

@@ -6,6 +6,9 @@ vin inp 0 dc {{ common_mode }}
 xdut vdd 0 bias inp out out {{ cell }}
 cload out 0 {{ load }}
 
+* Solve with KLU, which is faster on the extracted OTA
+.option klu
+
 .control
 set num_threads=1
 op

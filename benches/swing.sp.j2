@@ -12,6 +12,9 @@ lservo servo inn 1g
 cservo inn 0 1
 cload out 0 {{ load }}
 
+* Solve with KLU, which is faster on the extracted OTA
+.option klu
+
 .control
 set num_threads=1
 

@@ -39,7 +39,7 @@ Findings of the first review
      - Phase margin budgeted without C1, the switches and the hold and reset networks was 52 deg in integration and 43 deg in hold.
      - high
      - A 10 uA tail, a nulling transistor from the start, and a loop bench over all three networks.
-     - The loop bench of ``signoff run signoff/accumulator.toml`` probes the loop gain in the reset, hold and integration networks, built with the OTA, tgate_l and cap_array_l on their RC extraction and the 1 pF load. The OTA's replica-biased nulling nfet and 16 units of Cc give a least margin of 64.2 deg at ff_cold on the schematic, in the reset network. The planted fault miller_half is caught there at 32.9 deg. The row stays open until the OTA is laid out (accumulator:spec:phase_margin).
+     - The loop bench of ``signoff run signoff/accumulator.toml`` probes the loop gain in the reset, hold and integration networks, built with the OTA, tgate_l and cap_array_l on their RC extraction and the 1 pF load. The OTA's replica-biased nulling nfet and 16 units of Cc give a least margin of 59.96 deg at ff_cold on the OTA's RC extraction, in the reset network, and 64.22 deg on its schematic (``make ota-schematic``). The planted fault miller_half, which halves Cc in the layout and the netlist, is caught there at 28.3 deg on the extraction. The row phase_margin is met at all five corners.
    * - R6
      - A quarter-width tail still settled inside 400 ns with a 20 uA tail.
      - high
@@ -49,7 +49,7 @@ Findings of the first review
      - kT/C alone is 18.5 uV, but the OTA adds about 33 uV, so N = 64 gives about 13 bits.
      - medium
      - The plan states 13 bits at N = 64. R11 below shows that N = 128 alone is not enough either.
-     - The loop model prints the resolution at N = 32, 64 and 128 with the kT/C of Cs at 27 C and 125 C (``python -m hoist.loop``). The noise bench of ``signoff run signoff/accumulator.toml`` measures the OTA at every corner, and ``make resolution`` reads its figures at tt, ss_hot and ff_hot. At ff_hot the converter reaches 13.32 bits at N = 64 and 14.04 bits at N = 128 (the section Noise and the converter's resolution of OTA). The stretch row noise reads at most 22.4 uV from 1 Hz to 500 kHz, against 30 uV.
+     - The loop model prints the resolution at N = 32, 64 and 128 with the kT/C of Cs at 27 C and 125 C (``python -m hoist.loop``). The noise bench of ``signoff run signoff/accumulator.toml`` measures the OTA at every corner, and ``make resolution`` reads its figures at tt, ss_hot and ff_hot. At ff_hot the converter reaches 13.32 bits at N = 64 and 14.04 bits at N = 128 on the OTA's RC extraction (the section Noise and the converter's resolution of OTA). The stretch row noise reads at most 22.9 uV from 1 Hz to 500 kHz, against 30 uV.
    * - R8
      - An input at the end of the DAC span overloads the second accumulator within about three cycles.
      - medium
@@ -84,17 +84,17 @@ Both cases were run on a stand-in, a plain two-stage Miller OTA at the plan's fi
      - N = 128 does not reach 14 bits with the plan's OTA. Its noise is flicker noise, so halving the band only takes it from 34.4 uV (1 Hz to 8 kHz) to 32.0 uV (1 Hz to 4 kHz). With the 13 uV of kT/C at N = 128 the total is 34.5 uV against the 21 uV of LSB/sqrt(12) at 14 bits.
      - high
      - The OTA's noise budget for 14 bits at N = 128 is about 16 uV from 1 Hz to 4 kHz. Four times the area of the pair and the mirror at the same W/L gave 16.3 uV on the stand-in, which with kT/C is 20.8 uV and leaves no margin. The OTA must meet the budget by device area or by chopping, and its compensation must be redone for the larger gates.
-     - The noise bench's vn_4k_uv, held by the project's stretch row noise_4k at 12.1 uV, the share of the band at ff_hot that the OTA topology study left. The OTA, with a 120/2 pair and a 20/2 mirror, reads 7.3 uV to 9.3 uV at the five corners in ``signoff run signoff/accumulator.toml``, its compensation redone at that area (R15).
+     - The noise bench's vn_4k_uv, held by the project's stretch row noise_4k at 12.1 uV, the share of the band at ff_hot that the OTA topology study left. The OTA, with a 120/2 pair and a 20/2 mirror, reads 7.3 uV to 9.4 uV at the five corners on its RC extraction in ``signoff run signoff/accumulator.toml``, its compensation redone at that area (R15).
    * - R12
      - The plain Miller OTA rejects supply ripple by only 23.4 dB at 1 MHz in unity gain (43.4 dB at 100 kHz), against the 40 dB of the psrr row. Cc joins the output to the gate of a device whose source is vdd, and the first stage must supply the current that flows through it.
      - medium
      - Return Cc to a low-impedance node referred to ground, such as the source of an NMOS cascode in the first stage, and redo the headroom and phase-margin budgets for it. A sketch of this fix at the same currents, which is not kept here, found no setting of Cc and Rz with a stable loop gain, since its cascode's gm was no larger than gm1. The design must give the cascode about three times gm1 without raising the noise.
-     - The OTA topology study compared A with C and took A for its noise (``make study-ota``). The psrr bench of the OTA reads 20.0 dB to 26.0 dB at 1 MHz over the five corners in ``signoff run signoff/accumulator.toml``, and the hand figure gm1 / (2 pi f Cc) gives 23.5 dB at tt against 23.3 dB. Listed as hoist:miss:psrr_plain_miller.
+     - The OTA topology study compared A with C and took A for its noise (``make study-ota``). The psrr bench of the OTA reads 19.0 dB to 25.0 dB at 1 MHz over the five corners on its RC extraction in ``signoff run signoff/accumulator.toml``, and the hand figure gm1 / (2 pi f Cc) gives 23.5 dB at tt against 23.2 dB on the schematic (``make ota-schematic``). Listed as hoist:miss:psrr_plain_miller.
 
 Findings of the review of the OTA section
 -----------------------------------------
 
-The rewritten OTA section went to one more reader, who simulated a stand-in at four times the gate area of the pair and the mirror. Those runs are the review's and are not kept here. The OTA and its benches now cover each row on the schematic, and each row says what stays open until the OTA is laid out.
+The rewritten OTA section went to one more reader, who simulated a stand-in at four times the gate area of the pair and the mirror. Those runs are the review's and are not kept here. The OTA and its benches now cover each row on the RC extraction of the OTA's layout.
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +119,7 @@ The rewritten OTA section went to one more reader, who simulated a stand-in at f
      - Four times the gate area moves the mirror pole from about 109 MHz to 28 MHz, and the reset network then has 51.3 to 54.0 deg with Cc = 1 pF.
      - medium
      - Cc is redone at the final area, with the mirror pole and the reset network in the budget.
-     - The OTA's Cc is 16 units at the final gate area of a 120/2 pair and a 20/2 mirror. The loop bench gives a least margin of 64.2 deg at ff_cold in the reset network, 69.2 deg to 79.6 deg at the other corners (``signoff run signoff/accumulator.toml``), and the mirror pole lies at 31.6 to 42.4 MHz by hand from the run of ``make study-ota-point``. The row stays open until the OTA is laid out (accumulator:spec:phase_margin). tail_quarter waits for the settle bench (hoist:fault:tail_quarter).
+     - The OTA's Cc is 16 units at the final gate area of a 120/2 pair and a 20/2 mirror. On the OTA's RC extraction the loop bench gives a least margin of 59.96 deg at ff_cold in the reset network and 63.66 deg to 76.55 deg at the other corners (``signoff run signoff/accumulator.toml``), 2.25 to 5.59 deg below the schematic (``make ota-schematic``). The mirror pole lies at 31.6 to 42.4 MHz by hand from the run of ``make study-ota-point``. tail_quarter waits for the settle bench (hoist:fault:tail_quarter).
    * - R16
      - Topology C's cascode needs its own 15 uA, which costs headroom through the mirror or noise through sinks at its source.
      - medium

@@ -3,7 +3,7 @@ OTA
 
 The OTA of the first accumulator is a two-stage Miller amplifier, topology A of the OTA topology study. An NMOS input pair drives a PMOS mirror, a PMOS common-source stage drives the output, and Cc returns from the output to the gate of that stage through a nulling nfet. The gate of the nulling nfet comes from a replica of the second stage, so that its resistance follows 1/gm6 over the corners. One NMOS diode fed by 5 uA at ibias is the root of every NMOS current. The OTA works in the integration stage with Cs of 1.0 pF and Cf of 2.0 pF (cap_array_l), the choice of the topology study.
 
-The cell is the netlist ota, written by ``python -m hoist.build`` into build/spice/ota.spice from hoist/blocks/ota.py and hoist/templates/ota.spice.j2. Its layout is not drawn yet, so every row below is held on the schematic.
+The cell ota is drawn and written by ``python -m hoist.build`` from hoist/blocks/ota.py, the layout into build/gds/ota.gds and the netlist into build/spice/ota.spice through hoist/templates/ota.spice.j2. Every row below is held on the Magic RC extraction of that layout.
 
 Ports
 -----
@@ -31,7 +31,7 @@ Ports
 Circuit
 -------
 
-The input pair is the library cell diffpair_xl, 24 fingers of 5/2 um a side in three rows. Its load is the library cell mirror_p_s, four fingers of 5/2 um a side. The other devices are single kit devices, drawn later as matched rows. The currents are from the operating point at tt (see Operating point).
+The input pair is the library cell diffpair_xl, 24 fingers of 5/2 um a side in three rows. Its load is the library cell mirror_p_s, four fingers of 5/2 um a side. The other devices are single kit devices in the netlist, drawn as fingers of matched rows (see Layout). The currents are from the operating point at tt (see Operating point).
 
 .. list-table::
    :header-rows: 1
@@ -59,11 +59,11 @@ The input pair is the library cell diffpair_xl, 24 fingers of 5/2 um a side in t
      - tail, 1:3 from xmb
    * - xm6
      - pfet 64/0.5
-     - 67.9 uA
+     - 67.8 uA
      - second stage
    * - xm7
      - nfet 48/2
-     - 67.9 uA
+     - 67.8 uA
      - second-stage sink, 1:12 from xmb
    * - xmc
      - nfet 15/15
@@ -88,7 +88,7 @@ The input pair is the library cell diffpair_xl, 24 fingers of 5/2 um a side in t
 
 The gate of xmz sits one nfet diode above the replica of the second stage's gate level, so xmz sees the overdrive of the diode xmr at every corner, and its resistance moves with 1/gm6. The gate capacitance xmc holds the bias line, which keeps the bias diode's noise out of the sink, whose current is twelve times the diode's. It has no series resistor, because the topology study found that a filtered bias line recovers slowly after each output step.
 
-The tail carries 15 uA and the second stage 60 uA by design. The tail and sink read 16.0 uA and 67.9 uA at tt, because their drains sit at 0.30 V and 0.90 V against the diode's 0.70 V.
+The tail carries 15 uA and the second stage 60 uA by design. The tail and sink read 16.0 uA and 67.8 uA at tt, because their drains sit at 0.30 V and 0.90 V against the diode's 0.70 V.
 
 Operating point
 ---------------
@@ -129,7 +129,7 @@ You print the operating point with ``make study-ota-point``, which runs studies/
      - 107.2
      - 75.0
    * - second-stage current (uA)
-     - 67.9
+     - 67.8
      - 70.7
      - 67.8
      - 67.3
@@ -148,9 +148,9 @@ You print the operating point with ``make study-ota-point``, which runs studies/
      - 11.0
    * - tail current (uA)
      - 16.0
-     - 16.3
+     - 16.2
      - 16.1
-     - 15.8
+     - 15.7
      - 15.6
    * - pair margin (V)
      - 0.291
@@ -189,11 +189,11 @@ You print the operating point with ``make study-ota-point``, which runs studies/
      - 0.96
      - 1.40
    * - C1 (pF)
-     - 0.345
-     - 0.374
-     - 0.326
-     - 0.357
-     - 0.316
+     - 0.351
+     - 0.381
+     - 0.332
+     - 0.363
+     - 0.322
    * - mirror node (pF)
      - 0.393
      - 0.433
@@ -266,49 +266,128 @@ Each hand figure below uses the simulated small-signal values of the same run. T
      - 20.5
      - 20.1
    * - second pole (MHz)
-     - 91.9
-     - 
-     - 78.7
-     - 
-     - 105.8
-     - 
+     - 91.3
+     -
+     - 78.2
+     -
+     - 105.1
+     -
    * - nulling zero (MHz)
      - 38.1
-     - 
-     - 23.3
-     - 
+     -
+     - 23.2
+     -
      - 54.6
-     - 
+     -
    * - pole of Rz and C1 (MHz)
-     - 142.7
-     - 
-     - 111.6
-     - 
-     - 168.5
-     - 
+     - 140.1
+     -
+     - 109.4
+     -
+     - 165.7
+     -
    * - mirror pole (MHz)
      - 36.9
-     - 
+     -
      - 31.6
-     - 
+     -
      - 42.4
-     - 
+     -
    * - open-loop phase at unity gain (deg)
-     - -94.4
-     - -100.2
-     - -87.6
+     - -94.5
+     - -100.1
+     - -87.8
      - -92.3
-     - -99.4
+     - -99.5
      - -106.5
    * - slew rate, tail current over Cc (V/us)
      - 8.0
-     - 
+     -
      - 7.0
-     - 
+     -
      - 9.1
-     - 
+     -
 
-The run does not separate the poles and the zero, so they are compared through the phase at the unity-gain frequency, which the hand sum puts 4.7 to 7.1 deg above the run. The tests in tests/test_ota.py hold the stage gains within 0.5 dB, the dominant pole within 10 %, the unity-gain frequency within 5 % and the phase within 8 deg at tt. ss_hot is the corner of the least gain and ff_cold that of the least phase margin.
+The run does not separate the poles and the zero, so they are compared through the phase at the unity-gain frequency, which the hand sum puts 4.5 to 6.9 deg above the run. The tests in tests/test_ota.py hold the stage gains within 0.5 dB, the dominant pole within 10 %, the unity-gain frequency within 5 % and the phase within 8 deg at tt. ss_hot is the corner of the least gain and ff_cold that of the least phase margin.
+
+Layout
+------
+
+The layout places the library cells diffpair_xl and mirror_p_s as subcells and draws every other device as fingers of matched rows, stacked in guard rings by hoist/blocks/rows.py. The pair and its load share one vertical axis at x = 20.935 um. Cc sits above the first stage, the second stage and its replica to the right of the load, and the bias rows below the pair. The outlines in the table are the outer edges of each ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 22 22
+
+   * - block
+     - devices
+     - place
+     - ring
+   * - Cc
+     - xcc0 to xcc15 in four rows of four MiM units between two columns of dummy units, 24 units, with the buses of out and nz below them
+     - top, centred on the axis
+     - its own p-tap ring, 55.8 by 41.4 um
+   * - xload
+     - mirror_p_s, the first-stage load
+     - above the pair, centred on the axis
+     - the library cell's n-well ring
+   * - output rows
+     - xm6r and xm6 in one row of 4 um fingers at L = 0.5 um, xmp and xmg in a row of 4 um fingers at L = 1 um above it
+     - right of the load, 1.4 um of well gap between them
+     - one n-well ring, 18.0 by 14.0 um
+   * - xpair
+     - diffpair_xl, the input pair
+     - middle, centred on the axis
+     - the library cell's p-tap ring
+   * - nulling rows
+     - xmr as two fingers of 2/1 um, under xmz as four fingers of 4/1 um
+     - right of the pair, level with its top
+     - one p-tap ring, 9.6 by 10.9 um
+   * - bias rows
+     - 2/2 um fingers, xms, xm7 and xmb in the lower row as S5 K6 B2 K6, and xm7, xm5 and xmq in the upper row as K6 T6 Q2 K6
+     - below the pair, centred on the axis
+     - one p-tap ring, 52.6 by 10.7 um
+   * - gate capacitor
+     - xmc as three fingers of 5/15 um, source and drain on the ring
+     - below the bias rows
+     - its own p-tap ring, 48.2 by 8.0 um
+
+Every row ends in a dummy finger at each side, with its gate on the ring's rail. The netlist lists these dummies too, so that LVS matches them. The replica sink has five fingers, so the dummy at the end of its row has the replica drain on one side.
+
+Each row carries its drains and gates on metal 2 lines that cross its whole ring. Signals run between blocks on metal 3 trunks, which reach a line through a via 2, with a metal 2 stub where the line stops short of the trunk.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - net
+     - route
+   * - d1, n1
+     - two 9.7 um trunks, 13.3 um either side of the axis, from the pair's top row to the lines of the load
+   * - n1
+     - on from its trunk along metal 2 to the gate line of xm6, and through a second trunk right of the pair to the drain line of xmz
+   * - nz
+     - a 24.1 um trunk from the source line of xmz up to the bus of Cc's top plates, the lower of the two buses below the units
+   * - out
+     - the bus of Cc's bottom plates, down a 52.2 um trunk at the right edge to the drain lines of xm6 and xm7, with the port at its lower end
+   * - gate, replica, level
+     - trunks at the right edge between the output rows, the nulling rows and the bias rows
+   * - tail
+     - from the pair's source strap down the left side to the tail line of xm5
+   * - ibias
+     - a trunk left of the bias rows and the gate capacitor, with the port at its lower end
+   * - inn, inp
+     - the gate lines of the pair's lowest row, out to the left and right edges on metal 2, where the ports sit
+   * - vdd, vss
+     - ring bands joined by metal 1 straps, with the ports on the bands of the output rows and the bias rows
+
+The first-stage output and the compensation path run on metal 3 and metal 2 away from every vdd band. The strap that joins the two n-well rings runs along the top band of the load, above the end of the n1 trunk. n1 meets the gates of xm6 on the gate line under that row, beside the row's source bar on vdd, as in every matched row with two gate nets.
+
+Each side of a ring carries its licon and mcon cuts at most 2 um apart, in place of one continuous strip. With continuous strips, a sign-off run during the layout work, which is not kept, extracted 18430 resistors in the OTA, most of them in meshes on vss between the ring cuts and the device bodies, and its loop bench took about 20 minutes at ss_cold. With the spaced cuts the extraction holds 6571 resistors and 515.4 fF of wiring. The benches other than noise also solve with KLU, which ngspice does not offer for a noise analysis.
+
+``signoff run signoff/accumulator.toml`` finds no violation in either DRC deck and matches 104 devices and the six ports in LVS. The project's ring check finds seven closed rings with every device inside them (``make rings``). The centroid check runs on the placed cell in ``make centroids``, once on the pair as inn/d1 against inp/n1 and once on the load as d1/d1 against d1/n1. Both sides of each meet exactly, at x = 20.935 um.
+
+The same run gives the cell an area of 7022.5 um2. The plan budgets about 2500 um2 for the OTA with its rings and 1000 um2 for Cc, both for the first sizing. The final sizing has four times that pair's gate area and twice its Cc. diffpair_xl alone covers 1232.8 um2, and the ring of Cc with its dummy columns encloses 2310 um2 by the generator's outline. The budget is no row, and the accumulator's area row of 30000 um2 stays open until the accumulator is drawn.
 
 Benches
 -------
@@ -341,7 +420,7 @@ The benches' own tests run them against stand-ins of known figures (tests/test_o
 Results
 -------
 
-Every figure of this section comes from ``signoff run signoff/accumulator.toml``, whose last line read SIGNOFF OPEN, with the OTA on its schematic and tgate_l and cap_array_l on their RC extraction. The rows dc_gain, phase_margin and swing_gain are met at all five corners. They stay open in signoff/pending until the layout is drawn and the rows hold on its extraction.
+Every extraction figure of this section comes from ``signoff run signoff/accumulator.toml``, whose last line read SIGNOFF OPEN, open only on the accumulator's pending rows. There the OTA, tgate_l and cap_array_l are on their Magic RC extraction. Every schematic figure comes from ``make ota-schematic``, which runs ``signoff sim`` on the same benches with the OTA on its schematic and the switches and the array still on their extraction. Each cell gives the schematic figure first and the extraction second.
 
 .. list-table::
    :header-rows: 1
@@ -355,127 +434,157 @@ Every figure of this section comes from ``signoff run signoff/accumulator.toml``
      - ff_hot
    * - gain_db (dB)
      - at least 66
-     - 80.0
-     - 79.4
-     - 78.5
-     - 80.7
-     - 79.4
+     - 80.0 / 79.7
+     - 79.4 / 79.4
+     - 78.5 / 78.3
+     - 80.7 / 80.4
+     - 79.4 / 79.0
    * - gain_min_db (dB)
      - at least 60
-     - 75.5
-     - 71.7
-     - 66.6
-     - 78.1
-     - 74.4
+     - 75.5 / 75.7
+     - 71.7 / 72.3
+     - 66.6 / 67.1
+     - 78.1 / 78.0
+     - 74.4 / 74.6
    * - gain_min_level_v (V)
-     - 
-     - 1.5
-     - 1.5
-     - 1.5
-     - 1.5
-     - 0.3
+     -
+     - 1.5 / 1.5
+     - 1.5 / 1.5
+     - 1.5 / 1.5
+     - 1.5 / 1.5
+     - 0.3 / 0.3
    * - pm_reset_deg
-     - 
-     - 70.8
-     - 69.2
-     - 79.6
-     - 64.2
-     - 74.9
+     -
+     - 70.80 / 65.98
+     - 69.25 / 63.66
+     - 79.59 / 76.55
+     - 64.22 / 59.96
+     - 74.90 / 72.65
    * - pm_hold_deg
-     - 
-     - 80.1
-     - 80.0
-     - 83.1
-     - 75.9
-     - 80.8
+     -
+     - 80.07 / 76.85
+     - 80.02 / 76.16
+     - 83.12 / 81.28
+     - 75.87 / 73.37
+     - 80.86 / 80.28
    * - pm_integrate_deg
-     - 
-     - 82.5
-     - 90.1
-     - 84.1
-     - 79.1
-     - 82.2
+     -
+     - 82.48 / 79.85
+     - 90.14 / 86.55
+     - 84.14 / 82.69
+     - 79.11 / 77.01
+     - 82.21 / 81.70
    * - pm_deg
      - at least 55
-     - 70.8
-     - 69.2
-     - 79.6
-     - 64.2
-     - 74.9
+     - 70.80 / 65.98
+     - 69.25 / 63.66
+     - 79.59 / 76.55
+     - 64.22 / 59.96
+     - 74.90 / 72.65
    * - ugf_mhz
-     - 
-     - 14.4
-     - 11.7
-     - 10.3
-     - 19.3
-     - 13.4
+     -
+     - 14.39 / 12.49
+     - 11.73 / 10.02
+     - 10.31 / 9.21
+     - 19.28 / 16.80
+     - 13.43 / 12.65
    * - crossover_integrate_mhz
-     - 
-     - 7.20
-     - 9.14
-     - 4.79
-     - 9.46
-     - 6.12
+     -
+     - 7.20 / 6.26
+     - 9.14 / 7.49
+     - 4.79 / 4.23
+     - 9.46 / 8.24
+     - 6.12 / 5.54
    * - psrr_1mhz_db
      - at least 40 (stretch)
-     - 23.3
-     - 23.9
-     - 20.0
-     - 26.0
-     - 22.1
+     - 23.2 / 22.2
+     - 23.9 / 22.6
+     - 20.0 / 19.0
+     - 26.0 / 25.0
+     - 22.1 / 21.4
    * - psrr_100khz_db
-     - 
-     - 43.2
-     - 43.8
-     - 39.9
-     - 46.0
-     - 42.1
+     -
+     - 43.2 / 42.2
+     - 43.8 / 42.5
+     - 39.9 / 38.9
+     - 46.0 / 45.0
+     - 42.1 / 41.3
    * - vn_in_uv
      - at most 30 (stretch)
-     - 17.8
-     - 14.9
-     - 22.2
-     - 15.1
-     - 22.4
+     - 17.8 / 18.3
+     - 14.9 / 15.5
+     - 22.2 / 22.9
+     - 15.1 / 15.5
+     - 22.4 / 22.9
    * - vn_4k_uv
      - at most 12.1 (stretch)
-     - 8.01
-     - 7.26
-     - 9.24
-     - 7.30
-     - 9.28
+     - 8.01 / 8.10
+     - 7.26 / 7.35
+     - 9.24 / 9.35
+     - 7.30 / 7.36
+     - 9.28 / 9.35
    * - vn_8k_uv
-     - 
-     - 8.61
-     - 7.79
-     - 9.95
-     - 7.83
-     - 9.99
+     -
+     - 8.61 / 8.70
+     - 7.78 / 7.89
+     - 9.95 / 10.07
+     - 7.83 / 7.90
+     - 9.99 / 10.07
    * - vn_sampled_uv
-     - 
-     - 106.3
-     - 60.4
-     - 113.9
-     - 95.9
-     - 130.9
+     -
+     - 106.3 / 104.6
+     - 60.4 / 61.7
+     - 113.9 / 113.4
+     - 95.9 / 94.6
+     - 130.9 / 130.7
    * - cs_pf
-     - 
-     - 1.007
-     - 1.149
-     - 1.149
-     - 0.876
-     - 0.876
+     -
+     - 1.007 / 1.007
+     - 1.149 / 1.149
+     - 1.149 / 1.149
+     - 0.876 / 0.876
+     - 0.876 / 0.876
 
-The offset over 40 seeds at tt has a mean of 0.51 mV and a sigma of 0.73 mV, so the stretch row offset reads -1.69 mV to 2.71 mV at three sigma about the mean, inside 5 mV.
+The rows dc_gain, phase_margin and swing_gain are met at all five corners on the extraction, and their pending rows are gone. The extraction costs the figures below, each the extraction less the schematic. ugf_mhz is the crossover of the reset network.
 
-The least phase margin, 64.2 deg at ff_cold, falls in the reset network, as the design review expected for the larger gate area. It sits inside the 60 to 65 deg that the architecture aims for. The least gain from 0.3 V to 1.5 V, 66.6 dB at ss_hot, is 6.6 dB above its row. The open-loop gain keeps 12.5 dB above its row.
+.. list-table::
+   :header-rows: 1
 
-The supply rejection misses the 40 dB stretch row by 14 to 20 dB at 1 MHz and stays listed as hoist:miss:psrr_plain_miller. The topology study explains it: Cc ties the output to the gate of a pfet whose source is vdd. The hand figure gm1 / (2 pi f Cc) gives 23.5 dB at tt with gm1 and Cc of the operating point, against 23.3 dB in the psrr bench.
+   * - shift
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - gain_db (dB)
+     - -0.25
+     - +0.00
+     - -0.17
+     - -0.32
+     - -0.38
+   * - ugf_mhz (%)
+     - -13.2
+     - -14.6
+     - -10.7
+     - -12.9
+     - -5.8
+   * - pm_deg (deg)
+     - -4.82
+     - -5.59
+     - -3.04
+     - -4.26
+     - -2.25
+
+The wiring of the extraction, 515.4 fF in all, lowers the loop crossover by 6 to 15 % and the least margin by 2.3 to 5.6 deg. The least margin, 59.96 deg at ff_cold, still falls in the reset network and stays 4.96 deg above its row, 0.04 deg under the 60 to 65 deg that the architecture aims for. The least gain from 0.3 V to 1.5 V, 67.05 dB at ss_hot, is 7.05 dB above its row, and the open-loop gain keeps 12.3 dB above its row.
+
+The offset over 40 seeds at tt has a mean of 0.51 mV and a sigma of 0.73 mV on the schematic, and 0.82 mV and 0.69 mV on the extraction. The stretch row offset reads -1.69 mV to 2.71 mV and -1.26 mV to 2.90 mV at three sigma about the mean, inside 5 mV.
+
+The supply rejection misses the 40 dB stretch row by 15 to 21 dB at 1 MHz on the extraction and stays listed as hoist:miss:psrr_plain_miller. The topology study explains it: Cc ties the output to the gate of a pfet whose source is vdd. The hand figure gm1 / (2 pi f Cc) gives 23.5 dB at tt with gm1 and Cc of the operating point, against 23.2 dB in the psrr bench on the schematic.
 
 Noise and the converter's resolution
 ------------------------------------
 
-The stretch row noise_4k is the project's own. It holds vn_4k_uv at 12.1 uV, the share of the 21.1 uV of 14 bits that the OTA topology study left to the band of N = 128 at ff_hot, after its 11.5 uV of kT/C and 12.9 uV of sampled noise. The OTA reads 9.28 uV there.
+The stretch row noise_4k is the project's own. It holds vn_4k_uv at 12.1 uV, the share of the 21.1 uV of 14 bits that the OTA topology study left to the band of N = 128 at ff_hot, after its 11.5 uV of kT/C and 12.9 uV of sampled noise. The OTA reads 9.35 uV there on the extraction and 9.28 uV on the schematic.
 
 ``make resolution`` runs ``python -m hoist.loop.measured build/signoff/accumulator``, which reads cs_pf, the temperature, vn_4k_uv, vn_8k_uv and vn_sampled_uv from the noise bench of the last sign-off run at tt, ss_hot and ff_hot. It weights the kT/C of two samples on the measured Cs and the sampled noise by the second-order weighting of N cycles, adds the band of that N as it is, and combines the total with the quantization of equation (5) of "Digital Assisted High-Order Multi-Bit Analog to Digital Ramp Converters" with a 3-bit flash. The figures below come from that report on the run of the Results section.
 
@@ -493,58 +602,58 @@ The stretch row noise_4k is the project's own. It holds vn_4k_uv at 12.1 uV, the
    * - tt
      - 64
      - 13.04
-     - 15.28
-     - 8.61
-     - 21.86
-     - 13.95
+     - 15.04
+     - 8.70
+     - 21.73
+     - 13.96
      - 13.49
    * - tt
      - 128
      - 9.24
-     - 10.83
-     - 8.01
-     - 16.33
-     - 14.37
-     - 14.30
+     - 10.65
+     - 8.10
+     - 16.26
+     - 14.38
+     - 14.31
    * - ss_hot
      - 64
      - 14.07
-     - 16.38
-     - 9.95
-     - 23.77
+     - 16.31
+     - 10.07
+     - 23.78
      - 13.83
      - 13.42
    * - ss_hot
      - 128
      - 9.96
-     - 11.60
-     - 9.24
-     - 17.87
+     - 11.56
+     - 9.35
+     - 17.90
      - 14.24
      - 14.18
    * - ff_hot
      - 64
      - 16.11
-     - 18.82
-     - 9.99
-     - 26.71
+     - 18.80
+     - 10.07
+     - 26.73
      - 13.66
      - 13.32
    * - ff_hot
      - 128
      - 11.41
-     - 13.34
-     - 9.28
-     - 19.85
+     - 13.32
+     - 9.35
+     - 19.88
      - 14.09
      - 14.04
 
-The converter reaches 14 bits at N = 128 at every corner of the report, with 19.85 uV at ff_hot against the 21.1 uV of 14 bits. At N = 64 it reaches 13.3 bits at ff_hot. The tests of the report hold its total at N = 128 within 0.1 % of a hand calculation.
+The converter reaches 14 bits at N = 128 at every corner of the report, with 19.88 uV at ff_hot against the 21.1 uV of 14 bits. At N = 64 it reaches 13.3 bits at ff_hot. The tests of the report hold its total at N = 128 within 0.1 % of a hand calculation.
 
 Settling in the integration stage
 ---------------------------------
 
-The accumulator's settle bench is not written yet. To size the OTA for it, ``make study-ota-settle`` runs the settle deck of the OTA topology study on the netlist of ota at the five corners, with tgate_l and cap_array_l. It takes the worst of four integration steps of 0.6 V, each held 2 us, with a band of 60 uV about a line through the last 0.5 us. The band about a line, and the drift that it follows, are described in the OTA topology study.
+The accumulator's settle bench is not written yet. To size the OTA for it, ``make study-ota-settle`` runs the settle deck of the OTA topology study on the schematic of ota at the five corners, with tgate_l and cap_array_l. It has not been run on the extraction. It takes the worst of four integration steps of 0.6 V, each held 2 us, with a band of 60 uV about a line through the last 0.5 us. The band about a line, and the drift that it follows, are described in the OTA topology study.
 
 .. list-table::
    :header-rows: 1
@@ -556,30 +665,44 @@ The accumulator's settle bench is not written yet. To size the OTA for it, ``mak
      - ff_cold
      - ff_hot
    * - settle_ns
-     - 190.7
+     - 190.8
      - 234.5
-     - 285.2
-     - 183.0
-     - 220.8
+     - 285.4
+     - 183.1
+     - 220.9
    * - settle_flat_ns
-     - 244.9
+     - 245.0
      - 245.6
      - 1153
-     - 253.5
-     - 1443
+     - 253.2
+     - 1446
    * - droop_uv_per_us
      - 23.8
-     - 17.6
+     - 18.0
      - 70.0
      - 31.4
      - 108.0
 
 The slowest step takes 285 ns at ss_hot, 29 % inside the 400 ns of the settling row. The band about the end value alone still reads the drift of the integration stage at the hot corners, which stays listed as hoist:miss:virtual_ground_droop.
 
-Planted fault
--------------
+Planted faults
+--------------
 
-The fault miller_half (tests/faults/miller_half.patch) halves Cc to 8 units in the netlist. The sign-off run catches it with spec:phase_margin, whose least margin falls to 32.9 deg at ff_cold and stays at most 51.3 deg at every corner.
+Both faults are patches under tests/faults that the sign-off run applies to a copy of the project, which it then rebuilds with ``make layout``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 46 36
+
+   * - fault
+     - what the patch does
+     - how the sign-off run catches it
+   * - miller_half
+     - halves Cc to 8 units, in the layout and the netlist, which both take CC_UNITS
+     - spec:phase_margin on the extraction, whose least margin falls to 28.3 deg at ff_cold and stays at most 46.5 deg at every corner
+   * - out_bias_short
+     - joins the out and ibias lines of the lower bias row with one metal 2 shape, so the output meets the gate line of the NMOS current sources
+     - lvs, which reports that the ports ibias and out are shorted
 
 Sizing
 ------

@@ -62,7 +62,7 @@ def cells():
 
 def blocks():
     """Every block with its netlist"""
-    yield ota.NAME, ota.netlist()
+    yield ota.layout(), ota.netlist()
 
 
 def benches(source, target):
@@ -79,7 +79,7 @@ def benches(source, target):
 def netlists(names):
     """Print the netlists of the named cells"""
     found = {cell.name: netlist for cell, netlist in cells()}
-    found.update(blocks())
+    found.update((cell.name, netlist) for cell, netlist in blocks())
     unknown = [name for name in names if name not in found]
     if unknown:
         print(f"build: no cell named {', '.join(unknown)}", file=sys.stderr)
@@ -107,10 +107,11 @@ def main(argv=None):
         (spice / f"{cell.name}.spice").write_text(netlist)
         print(f"build: {cell.name}: {gds} and {spice / cell.name}.spice")
 
-    # Block netlists
-    for name, netlist in blocks():
-        (spice / f"{name}.spice").write_text(netlist)
-        print(f"build: {name}: {spice / name}.spice")
+    # Block layouts and netlists
+    for cell, netlist in blocks():
+        gds = magic.write(cell, out)
+        (spice / f"{cell.name}.spice").write_text(netlist)
+        print(f"build: {cell.name}: {gds} and {spice / cell.name}.spice")
 
     benches(args.benches, out / "benches")
     return 0

@@ -155,10 +155,18 @@ def ring_segment(cell, tap, tap_contact, side):
     for layer in ("locali", "metal1"):
         cell.add(layer, side.x0 + metal, side.y0 + metal, side.x1 - metal, side.y1 - metal)
 
-    # Licon and mcon strip
-    if side.width > side.height:
-        cut = Box(side.x0 + along, side.y0 + across, side.x1 - along, side.y1 - across)
-    else:
-        cut = Box(side.x0 + across, side.y0 + along, side.x1 - across, side.y1 - along)
-    cell.add(tap_contact, cut.x0, cut.y0, cut.x1, cut.y1)
-    cell.add("viali", cut.x0, cut.y0, cut.x1, cut.y1)
+    # Licon and mcon cuts spread evenly along the side
+    horizontal = side.width > side.height
+    start, stop = (side.x0, side.x1) if horizontal else (side.y0, side.y1)
+    start, stop = start + along, stop - along - r.LICON_1_SIZE
+    steps = -(-(stop - start) // r.RING_CUT_PITCH)
+    if stop - start < r.LICON_1_SIZE + r.LICON_2_SPACING:
+        steps = 0
+    for step in range(steps + 1):
+        offset = start + (stop - start) * step // max(steps, 1) // r.GRID * r.GRID
+        if horizontal:
+            cut = Box(offset, side.y0 + across, offset + r.LICON_1_SIZE, side.y1 - across)
+        else:
+            cut = Box(side.x0 + across, offset, side.x1 - across, offset + r.LICON_1_SIZE)
+        cell.add(tap_contact, cut.x0, cut.y0, cut.x1, cut.y1)
+        cell.add("viali", cut.x0, cut.y0, cut.x1, cut.y1)

@@ -19,6 +19,7 @@ class MatchedRow:
     source: Box
     lines: dict = field(default_factory=dict)
     ties: list = field(default_factory=list)
+    centers: list = field(default_factory=list)
 
 
 def column_nets(gates, drains, source, first):
@@ -211,4 +212,4 @@ def matched_row(kind, width, length, gates, columns, gate_nets):
     # Metal 2 lines across the row
     for net, y in lines.items():
         cell.add("metal2", 0, y - PAD // 2, right, y + PAD // 2)
-    return MatchedRow(cell, source_bar, lines, ties)
+    return MatchedRow(cell, source_bar, lines, ties, centers)

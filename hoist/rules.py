@@ -74,6 +74,7 @@ VIA2_4A_M2_ENCLOSURE_ONE_SIDE = 85
 M3_1_WIDTH = 300
 M3_2_SPACING = 300
 M3_4_VIA2_ENCLOSURE = 65
+M3_6_AREA = 240000                                                   # nm2
 
 # Via 3 and metal 4
 VIA3_1_SIZE = 200
@@ -101,6 +102,7 @@ VIA1_PAD = VIA_1A_SIZE + 2 * VIA_5A_M1_ENCLOSURE_ONE_SIDE            # via.5a an
 TAP_BAND = LICON_1_SIZE + 2 * 85                                     # difftap.4 with the cut centred
 RING_METAL_BAND = CT_1_SIZE + 2 * M1_5_MCON_ENCLOSURE_ONE_SIDE       # m1.5 on both sides
 RING_CLEARANCE = 400                                                 # device shapes to the inner edge of a ring
+RING_CUT_PITCH = 2000                                                # ring contacts apart, few enough that the RC extraction of a block stays small
 PTAP_TO_NWELL_GAP = 270                                              # difftap.11 with margin
 MATCHED_BAR_GAP = 350                                                # poly bar to diffusion, clears the other device's endcap by poly.2
 DUMMY_TIE_GAP = 250                                                  # dummy gate contact below diffusion, licon.9 with psdm.5a for a pfet

@@ -46,9 +46,6 @@ def test_mirror_passes_at_1_to_4(tmp_path):
     assert found.distance_nm == 0
 
 
-@pytest.mark.xfail(strict=True, reason="hoist:miss:centroid_one_grid_step: a 5 nm move of "
-                   "one of the two A fingers shifts the A centroid by 2.5 nm, inside the "
-                   "5 nm limit", raises=AssertionError)
 def test_finger_moved_one_grid_step_fails(tmp_path):
     print("centroid check: a finger moved by one grid step fails")
     path = cl.write_pair(tmp_path / "step.gds", shift={1: 0.005})
@@ -56,23 +53,48 @@ def test_finger_moved_one_grid_step_fails(tmp_path):
     assert check_file(path, *PAIR), f"centroids {shift:.1f} nm apart pass"
 
 
-@pytest.mark.parametrize("finger, move, distance, passes", [
-    (1, 0.011, 5.5, False), (1, 0.010, 5.0, True), (1, 0.009, 4.5, True),
-    (2, -0.011, 5.5, False), (2, -0.009, 4.5, True)],
-    ids=["A-past", "A-at", "A-inside", "B-past", "B-inside"])
-def test_moved_finger_near_the_limit(tmp_path, finger, move, distance, passes):
-    print(f"centroid check: finger {finger} moved {move * 1000:+.0f} nm, "
-          f"{distance} nm shift {'passes' if passes else 'fails'}")
-    path = cl.write_pair(tmp_path / "moved.gds", shift={finger: move})
+@pytest.mark.parametrize("finger, move, distance", [
+    (None, 0, 0.0), (1, 0.005, 2.5), (2, -0.005, 2.5), (1, 0.011, 5.5), (1, 0.010, 5.0),
+    (1, 0.009, 4.5), (2, -0.011, 5.5), (2, -0.009, 4.5)],
+    ids=["untouched", "A-one-step", "B-one-step", "A-5.5", "A-5.0", "A-4.5", "B-5.5", "B-4.5"])
+def test_moved_finger_near_the_limit(tmp_path, finger, move, distance):
+    passes = finger is None
+    moved = "no finger moved" if passes else f"finger {finger} moved {move * 1000:+.0f} nm"
+    print(f"centroid check: {moved}, {distance} nm shift {'passes' if passes else 'fails'}")
+    path = cl.write_pair(tmp_path / "moved.gds", shift={finger: move} if finger else {})
     found = measure(path, *PAIR)
     assert found.distance_nm == pytest.approx(distance)
     msgs = check_file(path, *PAIR)
     if passes:
         assert msgs == []
     else:
-        a, b = (2.5555, 2.55) if finger == 1 else (2.55, 2.5445)
-        assert msgs == [f"pair: centroids {distance:.3f} nm apart, more than 5 nm: "
+        # A holds fingers 1 and 4, B fingers 2 and 3, so a side moves by half the move
+        a, b = (2.55 + move / 2, 2.55) if finger == 1 else (2.55, 2.55 + move / 2)
+        assert msgs == [f"pair: centroids {distance:.3f} nm apart, they must coincide: "
                         f"ga/da at ({a:.4f}, 0.5000) um, gb/db at ({b:.4f}, 0.5000) um"]
+
+
+@pytest.mark.parametrize("shift, distance", [({}, 0.0), ({1: 0.005}, 0.3125)],
+                         ids=["untouched", "output-one-step"])
+def test_mirror_l_output_finger_moved_one_grid_step(tmp_path, shift, distance):
+    # Units ooooroooo put the reference on fingers 9 and 10 and give the
+    # output 16 fingers, so a 5 nm move of finger 1 shifts its centroid 5/16 nm.
+    moved = "untouched" if not shift else "with output finger 1 moved +5 nm"
+    print(f"centroid check: a mirror_l row {moved}, {distance} nm shift, "
+          f"{'fails' if shift else 'passes'} at 1:8")
+    path = cl.write_mirror(tmp_path / "mirror_l.gds", units=cl.MIRROR_L, shift=shift,
+                           top="mirror_l")
+    found = measure(path, *MIRROR)
+    assert (found.first.count, found.second.count) == (2, 16)
+    assert found.first.area == pytest.approx(0.3) and found.second.area == pytest.approx(2.4)
+    assert found.first.centroid == (7.8, 0.5)
+    assert found.distance_nm == distance
+    msgs = check_file(path, *MIRROR, ratio=(1, 8))
+    if not shift:
+        assert msgs == []
+    else:
+        assert msgs == ["mirror_l: centroids 0.312 nm apart, they must coincide: "
+                        "in/in at (7.8000, 0.5000) um, in/out at (7.8003, 0.5000) um"]
 
 
 def test_locations_use_the_file_dbu(tmp_path):
@@ -84,10 +106,11 @@ def test_locations_use_the_file_dbu(tmp_path):
     assert fine.first.area == pytest.approx(coarse.first.area)
 
 
-@pytest.mark.parametrize("shift", [{}, {1: 0.011}], ids=["passing", "failing"])
+@pytest.mark.parametrize("shift", [{}, {1: 0.011}, {1: 0.005}],
+                         ids=["passing", "failing", "one-step"])
 def test_sides_in_both_orders(tmp_path, shift):
     verdict = "failing" if shift else "passing"
-    print(f"centroid check: both orders of the sides agree on the {verdict} pair")
+    print(f"centroid check: both orders of the sides agree on the {verdict} pair {shift}")
     path = cl.write_pair(tmp_path / "pair.gds", shift=shift)
     forward, backward = check_file(path, *PAIR), check_file(path, *PAIR[::-1])
     assert bool(forward) == bool(backward) == bool(shift)
@@ -215,7 +238,8 @@ def test_cli_fail_on_distance(tmp_path):
     lines = res.stdout.splitlines()
     assert res.returncode == 1, res.stdout + res.stderr
     assert lines[2] == "centroid check: pair: centroids 5.5 nm apart, area ratio 1.000000"
-    assert lines[3].startswith("centroid check: pair: centroids 5.500 nm apart, more than 5 nm")
+    assert lines[3] == ("centroid check: pair: centroids 5.500 nm apart, they must coincide: "
+                        "ga/da at (2.5555, 0.5000) um, gb/db at (2.5500, 0.5000) um")
     assert lines[-1] == "centroid check: FAIL"
 
 
@@ -289,22 +313,25 @@ def test_mim_groups_apart_fail(tmp_path):
     print("centroid check: a MiM array aa/bb whose groups do not share a centroid fails")
     path = cl.write_mim(tmp_path / "mim.gds", pattern=("aa", "bb"))
     assert check_file(path, *MIM, kind="mim") == [
-        "mim: centroids 8000.000 nm apart, more than 5 nm: "
+        "mim: centroids 8000.000 nm apart, they must coincide: "
         "ta/ba at (4.0000, 8.0000) um, tb/bb at (4.0000, 0.0000) um"]
 
 
-@pytest.mark.parametrize("unit, move, distance, passes", [
-    ((0, 0), (0.011, 0), 5.5, False), ((0, 0), (0.010, 0), 5.0, True),
-    ((0, 0), (0.009, 0), 4.5, True), ((0, 1), (0.011, 0), 5.5, False),
-    ((0, 1), (0.009, 0), 4.5, True), ((1, 0), (0, -0.011), 5.5, False),
-    ((1, 0), (0, -0.009), 4.5, True)],
-    ids=["A-past", "A-at", "A-inside", "B-past", "B-inside", "B-down-past", "B-down-inside"])
-def test_mim_moved_unit_near_the_limit(tmp_path, unit, move, distance, passes):
-    group = SQUARE[unit[0]][unit[1]]
-    print(f"centroid check: MiM unit {unit} of group {group} moved by "
-          f"({move[0] * 1000:+.0f}, {move[1] * 1000:+.0f}) nm, {distance} nm shift "
-          f"{'passes' if passes else 'fails'}")
-    path = cl.write_mim(tmp_path / "moved.gds", shift={unit: move})
+@pytest.mark.parametrize("unit, move, distance", [
+    (None, (0, 0), 0.0), ((0, 0), (0.005, 0), 2.5), ((0, 1), (0.005, 0), 2.5),
+    ((1, 0), (0, -0.005), 2.5), ((0, 0), (0.011, 0), 5.5), ((0, 0), (0.010, 0), 5.0),
+    ((0, 0), (0.009, 0), 4.5), ((0, 1), (0.011, 0), 5.5), ((0, 1), (0.009, 0), 4.5),
+    ((1, 0), (0, -0.011), 5.5), ((1, 0), (0, -0.009), 4.5)],
+    ids=["untouched", "A-one-step", "B-one-step", "B-down-one-step", "A-5.5", "A-5.0",
+         "A-4.5", "B-5.5", "B-4.5", "B-down-5.5", "B-down-4.5"])
+def test_mim_moved_unit_near_the_limit(tmp_path, unit, move, distance):
+    passes = unit is None
+    group = None if passes else SQUARE[unit[0]][unit[1]]
+    moved = "no MiM unit moved" if passes else (
+        f"MiM unit {unit} of group {group} moved by "
+        f"({move[0] * 1000:+.0f}, {move[1] * 1000:+.0f}) nm")
+    print(f"centroid check: {moved}, {distance} nm shift {'passes' if passes else 'fails'}")
+    path = cl.write_mim(tmp_path / "moved.gds", shift={unit: move} if unit else {})
     found = measure(path, *MIM, kind="mim")
     assert found.distance_nm == pytest.approx(distance)
     assert measure(path, *MIM[::-1], kind="mim").distance_nm == found.distance_nm
@@ -316,7 +343,7 @@ def test_mim_moved_unit_near_the_limit(tmp_path, unit, move, distance, passes):
         x, y = centres[group]
         centres[group] = (x + move[0] / 2, y + move[1] / 2)
         (ax, ay), (bx, by) = centres["a"], centres["b"]
-        assert msgs == [f"mim: centroids {distance:.3f} nm apart, more than 5 nm: "
+        assert msgs == [f"mim: centroids {distance:.3f} nm apart, they must coincide: "
                         f"ta/ba at ({ax:.4f}, {ay:.4f}) um, tb/bb at ({bx:.4f}, {by:.4f}) um"]
 
 
@@ -444,7 +471,7 @@ def test_cli_mim_fail(tmp_path, case):
     print(f"centroid check: the command line fails a {case} MiM file")
     path, message = {
         "moved": (cl.write_mim(tmp_path / "moved.gds", shift={(0, 0): (0.011, 0)}),
-                  "centroids 5.500 nm apart, more than 5 nm: ta/ba at (4.0055, 4.0000) um, "
+                  "centroids 5.500 nm apart, they must coincide: ta/ba at (4.0055, 4.0000) um, "
                   "tb/bb at (4.0000, 4.0000) um"),
         "missing-label": (cl.write_mim(tmp_path / "mim.gds", skip_label="ba"),
                           f"label 'ba' not found on {LABEL_LAYERS}"),

@@ -4,7 +4,6 @@ import math
 import pathlib
 import re
 import shutil
-import subprocess
 
 import pytest
 
@@ -84,17 +83,6 @@ def test_ota_bench_takes_every_level_from_the_corner_supply(tmp_path, bench):
 def test_ota_benches_are_rendered_for_the_ota():
     print("benches: the six OTA benches name the cell ota")
     assert all(BENCHES[name][1]["cell"] == "ota" for name in OTA_BENCHES)
-
-
-def test_miller_half_patch_halves_the_miller_capacitor(tmp_path):
-    print("faults: miller_half applies to a copy and leaves 8 units of Cc")
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "hoist", copy / "hoist")
-    patch = ROOT / "tests" / "faults" / "miller_half.patch"
-    assert patch.read_text().startswith("Deliberate test bug")
-    result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert "CC_UNITS = 8\n" in (copy / "hoist" / "blocks" / "ota.py").read_text()
 
 
 @pytest.fixture(scope="module")

@@ -123,3 +123,22 @@ def test_netlist_of_an_unknown_cell_fails(capsys):
     assert netlists(["tgate_l", "nocell"]) == 1
     captured = capsys.readouterr()
     assert "no cell named nocell" in captured.err and ".subckt" not in captured.out
+
+
+@pytest.mark.parametrize("size", ["s", "m", "l"])
+def test_ring_cuts_are_spread_along_each_side(size):
+    print(f"rings: ptap_ring_{size} has licon cuts at most 2 um apart and at least the licon spacing apart")
+    cell = rings.ptap_ring(size)
+    cuts = [shape.box for shape in cell.shapes if shape.layer == "psc"]
+    bottom, top = min(box.y0 for box in cuts), max(box.y0 for box in cuts)
+
+    # Group the cuts by side, the lower and upper sides by height and the others by x
+    sides = {}
+    for box in cuts:
+        key = ("y", box.y0) if box.y0 in (bottom, top) else ("x", box.x0)
+        sides.setdefault(key, []).append(box.x0 if key[0] == "y" else box.y0)
+    assert len(sides) == 4
+    for starts in sides.values():
+        starts.sort()
+        gaps = [b - a for a, b in zip(starts, starts[1:])]
+        assert all(rules.LICON_1_SIZE + rules.LICON_2_SPACING <= gap <= rules.RING_CUT_PITCH for gap in gaps), gaps

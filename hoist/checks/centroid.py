@@ -22,7 +22,6 @@ JOINS = [("sd", "licon"), ("poly", "licon"), ("tap", "licon"), ("licon", "li1"),
 # drawing layer -> its label layer
 LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5),
           "met4": (71, 5)}
-LIMIT_NM = 5
 RATIO_TOLERANCE = Fraction(1, 10**6)
 
 
@@ -263,10 +262,10 @@ def _measure(path, first, second, kind):
 
 
 def _nanometres(figures, dbu):
-    """Squared distance of the two centroids in dbu, and the distance in nm."""
+    """Distance of the two centroids in nm, rounded only by the square root."""
     first, second = figures
     square = (first.x - second.x) ** 2 + (first.y - second.y) ** 2
-    return square, math.sqrt(square) * float(dbu) * 1000
+    return math.sqrt(square * (dbu * 1000) ** 2)
 
 
 def measure(path, first, second, kind="mos"):
@@ -275,7 +274,7 @@ def measure(path, first, second, kind="mos"):
     if messages:
         raise ValueError("; ".join(f"{name}: {m}" for m in messages))
     figures, dbu = exact
-    _, distance = _nanometres(figures, dbu)
+    distance = _nanometres(figures, dbu)
     return Measurement(name, *(f.side(dbu) for f in figures), distance)
 
 
@@ -295,13 +294,12 @@ def inspect(path, first, second, ratio=(1, 1), kind="mos"):
     progress = [f"{s.name} {s.count} {unit}{'' if s.count == 1 else 's'} {s.area:.3f} um2 "
                 f"at ({s.centroid[0]:.3f}, {s.centroid[1]:.3f}) um" for s in sides]
 
-    # Compare the distance exactly in dbu
-    square, distance = _nanometres(figures, dbu)
-    limit = Fraction(LIMIT_NM, 1000) / dbu
-    if square > limit * limit:
+    # Exact centroids must coincide
+    distance = _nanometres(figures, dbu)
+    if (figures[0].x, figures[0].y) != (figures[1].x, figures[1].y):
         where = ", ".join(f"{s.name} at ({s.centroid[0]:.4f}, {s.centroid[1]:.4f}) um"
                           for s in sides)
-        messages.append(f"centroids {distance:.3f} nm apart, more than {LIMIT_NM} nm: {where}")
+        messages.append(f"centroids {distance:.3f} nm apart, they must coincide: {where}")
 
     # Area ratio, second side over first
     measured, expected = Fraction(figures[1].area2, figures[0].area2), b / a

@@ -43,20 +43,28 @@ def devices(size):
     return {"fingers": fingers(size), "width": width / 1000, "length": length / 1000}
 
 
-def diffpair(size):
-    _, count, width, length = SIZES[size]
-    cell = Cell(f"diffpair_{size}")
-
-    # Rows stacked upwards
+def stacked(size):
+    """Every matched row with its height in the cell, the lowest first"""
+    _, _, width, length = SIZES[size]
     drawn = []
     y = 0
     for gates, columns in rows(size):
         row = matched_row("n", width, length, gates, columns, GATES)
         box = row.cell.bbox()
         dy = y - box.y0
-        cell.paste(row.cell, 0, dy)
         drawn.append((row, dy))
         y = box.y1 + dy + ROW_SPACING
+    return drawn
+
+
+def diffpair(size):
+    _, count, _, _ = SIZES[size]
+    cell = Cell(f"diffpair_{size}")
+
+    # Rows stacked upwards
+    drawn = stacked(size)
+    for row, dy in drawn:
+        cell.paste(row.cell, 0, dy)
     inner = cell.bbox()
 
     # Guard ring, wider at the sides where the rows join on metal 3

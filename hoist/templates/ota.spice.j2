@@ -34,4 +34,9 @@ xload d1 n1 vdd {{ load }}
 {%- for unit in range(cc_units) %}
 xcc{{ unit }} nz out sky130_fd_pr__cap_mim_m3_1 w={{ unit_side }} l={{ unit_side }}
 {%- endfor %}
+
+* Dummy fingers at the ends of the drawn rows, gates on their rail
+{%- for dummy in dummies %}
+xd{{ loop.index0 }} {{ dummy.drain }} {{ dummy.gate }} {{ dummy.source }} {{ dummy.body }} sky130_fd_pr__{{ dummy.model }} w={{ dummy.w }} l={{ dummy.l }}
+{%- endfor %}
 .ends

@@ -25,9 +25,11 @@ STRAP = 0.3              # met2 strap height
 # on vss at each end
 PAIR_FINGERS = ["vss", "ga", "gb", "gb", "ga", "vss"]
 PAIR_COLUMNS = ["vss", "da", "s", "db", "s", "da", "vss"]
-MIRROR_FINGERS = ["vss"] + ["in"] * 10 + ["vss"]
-MIRROR_COLUMNS = ["vss", "vss", "out", "vss", "out", "vss", "in", "vss", "out", "vss",
-                  "out", "vss", "vss"]
+# Two-finger units of a mirror, r for reference and o for output, as in
+# hoist/primitives/mirror.py
+MIRROR_M = "ooroo"
+MIRROR_L = "ooooroooo"
+MIRROR_DRAINS = {"r": "in", "o": "out"}
 # Strap centre of each net, with gate heads pointing to the strap of their net
 PAIR_STRAPS = {"ga": 2.0, "gb": 2.6, "da": -1.2, "db": -1.8, "s": -2.4, "vss": -3.0}
 MIRROR_STRAPS = {"in": 2.0, "out": -1.2, "vss": -1.8}
@@ -159,13 +161,28 @@ def write_pair(path, shift=None, dbu=0.001, top="pair", skip_label=None, stray_l
     return _write(path, top, dbu, draw)
 
 
-def write_mirror(path, dbu=0.001, top="mirror"):
-    """A 1:4 nfet mirror O O R O O in two-finger units, with end dummies.
+def mirror_row(units):
+    """Finger gate nets and column nets of a mirror, with a dummy at each end.
 
+    Each two-finger unit shares its drain column in the middle, and sources
+    on vss lie between the units.
+    """
+    fingers = ["vss"] + ["in"] * (2 * len(units)) + ["vss"]
+    columns = ["vss", "vss"]
+    for unit in units:
+        columns += [MIRROR_DRAINS[unit], "vss"]
+    return fingers, columns + ["vss"]
+
+
+def write_mirror(path, units=MIRROR_M, shift=None, dbu=0.001, top="mirror"):
+    """An nfet mirror of two-finger units, by default 1:4 O O R O O, with end dummies.
+
+    shift: {finger index: move in um}; the end dummies are fingers 0 and
+    2 * len(units) + 1, and unit n holds fingers 2n + 1 and 2n + 2.
     The reference drain column runs up on met1 to the strap of the common gate.
     """
     def draw(cell):
-        _row(cell, MIRROR_FINGERS, MIRROR_COLUMNS, MIRROR_STRAPS, {}, set(MIRROR_STRAPS))
+        _row(cell, *mirror_row(units), MIRROR_STRAPS, shift or {}, set(MIRROR_STRAPS))
     return _write(path, top, dbu, draw)
 
 

@@ -16,7 +16,7 @@ Each primitive comes in three sizes, named after the primitive and the size, suc
 | mirror_p | interdigitated pfet mirror with dummies, in an n-well ring | in, out, vdd | 1:1 | 1:4 | 1:8 |
 | cap_array | common-centroid array of MiM units in two groups, inside a ring of dummy units and a p-tap ring | ta, ba, tb, bb, vss | 2 by 2 units, 2 and 2 | 4 by 4 units, 4 and 8 | 6 by 6 units, 8 and 16 |
 
-The tgate sizes give the fingers and the finger width of the nfet, then of the pfet, all at L = 0.15 um. The ring sizes are the outer outlines. A ring band is 0.34 um of tap with 0.29 um of local interconnect and metal 1 on it, so signals leave a ring on metal 2. In a tgate, a and b run across both devices on metal 2, en leaves to the left and en_b to the right on metal 2, and vdd and vss are the metal 1 of the two rings.
+The tgate sizes give the fingers and the finger width of the nfet, then of the pfet, all at L = 0.15 um. The ring sizes are the outer outlines. A ring band is 0.34 um of tap with 0.29 um of local interconnect and metal 1 on it, joined by licon and mcon cuts at most 2 um apart, so signals leave a ring on metal 2. In a tgate, a and b run across both devices on metal 2, en leaves to the left and en_b to the right on metal 2, and vdd and vss are the metal 1 of the two rings.
 
 The ports of a tgate are these.
 
@@ -87,8 +87,9 @@ make test
 |---|---|
 | `make layout` | writes build/mag, build/gds, build/spice and build/benches |
 | `make rings` | builds, then runs the ring check on every GDS |
-| `make centroids` | builds, then runs the centroid check on every pair, mirror and capacitor array |
+| `make centroids` | builds, then runs the centroid check on every pair, mirror and capacitor array, and on the pair and load placed in the OTA |
 | `make signoff` | builds, then runs the sign-off of the primitive library and of the first accumulator |
+| `make ota-schematic` | runs the OTA's benches with the OTA on its schematic into build/signoff/ota_schematic |
 | `make resolution` | prints the converter's resolution from the noise bench of the last accumulator sign-off |
 | `make test` | runs the tests |
 | `make loop` | prints the tables of the loop model |
@@ -104,7 +105,7 @@ The ring check reads the GDS with the klayout module and imports nothing from th
 
 ## The centroid check
 
-The centroid check also reads only the GDS. It extracts the nets from the drawn layers and their labels, and sorts the gates, where poly crosses diffusion, into two sides. You name a side as GATE/DRAIN, and a gate belongs to it when its poly is on the net GATE and one of its source and drain pieces is on the net DRAIN. A pair's sides are ga/da and gb/db, and a mirror's are in/in for the reference and in/out for the output, so the dummies, whose gates sit on the rail, belong to neither. The check passes when the gate-area centroids of the two sides lie within 5 nm of each other and the ratio of their gate areas equals the given ratio within a part in a million.
+The centroid check also reads only the GDS. It extracts the nets from the drawn layers and their labels, and sorts the gates, where poly crosses diffusion, into two sides. You name a side as GATE/DRAIN, and a gate belongs to it when its poly is on the net GATE and one of its source and drain pieces is on the net DRAIN. A pair's sides are ga/da and gb/db, and a mirror's are in/in for the reference and in/out for the output, so the dummies, whose gates sit on the rail, belong to neither. The check passes when the gate-area centroids of the two sides coincide exactly and the ratio of their gate areas equals the given ratio within a part in a million.
 
 ```
 python3 -m hoist.checks.centroid build/gds/mirror_m.gds in/in in/out --ratio 1:4
@@ -116,7 +117,7 @@ For a capacitor array you add `--kind mim` and name a side as TOP/BOTTOM. A unit
 python3 -m hoist.checks.centroid build/gds/cap_array_m.gds ta/ba tb/bb --kind mim --ratio 1:2
 ```
 
-It prints the gates or units, area and centroid of each side, their distance and the area ratio, and ends with `centroid check: PASS` or `centroid check: FAIL`. Every drawn cell passes with its centroids 0.0 nm apart in `make centroids`. A shift of one finger moves its side's centroid by the shift over the side's finger count, so with two or more fingers a side the check does not see a finger moved by one 5 nm grid step. That test case stays in as the listed miss hoist:miss:centroid_one_grid_step.
+It prints the gates or units, area and centroid of each side, their distance and the area ratio, and ends with `centroid check: PASS` or `centroid check: FAIL`. Every drawn cell passes with its centroids 0.0 nm apart in `make centroids`. Every coordinate lies on the database grid, so the check compares the centroids as exact fractions and allows no distance at all. A shift of one finger moves its side's centroid by the shift over the side's finger count, and the check still fails a test row laid out like mirror_l when one of its 16 output fingers moves by one 5 nm grid step, which moves the output centroid by 5/16 nm. The progress line rounds the distance to 0.1 nm, and the failure message gives it to 0.001 nm.
 
 ## Sign-off
 
@@ -167,7 +168,7 @@ The ratio errors come from `signoff run signoff/primitives.toml`, and the capaci
 
 ## The OTA
 
-The cell ota is the two-stage Miller OTA of the first accumulator, topology A of the OTA topology study. Its input pair is diffpair_xl and its load mirror_p_s, and a replica-biased nulling nfet sits in series with 16 MiM units of Cc. One nfet diode fed by 5 uA at ibias sets every NMOS current, 15 uA in the tail and 60 uA in the second stage. hoist/blocks/ota.py holds its sizes and writes build/spice/ota.spice with the subcircuits of the two library cells before it. Its layout is not drawn yet.
+The cell ota is the two-stage Miller OTA of the first accumulator, topology A of the OTA topology study. Its input pair is diffpair_xl and its load mirror_p_s, and a replica-biased nulling nfet sits in series with 16 MiM units of Cc. One nfet diode fed by 5 uA at ibias sets every NMOS current, 15 uA in the tail and 60 uA in the second stage. hoist/blocks/ota.py holds its sizes, draws its layout into build/gds/ota.gds and writes build/spice/ota.spice with the subcircuits of the two library cells before it. The layout places the two library cells as subcells on one vertical axis, draws the other devices as fingers of matched rows in guard rings (hoist/blocks/rows.py), and puts Cc above them as 16 MiM units between two columns of dummy units. Signals run between the blocks on metal 3 trunks.
 
 | port | use |
 |---|---|
@@ -176,9 +177,11 @@ The cell ota is the two-stage Miller OTA of the first accumulator, topology A of
 | inp, inn | non-inverting and inverting inputs |
 | out | output |
 
-signoff/accumulator.toml holds the OTA to the rows of the specification with six benches, ac, swing, loop, offset, psrr and noise, rendered from benches/ like the library's. The loop and noise benches build the reset, hold and integration networks of the accumulator with tgate_l switches and cap_array_l, which the configuration takes on their RC extraction. The row noise_4k is the project's own stretch row on the noise of the band of N = 128. The planted fault miller_half halves Cc and must fail the phase_margin row.
+signoff/accumulator.toml holds the OTA to the rows of the specification with six benches, ac, swing, loop, offset, psrr and noise, rendered from benches/ like the library's. The OTA, the tgate_l switches and cap_array_l are taken on their Magic RC extraction. The loop and noise benches build the reset, hold and integration networks of the accumulator with the switches and the array. The row noise_4k is the project's own stretch row on the noise of the band of N = 128. The planted fault miller_half halves Cc in the layout and the netlist and must fail the phase_margin row, and out_bias_short joins the output to the bias line with one metal 2 shape and must fail lvs.
 
-In `signoff run signoff/accumulator.toml` the OTA meets dc_gain, phase_margin and swing_gain on its schematic at all five corners, with a least gain of 78.5 dB, a least phase margin of 64.2 deg at ff_cold and a least gain from 0.3 V to 1.5 V of 66.6 dB at ss_hot. The stretch rows offset, noise and noise_4k are met, and psrr misses 40 dB by 14 to 20 dB at 1 MHz. The resolution report of that run gives 14.04 bits at N = 128 and 13.32 bits at N = 64 at ff_hot. The guide OTA in doc/ gives the circuit, the operating point with its hand figures, every bench figure at each corner and the sizing steps.
+In `signoff run signoff/accumulator.toml` the OTA is clean in both DRC decks, matches its netlist in LVS, and meets dc_gain, phase_margin and swing_gain on its extraction at all five corners. Its least gain is 78.3 dB, its least phase margin 59.96 deg at ff_cold and its least gain from 0.3 V to 1.5 V 67.05 dB at ss_hot. The stretch rows offset, noise and noise_4k are met, and psrr misses 40 dB by 15 to 21 dB at 1 MHz. Both planted faults are caught. The cell covers 7022.5 um2. The resolution report of that run gives 14.04 bits at N = 128 and 13.32 bits at N = 64 at ff_hot. `make ota-schematic` runs the same benches with the OTA on its schematic, for comparison. The guide OTA in doc/ gives the circuit, the operating point with its hand figures, the floorplan, every bench figure on the schematic and the extraction at each corner, and the sizing steps.
+
+Each ring side carries its contacts at most 2 um apart. Continuous contact strips made the RC extraction of the OTA about three times larger and its benches far slower. The benches other than noise solve with KLU, which ngspice does not offer for a noise analysis.
 
 ## Loop model
 
