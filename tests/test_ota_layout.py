@@ -120,28 +120,32 @@ def apply(patch, tmp_path):
     return copy
 
 
-def shapes_of(copy, script):
-    """Run a script against the patched package and return its output"""
-    result = subprocess.run([sys.executable, "-c", script], cwd=copy, capture_output=True, text=True)
+def layout_figures(folder, figures):
+    """Print figures of the OTA's layout drawn by the package in folder"""
+    script = f"from hoist.blocks import ota\ncell = ota.layout()\nprint({figures})\n"
+    result = subprocess.run([sys.executable, "-c", script], cwd=folder, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    return result.stdout.split()
+    return [int(word) for word in result.stdout.split()]
 
 
 def test_out_bias_short_adds_one_metal_shape(tmp_path):
     print("faults: out_bias_short adds one metal 2 shape over the out and ibias lines of the bias rows")
-    copy = apply("out_bias_short.patch", tmp_path)
-    script = ("from hoist.blocks import ota\n"
-              "cell = ota.layout()\n"
-              "print(len(cell.shapes), sum(s.layer == 'metal2' for s in cell.shapes))\n")
-    patched = [int(word) for word in shapes_of(copy, script)]
-    plain = [int(word) for word in shapes_of(ROOT, script)]
+    figures = "len(cell.shapes), sum(s.layer == 'metal2' for s in cell.shapes)"
+    patched = layout_figures(apply("out_bias_short.patch", tmp_path), figures)
+    plain = layout_figures(ROOT, figures)
     assert [patched[0] - plain[0], patched[1] - plain[1]] == [1, 1]
 
 
 def test_miller_half_halves_the_drawn_units(tmp_path):
     print("faults: miller_half leaves 8 drawn units of Cc and 8 in the netlist")
-    copy = apply("miller_half.patch", tmp_path)
-    script = ("from hoist.blocks import ota\n"
-              "cell = ota.layout()\n"
-              "print(sum(s.layer == 'mimcap' for s in cell.shapes), ota.netlist().count('cap_mim_m3_1'))\n")
-    assert shapes_of(copy, script) == [str(8 + 2 * 2), "8"]
+    figures = "sum(s.layer == 'mimcap' for s in cell.shapes), ota.netlist().count('cap_mim_m3_1')"
+    assert layout_figures(apply("miller_half.patch", tmp_path), figures) == [8 + 2 * 2, 8]
+
+
+@pytest.mark.parametrize("net, row", [("out", None), ("nz", None), ("tail", 0)])
+def test_a_line_that_is_not_one_rows_is_refused(net, row):
+    print(f"ota layout: the bias rows give no single line of {net} in row {row}")
+    placed = ota.Placed(ota.Layout(), ota.stacks()["bias"], 0, 0)
+    with pytest.raises(ValueError, match="no single line"):
+        placed.line(net, row)
+    assert placed.line("out", 0) != placed.line("out", 1)

@@ -271,7 +271,7 @@ def layout():
     gate = Placed(top, blocks["gate"], axis - (box.x0 + box.x1) // 2, bias.box.y0 - GAP - box.y1)
 
     # Miller capacitor above everything
-    cc, cc_outline, cc_band, cc_buses = miller_cap(CC_UNITS)
+    cc, cc_outline, _, cc_buses = miller_cap(CC_UNITS)
     box = cc.bbox()
     cc_x = axis - (box.x0 + box.x1) // 2
     cc_y = max(load_box.y1, output.box.y1) + GAP - box.y0

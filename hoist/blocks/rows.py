@@ -13,7 +13,7 @@ RINGS = {"n": ("ptap", "vss"), "p": ("ntap", "vdd")}
 
 @dataclass(frozen=True)
 class Row:
-    """Fingers of one matched row: a device key a finger, None for a dummy"""
+    """Fingers of one matched row, each a device key or None for a dummy"""
     width: int
     length: int
     gates: tuple
