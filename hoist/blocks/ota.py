@@ -145,21 +145,11 @@ def miller_cap(units):
     for column in range(columns):
         x = column * cap_array.PITCH_X
         if column in (0, columns - 1):
-            line = x + cap_array.BOTTOM_X["d"]
-            cell.add("metal2", line - cap_array.LINE // 2, tie - PAD // 2, line + cap_array.LINE // 2, highest)
-            via1(cell, line, tie)
+            cap_array.dummy_line(cell, x + cap_array.BOTTOM_X["d"], tie, highest)
             continue
-        line = x + cap_array.BOTTOM_X["a"]
-        middle = cap_array.centre(buses["out"])
-        cell.add("metal2", line - cap_array.LINE // 2, middle - VIA2_DRAWN // 2 - cap_array.OVERHANG,
-                 line + cap_array.LINE // 2, highest)
-        via2(cell, line, middle)
-        line = x + cap_array.TOP_X["a"]
-        middle = cap_array.centre(buses["nz"])
+        cap_array.bottom_line(cell, x + cap_array.BOTTOM_X["a"], buses["out"], highest)
         contact = highest + cap_array.CENTRE + cap_array.TOP_CONTACT // 2 + cap_array.CONTACT_COVER
-        cell.add("metal4", line - cap_array.LINE // 2, middle - cap_array.VIA3_DRAWN // 2 - cap_array.OVERHANG,
-                 line + cap_array.LINE // 2, contact)
-        cap_array.square(cell, "via3", line, middle, cap_array.VIA3_DRAWN)
+        cap_array.top_line(cell, x + cap_array.TOP_X["a"], buses["nz"], contact)
     return cell, outline, band, buses
 
 

@@ -105,6 +105,29 @@ def unit(cell, group, x, y):
                  top + LINE // 2, y + CENTRE + TOP_CONTACT // 2 + CONTACT_COVER)
 
 
+def bottom_line(cell, line, bus, highest):
+    """A metal 2 column line from a bus up to the bottom-plate via 2 of the unit at highest"""
+    middle = centre(bus)
+    cell.add("metal2", line - LINE // 2, middle - VIA2_DRAWN // 2 - OVERHANG, line + LINE // 2, highest)
+    via2(cell, line, middle)
+
+
+def dummy_line(cell, line, tie, highest):
+    """A metal 2 column line from the ring's tie up to the dummy unit at highest"""
+    cell.add("metal2", line - LINE // 2, tie - PAD // 2, line + LINE // 2, highest)
+    via1(cell, line, tie)
+
+
+def top_line(cell, line, bus, contact):
+    """A metal 4 column line from the top-plate contact edge at contact to a bus above or below it"""
+    middle = centre(bus)
+    if middle > contact:
+        cell.add("metal4", line - LINE // 2, contact, line + LINE // 2, middle + VIA3_DRAWN // 2 + OVERHANG)
+    else:
+        cell.add("metal4", line - LINE // 2, middle - VIA3_DRAWN // 2 - OVERHANG, line + LINE // 2, contact)
+    square(cell, "via3", line, middle, VIA3_DRAWN)
+
+
 def cap_array(size):
     cell = Cell(f"cap_array_{size}")
     groups = grid(size)
@@ -138,22 +161,12 @@ def cap_array(size):
             if not rows:
                 continue
             top_net, bottom_net = NETS[group]
-            line = x + BOTTOM_X[group]
             if group == "d":
-                cell.add("metal2", line - LINE // 2, tie - PAD // 2,
-                         line + LINE // 2, max(rows) * PITCH_Y)
-                via1(cell, line, tie)
+                dummy_line(cell, x + BOTTOM_X[group], tie, max(rows) * PITCH_Y)
                 continue
-            middle = centre(below[bottom_net])
-            cell.add("metal2", line - LINE // 2, middle - VIA2_DRAWN // 2 - OVERHANG,
-                     line + LINE // 2, max(rows) * PITCH_Y)
-            via2(cell, line, middle)
-            middle = centre(above[top_net])
-            line = x + TOP_X[group]
+            bottom_line(cell, x + BOTTOM_X[group], below[bottom_net], max(rows) * PITCH_Y)
             lowest = min(rows) * PITCH_Y + CENTRE - TOP_CONTACT // 2 - CONTACT_COVER
-            cell.add("metal4", line - LINE // 2, lowest,
-                     line + LINE // 2, middle + VIA3_DRAWN // 2 + OVERHANG)
-            square(cell, "via3", line, middle, VIA3_DRAWN)
+            top_line(cell, x + TOP_X[group], above[top_net], lowest)
 
     # Ports at the left ends of the buses and on the ring
     buses = {**below, **above}
