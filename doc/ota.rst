@@ -313,7 +313,7 @@ The run does not separate the poles and the zero, so they are compared through t
 Layout
 ------
 
-The layout places the library cells diffpair_xl and mirror_p_s as subcells and draws every other device as fingers of matched rows, stacked in guard rings by hoist/blocks/rows.py. The pair and its load share one vertical axis at x = 20.935 um. Cc sits above the first stage, the second stage and its replica to the right of the load, and the bias rows below the pair. The outlines in the table are the outer edges of each ring.
+The layout places the library cells diffpair_xl and mirror_p_s as subcells and draws every other device as fingers of matched rows, stacked in guard rings by hoist/blocks/rows.py. The pair and its load share one vertical axis at x = 20.935 um. Cc sits above the first stage, the second stage and its replica to the right of the load, and the bias rows below the pair. The outlines in the table are the outer edges of each ring, and the trunk lengths below are those of the drawn shapes, both as ``python -m hoist.build`` draws them.
 
 .. list-table::
    :header-rows: 1
@@ -383,7 +383,7 @@ Each row carries its drains and gates on metal 2 lines that cross its whole ring
 
 The first-stage output and the compensation path run on metal 3 and metal 2 away from every vdd band. The strap that joins the two n-well rings runs along the top band of the load, above the end of the n1 trunk. n1 meets the gates of xm6 on the gate line under that row, beside the row's source bar on vdd, as in every matched row with two gate nets.
 
-Each side of a ring carries its licon and mcon cuts at most 2 um apart, in place of one continuous strip. With continuous strips, a sign-off run during the layout work, which is not kept, extracted 18430 resistors in the OTA, most of them in meshes on vss between the ring cuts and the device bodies, and its loop bench took about 20 minutes at ss_cold. With the spaced cuts the extraction holds 6571 resistors and 515.4 fF of wiring. The benches other than noise also solve with KLU, which ngspice does not offer for a noise analysis.
+Each side of a ring carries its licon and mcon cuts at most 2 um apart, in place of one continuous strip. With continuous strips, a sign-off run during the layout work, which is not kept, extracted 18430 resistors in the OTA, most of them in meshes on vss between the ring cuts and the device bodies, and its loop bench took about 20 minutes at ss_cold. With the spaced cuts the extraction holds 6571 resistors and 515.4 fF of wiring in ``signoff run signoff/accumulator.toml``. The benches other than noise also solve with KLU, which ngspice does not offer for a noise analysis.
 
 ``signoff run signoff/accumulator.toml`` finds no violation in either DRC deck and matches 104 devices and the six ports in LVS. The project's ring check finds seven closed rings with every device inside them (``make rings``). The centroid check runs on the placed cell in ``make centroids``, once on the pair as inn/d1 against inp/n1 and once on the load as d1/d1 against d1/n1. Both sides of each meet exactly, at x = 20.935 um.
 

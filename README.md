@@ -183,7 +183,7 @@ signoff/accumulator.toml holds the OTA to the rows of the specification with six
 
 In `signoff run signoff/accumulator.toml` the OTA is clean in both DRC decks, matches its netlist in LVS, and meets dc_gain, phase_margin and swing_gain on its extraction at all five corners. Its least gain is 78.3 dB, its least phase margin 59.96 deg at ff_cold and its least gain from 0.3 V to 1.5 V 67.05 dB at ss_hot. The stretch rows offset, noise and noise_4k are met, and psrr misses 40 dB by 15 to 21 dB at 1 MHz. Both planted faults are caught. The cell covers 7022.5 um2. The resolution report of that run gives 14.04 bits at N = 128 and 13.32 bits at N = 64 at ff_hot. `make ota-schematic` runs the same benches with the OTA on its schematic, for comparison. The guide OTA in doc/ gives the circuit, the operating point with its hand figures, the floorplan, every bench figure on the schematic and the extraction at each corner, and the sizing steps.
 
-Each ring side carries its contacts at most 2 um apart. Continuous contact strips made the RC extraction of the OTA about three times larger and its benches far slower. The benches other than noise solve with KLU, which ngspice does not offer for a noise analysis.
+Each ring side carries its contacts at most 2 um apart. With continuous contact strips, a sign-off run during the layout work, which is not kept, extracted 18430 resistors in the OTA against the 6571 of `signoff run signoff/accumulator.toml`, and its benches ran far slower. The benches other than noise solve with KLU, which ngspice does not offer for a noise analysis.
 
 ## Loop model
 
