@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all layout rings centroids signoff ota-schematic resolution test clean loop study-review study-switch study-ota study-ota-point study-ota-settle
+.PHONY: all layout rings centroids signoff ota-schematic resolution test clean loop study-review study-switch study-ota study-ota-point study-ota-settle study-accumulator-settle
 
 all: layout rings centroids signoff resolution
 
@@ -69,3 +69,7 @@ study-ota-point:
 
 study-ota-settle:
 	studies/run.sh ota_settle
+
+# Settle bench with the accumulator on its schematic and its cells on the last sign-off's extraction
+study-accumulator-settle: layout
+	studies/run.sh accumulator_settle

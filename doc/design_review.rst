@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows each finding of the design review of the first accumulator, each case of the second review that held and each finding of the review of the OTA section, to the fix that the design carries and the test or run that covers it. A row whose test is not written yet says so and names its row in signoff/pending.
+This table follows each finding of the design review of the first accumulator, each case of the second review that held and each finding of the reviews of the OTA section and of the accumulator sections, to the fix that the design carries and the test or run that covers it. A row whose test is not written yet says so and names its row in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -19,22 +19,22 @@ Findings of the first review
      - A 2/4 um switch passing 0.9 V at ss_cold is about 120 kOhm, and a mid-scale integration step then misses 400 ns.
      - high
      - Switches that can sit between 0.7 V and 1.1 V are sized at ss_cold. tgate_l has 6 nfet fingers of 4 um and 19 pfet fingers of 2 um.
-     - Row tgate_ron, met at all five corners after extraction, worst 14565 ohm at ss_cold in ``signoff run signoff/primitives.toml``. The mid-scale settle steps are not written yet (accumulator:spec:settling).
+     - Row tgate_ron, met at all five corners after extraction, worst 14565 ohm at ss_cold in ``signoff run signoff/primitives.toml``. Steps 6 and 7 of the settle bench pass vin and vdac at 0.9 V and 1.0 V. Its slowest step settles in 325.4 ns at ss_hot on the schematic (``signoff run signoff/accumulator.toml``) and in 306.6 ns at ff_hot with the cells on their extraction (``make study-accumulator-settle``).
    * - R2
      - A bench that clocks at a fixed 1.8 V while vdd is 1.71 V hides the weak switch by a factor of about 7.
      - high
      - Every bench drives its phases from vdd of the corner.
-     - The tgate bench drives its gates from ``{vdd}``, and a test renders it and finds no fixed gate level. The six OTA benches take their supply from ``{vdd}`` and tie every phase of their networks to vdd or ground, and the test test_ota_bench_takes_every_level_from_the_corner_supply renders each and finds no fixed level. The settle bench is not written yet (hoist:block:accumulator).
+     - The tgate bench drives its gates from ``{vdd}``, and a test renders it and finds no fixed gate level. The six OTA benches take their supply from ``{vdd}`` and tie every phase of their networks to vdd or ground, and the test test_ota_bench_takes_every_level_from_the_corner_supply renders each and finds no fixed level. The settle bench drives every phase from ``{vdd}`` and prints nothing unless each phase swings from 0 V to the supply of the corner, which test_fixed_phase_level_prints_no_figure and test_phases_swing_from_ground_to_the_corner_supply hold.
    * - R3
      - Steps of +1.2 V then -1.2 V never reach 0.3 V and never end at mid-scale.
      - high
      - The settle sequence reaches both ends and adds mid-scale steps.
-     - Not written yet (accumulator:spec:settling).
+     - The settle bench's steps of -1.2, +1.2, +1.2, -1.2 and -1.2 V take the output to 0.3 V and 1.5 V, and two steps of 0.1 V with vin and vdac at 0.9 V and 1.0 V follow (test_sequence_reaches_both_ends_and_mid_scale). The rows settling and supply_current are met on the schematic at the five corners in ``signoff run signoff/accumulator.toml`` and stay open on the layout (accumulator:spec:settling, accumulator:spec:supply_current).
    * - R4
      - A settling band centred on the ideal value never closes, and one centred on the end of a normal phase caps the figure at 480 ns.
      - medium
-     - Each measured phase is held for 2 us and the band is centred on its end.
-     - Not written yet (accumulator:spec:settling).
+     - Each measured phase is held for 1 us and the band is centred on a line fitted to its last 0.4 us.
+     - The settle bench. Its stand-in tests return a known leakage slope within 2 % in both signs with the settling unchanged (test_known_leak_returns_its_slope), and settle a one-pole transconductor within 1.0 to 1.25 times its hand figure (test_one_pole_settles_near_its_hand_figure).
    * - R5
      - Phase margin budgeted without C1, the switches and the hold and reset networks was 52 deg in integration and 43 deg in hold.
      - high
@@ -44,7 +44,7 @@ Findings of the first review
      - A quarter-width tail still settled inside 400 ns with a 20 uA tail.
      - high
      - The OTA is sized for the least current that meets every row with about 30 % margin.
-     - The OTA runs a 15 uA tail and 60 uA in its second stage, 108 uA with ibias. Its slowest step in the topology study's settle deck takes 285 ns at ss_hot, 29 % inside 400 ns (``make study-ota-settle``). A 10 uA tail left 16 % (``make study-ota``). The fault tail_quarter and its margin at the five corners wait for the settle bench (hoist:fault:tail_quarter).
+     - The OTA runs a 15 uA tail and 60 uA in its second stage by design, and the accumulator draws 97.8 uA with ibias at tt. Its slowest step in the settle bench takes 325.4 ns at ss_hot on the schematic, 19 % inside 400 ns (``signoff run signoff/accumulator.toml``). A 10 uA tail left 16 % in the topology study (``make study-ota``). The fault tail_quarter is caught in the same sign-off run at all five corners, where the settling reads 571.0 to 966.2 ns.
    * - R7
      - kT/C alone is 18.5 uV, but the OTA adds about 33 uV, so N = 64 gives about 13 bits.
      - medium
@@ -64,7 +64,7 @@ Findings of the first review
      - Reset through a 120 kOhm switch leaves 145 uV of the last conversion.
      - low
      - The rst switch is sized with the others, and the settle bench prints the residue.
-     - The switch is tgate_l (R1). The residue print is not written yet (accumulator:spec:settling).
+     - The switch is tgate_l (R1). The settle bench prints reset_shift_uv, the shift at the release of rst, 530 to 3319 uV on the schematic in ``signoff run signoff/accumulator.toml``. It starts from its operating point, so the residue of an earlier conversion is not measured yet. The low-leakage reset switch, which must still clear Cf within a clock period, is open (hoist:block:accumulator).
 
 Cases of the second review
 --------------------------
@@ -119,9 +119,44 @@ The rewritten OTA section went to one more reader, who simulated a stand-in at f
      - Four times the gate area moves the mirror pole from about 109 MHz to 28 MHz, and the reset network then has 51.3 to 54.0 deg with Cc = 1 pF.
      - medium
      - Cc is redone at the final area, with the mirror pole and the reset network in the budget.
-     - The OTA's Cc is 16 units at the final gate area of a 120/2 pair and a 20/2 mirror. On the OTA's RC extraction the loop bench gives a least margin of 59.96 deg at ff_cold in the reset network and 63.66 deg to 76.55 deg at the other corners (``signoff run signoff/accumulator.toml``), 2.25 to 5.59 deg below the schematic (``make ota-schematic``). The mirror pole lies at 31.6 to 42.4 MHz by hand from the run of ``make study-ota-point``. tail_quarter waits for the settle bench (hoist:fault:tail_quarter).
+     - The OTA's Cc is 16 units at the final gate area of a 120/2 pair and a 20/2 mirror. On the OTA's RC extraction the loop bench gives a least margin of 59.96 deg at ff_cold in the reset network and 63.66 deg to 76.55 deg at the other corners (``signoff run signoff/accumulator.toml``), 2.25 to 5.59 deg below the schematic (``make ota-schematic``). The mirror pole lies at 31.6 to 42.4 MHz by hand from the run of ``make study-ota-point``. tail_quarter is caught by the settle bench at all five corners (R6).
    * - R16
      - Topology C's cascode needs its own 15 uA, which costs headroom through the mirror or noise through sinks at its source.
      - medium
      - The OTA study prints C's headroom and noise with the current path in place before C can be chosen.
      - The OTA topology study draws C with its cascode current path in full and prints cascode_margin_v and its noise. Its pair and output-side cascode keep 0.090 V and 0.115 V of margin at ss_cold with the output at 1.5 V, but the pair reads -0.010 V at ff_cold, and C's sinks and mirror current take its converter noise to 30.7 uV at ff_hot, against A's 20.3 uV (``make study-ota``). C is not chosen, and the OTA is designed from A.
+
+Findings of the review of the accumulator sections
+--------------------------------------------------
+
+After the OTA was laid out, the accumulator sections went to one more reader, who ran decks of the integration stage on the extracted ota, tgate_l and cap_array_l. Those runs are the review's and are not kept here. The settle bench and its tests now answer each finding on the accumulator's schematic, and with its cells on their extraction in ``make study-accumulator-settle``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - With tgate_l as the reset switch, the hold network at ff_hot drew 1.3 nA into the virtual ground with the output at 1.585 V (740 uV/us on Cf). The pfet's gate at vdd leaves it only 0.3 V of off drive when the output is high.
+     - high
+     - A low-leakage reset switch as a library cell, the settle band centred on a line fitted to the end of each held phase, and the loop model's cost of the remaining droop at N = 128.
+     - The settle bench prints the droop at 0.3 V, 0.9 V and 1.5 V. At ff_hot the 1.5 V level drifts -112.8 uV/us on the schematic (``signoff run signoff/accumulator.toml``), and with the cells on their extraction the 0.3 V level drifts +133.7 uV/us (``make study-accumulator-settle``). The drift is listed as hoist:miss:virtual_ground_droop, and the missing junctions of the schematic as hoist:miss:schematic_junctions. The low-leakage switch and the loop model's droop study are not done yet (hoist:block:accumulator, hoist:study:droop).
+   * - R18
+     - A transient of the integration stage on the extracted cells used 20.7 s of CPU a simulated microsecond at tt, and the planned benches would have added 30 to 43 min to CI on two cores.
+     - high
+     - Each measured phase is held 1 us with its line fitted to the last 0.4 us, the droop comes from the held phases of the settle bench, and each bench prints its run time.
+     - The settle bench simulates 13.63 us and took 28.0 to 30.7 s of transient time a corner on the schematic in ``signoff run signoff/accumulator.toml``, and 163 to 185 s with the cells on their extraction in ``make study-accumulator-settle``. The two-core CI time is in the README.
+   * - R19
+     - With vin = vdac = 0.9 V at tt the output moved 450 uV every cycle and a further 1.55 mV at the release of rst, so a single-step a1_err_pct read +0.095 % or -0.055 % by the step's sign.
+     - medium
+     - a1_err_pct from the difference of a +1.2 V and a -1.2 V step, and the bench prints inject_uv and reset_shift_uv for the loop model's offset.
+     - The stand-in test test_constant_injection_cancels_in_the_gain_error. At tt on the schematic a1_err_pct reads -0.0198 % against -1/(A beta) = -0.0195 % (test_gain_error_is_one_over_a_beta). With the cells on their extraction at tt, inject_uv reads 449.1 uV and reset_shift_uv 1716.4 uV (``make study-accumulator-settle``). The loop model's offset is not computed yet (hoist:study:droop).
+   * - R20
+     - A band of 0.01 % of a 50 mV mid-scale step is 5 uV, while the output moved 3.9 uV after four cycles between reltol 1e-3 and 1e-4.
+     - medium
+     - A band of 60 uV for every step, and tolerances stated in the deck.
+     - The settle bench holds every step to 60 uV and states reltol = 1e-4 and its other tolerances (test_deck_states_its_tolerances_and_takes_no_fixed_level). Its stand-ins settle just inside and just past 400 ns (test_settling_either_side_of_the_row).

@@ -31,7 +31,7 @@ Ports
 Circuit
 -------
 
-The input pair is the library cell diffpair_xl, 24 fingers of 5/2 um a side in three rows. Its load is the library cell mirror_p_s, four fingers of 5/2 um a side. The other devices are single kit devices in the netlist, drawn as fingers of matched rows (see Layout). The currents are from the operating point at tt (see Operating point).
+The input pair is the library cell diffpair_xl, 24 fingers of 5/2 um a side in three rows. Its load is the library cell mirror_p_s, four fingers of 5/2 um a side. Every other device is drawn as fingers of matched rows (see Layout), and the netlist writes it as one kit device at its drawn finger width with m for its finger count. The kit's models are binned by width, so a single device of the whole width would simulate in another bin than the fingers that the layout draws. The sizes in the table are the whole widths. The currents of the pair, the load, the tail, the second stage and the sink are from the operating point at tt (see Operating point), and those of the bias and replica branches are their design values, which the run reads only within the supply current.
 
 .. list-table::
    :header-rows: 1
@@ -47,23 +47,23 @@ The input pair is the library cell diffpair_xl, 24 fingers of 5/2 um a side in t
      - bias diode on ibias
    * - xpair
      - diffpair_xl, 120/2 a side
-     - 8.0 uA a side
+     - 7.2 uA a side
      - input pair, inn on the diode side of the mirror
    * - xload
      - mirror_p_s, 20/2 a side
-     - 8.0 uA a side
+     - 7.2 uA a side
      - first-stage load
    * - xm5
      - nfet 12/2
-     - 16.0 uA
+     - 14.5 uA
      - tail, 1:3 from xmb
    * - xm6
      - pfet 64/0.5
-     - 67.8 uA
+     - 60.8 uA
      - second stage
    * - xm7
      - nfet 48/2
-     - 67.8 uA
+     - 60.8 uA
      - second-stage sink, 1:12 from xmb
    * - xmc
      - nfet 15/15
@@ -88,7 +88,7 @@ The input pair is the library cell diffpair_xl, 24 fingers of 5/2 um a side in t
 
 The gate of xmz sits one nfet diode above the replica of the second stage's gate level, so xmz sees the overdrive of the diode xmr at every corner, and its resistance moves with 1/gm6. The gate capacitance xmc holds the bias line, which keeps the bias diode's noise out of the sink, whose current is twelve times the diode's. It has no series resistor, because the topology study found that a filtered bias line recovers slowly after each output step.
 
-The tail carries 15 uA and the second stage 60 uA by design. The tail and sink read 16.0 uA and 67.8 uA at tt, because their drains sit at 0.30 V and 0.90 V against the diode's 0.70 V.
+The tail carries 15 uA and the second stage 60 uA by design. At tt the tail reads 14.5 uA and the sink 60.8 uA, 3.6 % under and 1.4 % over their design values, with their drains at 0.30 V and 0.90 V against the diode's 0.70 V.
 
 Operating point
 ---------------
@@ -105,101 +105,101 @@ You print the operating point with ``make study-ota-point``, which runs studies/
      - ff_cold
      - ff_hot
    * - pair current a side (uA)
-     - 7.99
-     - 8.12
-     - 8.03
-     - 7.87
-     - 7.81
+     - 7.23
+     - 7.10
+     - 7.30
+     - 7.15
+     - 7.34
    * - gm1 (uS)
-     - 186.9
-     - 230.1
-     - 146.3
-     - 223.8
-     - 142.8
+     - 170.1
+     - 203.1
+     - 133.6
+     - 204.8
+     - 134.5
    * - gm1/Id of the pair (1/V)
-     - 23.4
-     - 28.3
-     - 18.2
-     - 28.4
+     - 23.5
+     - 28.6
+     - 18.3
+     - 28.6
      - 18.3
    * - gm of the load (uS)
-     - 91.1
-     - 107.9
-     - 75.6
-     - 107.2
-     - 75.0
+     - 85.3
+     - 99.2
+     - 70.8
+     - 100.8
+     - 71.9
    * - second-stage current (uA)
-     - 67.8
-     - 70.7
-     - 67.8
-     - 67.3
-     - 65.0
+     - 60.8
+     - 60.7
+     - 60.8
+     - 60.9
+     - 61.0
    * - gm6 (uS)
-     - 875.6
-     - 1058
-     - 726.6
-     - 1039
-     - 715.1
+     - 802.8
+     - 939.3
+     - 662.0
+     - 961.9
+     - 676.4
    * - gm6/Id (1/V)
-     - 12.9
-     - 15.0
-     - 10.7
-     - 15.4
-     - 11.0
+     - 13.2
+     - 15.5
+     - 10.9
+     - 15.8
+     - 11.1
    * - tail current (uA)
-     - 16.0
-     - 16.2
-     - 16.1
-     - 15.7
-     - 15.6
+     - 14.5
+     - 14.2
+     - 14.6
+     - 14.3
+     - 14.7
    * - pair margin (V)
-     - 0.291
-     - 0.169
-     - 0.258
-     - 0.347
-     - 0.437
+     - 0.297
+     - 0.176
+     - 0.265
+     - 0.352
+     - 0.442
    * - tail margin (V)
-     - 0.156
-     - 0.121
-     - 0.168
-     - 0.153
-     - 0.201
+     - 0.164
+     - 0.127
+     - 0.180
+     - 0.158
+     - 0.212
    * - second-stage margin (V)
-     - 0.772
-     - 0.695
-     - 0.659
-     - 0.879
-     - 0.845
+     - 0.775
+     - 0.699
+     - 0.663
+     - 0.882
+     - 0.847
    * - sink margin (V)
-     - 0.761
-     - 0.788
-     - 0.720
-     - 0.791
-     - 0.724
+     - 0.766
+     - 0.790
+     - 0.728
+     - 0.793
+     - 0.733
    * - Rz of xmz (kOhm)
-     - 3.24
-     - 2.51
-     - 4.38
-     - 2.64
-     - 5.02
+     - 3.48
+     - 2.65
+     - 5.03
+     - 2.91
+     - 6.03
    * - 1/gm6 (kOhm)
-     - 1.14
-     - 0.95
-     - 1.38
-     - 0.96
-     - 1.40
+     - 1.25
+     - 1.06
+     - 1.51
+     - 1.04
+     - 1.48
    * - C1 (pF)
-     - 0.351
-     - 0.381
-     - 0.332
-     - 0.363
-     - 0.322
+     - 0.348
+     - 0.376
+     - 0.325
+     - 0.361
+     - 0.316
    * - mirror node (pF)
-     - 0.393
-     - 0.433
-     - 0.381
-     - 0.402
-     - 0.366
+     - 0.389
+     - 0.426
+     - 0.377
+     - 0.400
+     - 0.364
    * - Cc (pF)
      - 1.997
      - 2.281
@@ -207,13 +207,13 @@ You print the operating point with ``make study-ota-point``, which runs studies/
      - 1.735
      - 1.735
    * - supply current with ibias (uA)
-     - 107.6
-     - 110.7
-     - 107.7
-     - 106.8
-     - 104.3
+     - 97.8
+     - 97.0
+     - 98.0
+     - 97.7
+     - 98.5
 
-At 0.9 V every device keeps at least 0.12 V of margin, the tail at ss_cold being the least. The swing bench covers the ends of the output range, where the margins of the second stage and the sink shrink. Rz stays between 2.65 and 3.59 times 1/gm6 over the corners, where a gate on vdd gave a spread of 4.2 times in the topology study.
+At 0.9 V every margin that the run reads is at least 0.127 V, the tail's at ss_cold being the least. The swing bench covers the ends of the output range, where the margins of the second stage and the sink shrink. Rz stays between 2.49 and 4.08 times 1/gm6 over the corners. It is 2.27 times higher at ff_hot than at ss_cold, where a gate on vdd gave 4.2 times on an earlier sizing in the topology study.
 
 Hand figures
 ------------
@@ -234,81 +234,81 @@ Each hand figure below uses the simulated small-signal values of the same run. T
      - 41.7
      - 42.0
      - 40.9
-     - 41.2
+     - 41.3
      - 42.1
      - 42.2
    * - second-stage gain (dB)
-     - 38.0
-     - 38.0
-     - 37.3
-     - 37.3
-     - 38.5
-     - 38.5
+     - 37.8
+     - 37.8
+     - 37.1
+     - 37.1
+     - 38.2
+     - 38.2
    * - open-loop gain (dB)
-     - 79.8
-     - 80.0
-     - 78.1
-     - 78.5
-     - 80.6
-     - 80.7
+     - 79.5
+     - 79.7
+     - 78.0
+     - 78.4
+     - 80.3
+     - 80.4
    * - dominant pole (kHz)
-     - 1.53
-     - 1.45
-     - 1.27
+     - 1.44
+     - 1.35
      - 1.18
-     - 1.93
-     - 1.84
+     - 1.09
+     - 1.83
+     - 1.74
    * - unity-gain frequency (MHz)
-     - 14.9
-     - 14.9
-     - 10.2
-     - 10.6
-     - 20.5
-     - 20.1
+     - 13.6
+     - 13.5
+     - 9.3
+     - 9.8
+     - 18.8
+     - 18.5
    * - second pole (MHz)
-     - 91.3
+     - 84.0
      -
-     - 78.2
+     - 71.8
      -
-     - 105.1
+     - 97.6
      -
    * - nulling zero (MHz)
-     - 38.1
+     - 35.7
      -
-     - 23.2
+     - 19.8
      -
-     - 54.6
+     - 49.1
      -
    * - pole of Rz and C1 (MHz)
-     - 140.1
+     - 131.7
      -
-     - 109.4
+     - 97.4
      -
-     - 165.7
+     - 151.8
      -
    * - mirror pole (MHz)
-     - 36.9
+     - 34.8
      -
-     - 31.6
+     - 29.9
      -
-     - 42.4
+     - 40.2
      -
    * - open-loop phase at unity gain (deg)
      - -94.5
-     - -100.1
-     - -87.8
-     - -92.3
-     - -99.5
-     - -106.5
+     - -100.2
+     - -86.0
+     - -90.4
+     - -98.8
+     - -105.7
    * - slew rate, tail current over Cc (V/us)
-     - 8.0
+     - 7.2
      -
-     - 7.0
+     - 6.4
      -
-     - 9.1
+     - 8.2
      -
 
-The run does not separate the poles and the zero, so they are compared through the phase at the unity-gain frequency, which the hand sum puts 4.5 to 6.9 deg above the run. The tests in tests/test_ota.py hold the stage gains within 0.5 dB, the dominant pole within 10 %, the unity-gain frequency within 5 % and the phase within 8 deg at tt. ss_hot is the corner of the least gain and ff_cold that of the least phase margin.
+The run does not separate the poles and the zero, so they are compared through the phase at the unity-gain frequency, which the hand sum puts 4.4 to 6.9 deg above the run. The tests in tests/test_ota.py hold the stage gains within 0.5 dB, the dominant pole within 10 %, the unity-gain frequency within 5 % and the phase within 8 deg at tt. ss_hot is the corner of the least gain and ff_cold that of the least phase margin.
 
 Layout
 ------
@@ -434,18 +434,18 @@ Every extraction figure of this section comes from ``signoff run signoff/accumul
      - ff_hot
    * - gain_db (dB)
      - at least 66
-     - 80.0 / 79.7
-     - 79.4 / 79.4
-     - 78.5 / 78.3
-     - 80.7 / 80.4
-     - 79.4 / 79.0
+     - 79.8 / 79.7
+     - 79.5 / 79.4
+     - 78.4 / 78.3
+     - 80.4 / 80.4
+     - 79.1 / 79.0
    * - gain_min_db (dB)
      - at least 60
-     - 75.5 / 75.7
-     - 71.7 / 72.3
-     - 66.6 / 67.1
-     - 78.1 / 78.0
-     - 74.4 / 74.6
+     - 75.7 / 75.7
+     - 72.5 / 72.3
+     - 67.3 / 67.1
+     - 78.0 / 78.0
+     - 74.7 / 74.6
    * - gain_min_level_v (V)
      -
      - 1.5 / 1.5
@@ -455,88 +455,88 @@ Every extraction figure of this section comes from ``signoff run signoff/accumul
      - 0.3 / 0.3
    * - pm_reset_deg
      -
-     - 70.80 / 65.98
-     - 69.25 / 63.66
-     - 79.59 / 76.55
-     - 64.22 / 59.96
-     - 74.90 / 72.65
+     - 70.97 / 65.98
+     - 67.80 / 63.66
+     - 81.45 / 76.55
+     - 65.13 / 59.96
+     - 78.49 / 72.65
    * - pm_hold_deg
      -
-     - 80.07 / 76.85
-     - 80.02 / 76.16
-     - 83.12 / 81.28
-     - 75.87 / 73.37
-     - 80.86 / 80.28
+     - 80.05 / 76.85
+     - 79.15 / 76.16
+     - 84.33 / 81.28
+     - 76.56 / 73.37
+     - 83.69 / 80.28
    * - pm_integrate_deg
      -
-     - 82.48 / 79.85
-     - 90.14 / 86.55
-     - 84.14 / 82.69
-     - 79.11 / 77.01
-     - 82.21 / 81.70
+     - 82.45 / 79.85
+     - 89.39 / 86.55
+     - 84.94 / 82.69
+     - 79.71 / 77.01
+     - 84.36 / 81.70
    * - pm_deg
      - at least 55
-     - 70.80 / 65.98
-     - 69.25 / 63.66
-     - 79.59 / 76.55
-     - 64.22 / 59.96
-     - 74.90 / 72.65
+     - 70.97 / 65.98
+     - 67.80 / 63.66
+     - 81.45 / 76.55
+     - 65.13 / 59.96
+     - 78.49 / 72.65
    * - ugf_mhz
      -
-     - 14.39 / 12.49
-     - 11.73 / 10.02
-     - 10.31 / 9.21
-     - 19.28 / 16.80
-     - 13.43 / 12.65
+     - 13.10 / 12.49
+     - 10.50 / 10.02
+     - 9.59 / 9.21
+     - 17.77 / 16.80
+     - 13.44 / 12.65
    * - crossover_integrate_mhz
      -
-     - 7.20 / 6.26
-     - 9.14 / 7.49
-     - 4.79 / 4.23
-     - 9.46 / 8.24
-     - 6.12 / 5.54
+     - 6.56 / 6.26
+     - 7.90 / 7.49
+     - 4.42 / 4.23
+     - 8.69 / 8.24
+     - 5.83 / 5.54
    * - psrr_1mhz_db
      - at least 40 (stretch)
-     - 23.2 / 22.2
-     - 23.9 / 22.6
-     - 20.0 / 19.0
-     - 26.0 / 25.0
-     - 22.1 / 21.4
+     - 22.4 / 22.2
+     - 22.8 / 22.6
+     - 19.2 / 19.0
+     - 25.2 / 25.0
+     - 21.6 / 21.4
    * - psrr_100khz_db
      -
-     - 43.2 / 42.2
-     - 43.8 / 42.5
-     - 39.9 / 38.9
-     - 46.0 / 45.0
-     - 42.1 / 41.3
+     - 42.4 / 42.2
+     - 42.7 / 42.5
+     - 39.1 / 38.9
+     - 45.2 / 45.0
+     - 41.5 / 41.3
    * - vn_in_uv
      - at most 30 (stretch)
-     - 17.8 / 18.3
-     - 14.9 / 15.5
-     - 22.2 / 22.9
-     - 15.1 / 15.5
-     - 22.4 / 22.9
+     - 18.3 / 18.3
+     - 15.4 / 15.5
+     - 22.9 / 22.9
+     - 15.4 / 15.5
+     - 22.8 / 22.9
    * - vn_4k_uv
      - at most 12.1 (stretch)
-     - 8.01 / 8.10
-     - 7.26 / 7.35
-     - 9.24 / 9.35
-     - 7.30 / 7.36
-     - 9.28 / 9.35
+     - 8.10 / 8.10
+     - 7.35 / 7.35
+     - 9.36 / 9.35
+     - 7.36 / 7.36
+     - 9.35 / 9.35
    * - vn_8k_uv
      -
-     - 8.61 / 8.70
-     - 7.78 / 7.89
-     - 9.95 / 10.07
-     - 7.83 / 7.90
-     - 9.99 / 10.07
+     - 8.70 / 8.70
+     - 7.89 / 7.89
+     - 10.07 / 10.07
+     - 7.90 / 7.90
+     - 10.07 / 10.07
    * - vn_sampled_uv
      -
-     - 106.3 / 104.6
-     - 60.4 / 61.7
-     - 113.9 / 113.4
-     - 95.9 / 94.6
-     - 130.9 / 130.7
+     - 105.5 / 104.6
+     - 61.2 / 61.7
+     - 114.4 / 113.4
+     - 95.5 / 94.6
+     - 133.4 / 130.7
    * - cs_pf
      -
      - 1.007 / 1.007
@@ -557,34 +557,34 @@ The rows dc_gain, phase_margin and swing_gain are met at all five corners on the
      - ff_cold
      - ff_hot
    * - gain_db (dB)
-     - -0.25
-     - +0.00
-     - -0.17
-     - -0.32
-     - -0.38
+     - -0.04
+     - -0.04
+     - -0.03
+     - -0.03
+     - -0.03
    * - ugf_mhz (%)
-     - -13.2
-     - -14.6
-     - -10.7
-     - -12.9
-     - -5.8
+     - -4.6
+     - -4.6
+     - -3.9
+     - -5.5
+     - -5.9
    * - pm_deg (deg)
-     - -4.82
-     - -5.59
-     - -3.04
-     - -4.26
-     - -2.25
+     - -4.98
+     - -4.14
+     - -4.91
+     - -5.17
+     - -5.84
 
-The wiring of the extraction, 515.4 fF in all, lowers the loop crossover by 6 to 15 % and the least margin by 2.3 to 5.6 deg. The least margin, 59.96 deg at ff_cold, still falls in the reset network and stays 4.96 deg above its row, 0.04 deg under the 60 to 65 deg that the architecture aims for. The least gain from 0.3 V to 1.5 V, 67.05 dB at ss_hot, is 7.05 dB above its row, and the open-loop gain keeps 12.3 dB above its row.
+The wiring of the extraction, 515.4 fF in all, lowers the loop crossover by 3.9 to 5.9 %, the least margin by 4.1 to 5.8 deg and the open-loop gain by at most 0.04 dB. The least margin, 59.96 deg at ff_cold, still falls in the reset network and stays 4.96 deg above its row, 0.04 deg under the 60 to 65 deg that the architecture aims for. The least gain from 0.3 V to 1.5 V, 67.05 dB at ss_hot, is 7.05 dB above its row, and the open-loop gain keeps 12.3 dB above its row.
 
-The offset over 40 seeds at tt has a mean of 0.51 mV and a sigma of 0.73 mV on the schematic, and 0.82 mV and 0.69 mV on the extraction. The stretch row offset reads -1.69 mV to 2.71 mV and -1.26 mV to 2.90 mV at three sigma about the mean, inside 5 mV.
+The offset over 40 seeds at tt has a mean of 0.64 mV and a sigma of 0.75 mV on the schematic, and 0.82 mV and 0.69 mV on the extraction. The stretch row offset reads -1.60 mV to 2.88 mV and -1.26 mV to 2.90 mV at three sigma about the mean, inside 5 mV.
 
-The supply rejection misses the 40 dB stretch row by 15 to 21 dB at 1 MHz on the extraction and stays listed as hoist:miss:psrr_plain_miller. The topology study explains it: Cc ties the output to the gate of a pfet whose source is vdd. The hand figure gm1 / (2 pi f Cc) gives 23.5 dB at tt with gm1 and Cc of the operating point, against 23.2 dB in the psrr bench on the schematic.
+The supply rejection misses the 40 dB stretch row by 15 to 21 dB at 1 MHz on the extraction and stays listed as hoist:miss:psrr_plain_miller. The topology study explains it: Cc ties the output to the gate of a pfet whose source is vdd. The hand figure gm1 / (2 pi f Cc) gives 22.6 dB at tt with gm1 and Cc of the operating point, against 22.4 dB in the psrr bench on the schematic.
 
 Noise and the converter's resolution
 ------------------------------------
 
-The stretch row noise_4k is the project's own. It holds vn_4k_uv at 12.1 uV, the share of the 21.1 uV of 14 bits that the OTA topology study left to the band of N = 128 at ff_hot, after its 11.5 uV of kT/C and 12.9 uV of sampled noise. The OTA reads 9.35 uV there on the extraction and 9.28 uV on the schematic.
+The stretch row noise_4k is the project's own. It holds vn_4k_uv at 12.1 uV, the share of the 21.1 uV of 14 bits that the OTA topology study left to the band of N = 128 at ff_hot, after its 11.5 uV of kT/C and 12.9 uV of sampled noise. The OTA reads 9.35 uV there on both the extraction and the schematic.
 
 ``make resolution`` runs ``python -m hoist.loop.measured build/signoff/accumulator``, which reads cs_pf, the temperature, vn_4k_uv, vn_8k_uv and vn_sampled_uv from the noise bench of the last sign-off run at tt, ss_hot and ff_hot. It weights the kT/C of two samples on the measured Cs and the sampled noise by the second-order weighting of N cycles, adds the band of that N as it is, and combines the total with the quantization of equation (5) of "Digital Assisted High-Order Multi-Bit Analog to Digital Ramp Converters" with a 3-bit flash. The figures below come from that report on the run of the Results section.
 
@@ -653,7 +653,7 @@ The converter reaches 14 bits at N = 128 at every corner of the report, with 19.
 Settling in the integration stage
 ---------------------------------
 
-The accumulator's settle bench is not written yet. To size the OTA for it, ``make study-ota-settle`` runs the settle deck of the OTA topology study on the schematic of ota at the five corners, with tgate_l and cap_array_l. It has not been run on the extraction. It takes the worst of four integration steps of 0.6 V, each held 2 us, with a band of 60 uV about a line through the last 0.5 us. The band about a line, and the drift that it follows, are described in the OTA topology study.
+The accumulator's own settle bench holds the rows settling and supply_current (see Accumulator). Before that bench was written, ``make study-ota-settle`` sized the OTA with the settle deck of the OTA topology study, which runs the schematic of ota with tgate_l and cap_array_l at the five corners. It takes the worst of four integration steps of 0.6 V, each held 2 us, with a band of 60 uV about a line through the last 0.5 us. The band about a line, and the drift that it follows, are described in the OTA topology study. The figures below are from a run of ``make study-ota-settle`` on the netlist that writes each device at its drawn finger width.
 
 .. list-table::
    :header-rows: 1
@@ -665,30 +665,30 @@ The accumulator's settle bench is not written yet. To size the OTA for it, ``mak
      - ff_cold
      - ff_hot
    * - settle_ns
-     - 190.8
-     - 234.5
-     - 285.4
-     - 183.1
-     - 220.9
+     - 213.1
+     - 258.4
+     - 325.5
+     - 193.4
+     - 256.5
    * - settle_flat_ns
-     - 245.0
-     - 245.6
-     - 1153
-     - 253.2
-     - 1446
+     - 257.9
+     - 270.5
+     - 1162
+     - 266.9
+     - 1443
    * - droop_uv_per_us
-     - 23.8
+     - 23.6
      - 18.0
-     - 70.0
+     - 72.0
      - 31.4
      - 108.0
 
-The slowest step takes 285 ns at ss_hot, 29 % inside the 400 ns of the settling row. The band about the end value alone still reads the drift of the integration stage at the hot corners, which stays listed as hoist:miss:virtual_ground_droop.
+The slowest step takes 325.5 ns at ss_hot, 19 % inside the 400 ns of the settling row. The band about the end value alone still reads the drift of the integration stage at the hot corners, which stays listed as hoist:miss:virtual_ground_droop.
 
 Planted faults
 --------------
 
-Both faults are patches under tests/faults that the sign-off run applies to a copy of the project, which it then rebuilds with ``make layout``.
+The three faults are patches under tests/faults that the sign-off run applies to a copy of the project, which it then rebuilds with ``make layout``.
 
 .. list-table::
    :header-rows: 1
@@ -703,11 +703,14 @@ Both faults are patches under tests/faults that the sign-off run applies to a co
    * - out_bias_short
      - joins the out and ibias lines of the lower bias row with one metal 2 shape, so the output meets the gate line of the NMOS current sources
      - lvs, which reports that the ports ibias and out are shorted
+   * - tail_quarter
+     - draws the tail at a quarter of its width, six fingers of 0.5 um in a row of their own, in the layout and the netlist
+     - spec:settling on the accumulator's schematic, whose settle bench reads 571.0 to 966.2 ns at the five corners, 966.2 ns at ss_hot (see Accumulator)
 
 Sizing
 ------
 
-The OTA was sized from topology A of the OTA topology study, which settled in 336 ns and had 57.5 deg of margin and 63.7 dB of least gain at its worst corners. The steps below were runs of ``studies/run.sh`` on copies of the topology study with edited OTAs at the five corners. These runs are not kept, and their figures are the worst of the corners.
+The OTA was sized from topology A of the OTA topology study, which settled in 336 ns and had 57.5 deg of margin and 63.7 dB of least gain at its worst corners. The steps below were runs of ``studies/run.sh`` on copies of the topology study with edited OTAs at the five corners. These runs are not kept, and their figures are the worst of the corners. They came before the netlist wrote each device at its drawn finger width, so their figures differ a little from the tables above.
 
 .. list-table::
    :header-rows: 1
@@ -734,4 +737,4 @@ The OTA was sized from topology A of the OTA topology study, which settled in 33
    * - the library's mirror_p_s, 20/2, as the load
      - pm_deg 66.1, settle_ns 284, converter 20.1 uV and a systematic offset under 1 mV, the design above
 
-The design spends 108 uA with ibias, against 200 uA. A smaller tail left settling within 16 % of its row, and the noise at 125 C sets the pair's area and Cc.
+The design spends 98 uA with ibias at tt, against 200 uA. A smaller tail left settling within 16 % of its row, and the noise at 125 C sets the pair's area and Cc.

@@ -6,8 +6,8 @@ import sys
 
 import jinja2
 
-from hoist import magic
-from hoist.blocks import ota
+from hoist import magic, settle
+from hoist.blocks import accumulator, ota
 from hoist.netlist import render
 from hoist.primitives import cap_array, diffpair, mirror, rings, tgate
 
@@ -41,6 +41,7 @@ BENCHES.update({
     "offset": ("offset.sp.j2", OTA),
     "psrr": ("psrr.sp.j2", {**OTA, "points": 50}),
     "noise": ("noise.sp.j2", {**OTA, **NETWORK, **NOISE}),
+    "settle": ("settle.sp.j2", {**OTA, "cell": accumulator.NAME, **settle.values()}),
 })
 
 
@@ -65,6 +66,11 @@ def blocks():
     yield ota.layout(), ota.netlist()
 
 
+def schematics():
+    """Every block not yet drawn, by name with its netlist"""
+    yield accumulator.NAME, accumulator.netlist()
+
+
 def benches(source, target):
     """Render every bench deck from its template under benches/"""
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(source),
@@ -80,6 +86,7 @@ def netlists(names):
     """Print the netlists of the named cells"""
     found = {cell.name: netlist for cell, netlist in cells()}
     found.update((cell.name, netlist) for cell, netlist in blocks())
+    found.update(schematics())
     unknown = [name for name in names if name not in found]
     if unknown:
         print(f"build: no cell named {', '.join(unknown)}", file=sys.stderr)
@@ -112,6 +119,11 @@ def main(argv=None):
         gds = magic.write(cell, out)
         (spice / f"{cell.name}.spice").write_text(netlist)
         print(f"build: {cell.name}: {gds} and {spice / cell.name}.spice")
+
+    # Netlists of blocks not yet drawn
+    for name, netlist in schematics():
+        (spice / f"{name}.spice").write_text(netlist)
+        print(f"build: {name}: {spice / name}.spice, no layout yet")
 
     benches(args.benches, out / "benches")
     return 0

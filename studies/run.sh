@@ -20,6 +20,25 @@ if [ -f "$here/cells" ]; then
     echo "study: $study: library cells $(tr '\n' ' ' < "$here/cells")"
     (cd "$root" && "${PYTHON:-python3}" -m hoist.build --netlists $(cat "$here/cells")) > "$out/library.spice"
 fi
+
+# Take the extracted netlists of the cells that the study names from the last sign-off
+if [ -f "$here/extracted" ]; then
+    netlists="${EXTRACTED:-$root/build/signoff/accumulator/netlists}"
+    : > "$out/extracted.spice"
+    for cell in $(cat "$here/extracted"); do
+        [ -f "$netlists/$cell.spice" ] || { echo "study: no extracted netlist of $cell in $netlists"; exit 1; }
+        cat "$netlists/$cell.spice" >> "$out/extracted.spice"
+    done
+    echo "study: $study: extracted cells $(tr '\n' ' ' < "$here/extracted")from $netlists"
+fi
+
+# Copy the built bench decks that the study names
+if [ -f "$here/benches" ]; then
+    for bench in $(cat "$here/benches"); do
+        [ -f "$root/build/benches/$bench.sp" ] || { echo "study: no built bench $bench in build/benches"; exit 1; }
+        cp "$root/build/benches/$bench.sp" "$out/$bench.bench"
+    done
+fi
 cd "$out"
 
 # Write the models of a corner of the specification, or of a bare process
@@ -59,4 +78,25 @@ while read -r deck corner count; do
     grep -E '^[a-z0-9_]+ += ' "$deck.$corner.out" || true
     found=$(grep -cE '^[a-z0-9_]+ += ' "$deck.$corner.out" || true)
     [ "$found" -eq "$count" ] || { echo "study: $deck printed $found of $count figures"; exit 1; }
+
+    # Hold the figures that the study bounds, since the sign-off does not run this view of the cell
+    [ -f "$here/limits" ] || continue
+    while read -r name bound value; do
+        [ -n "$name" ] || continue
+        if [ "$bound" != at_most ] || ! [[ "$value" =~ ^[0-9]+(\.[0-9]+)?$ ]]; then
+            echo "study: garbled limit line '$name $bound $value'"
+            exit 1
+        fi
+        figure=$(grep -E "^$name += " "$deck.$corner.out" | awk '{ print $3 }' | head -1 || true)
+        [ -n "$figure" ] || { echo "study: $deck printed no $name at $corner"; exit 1; }
+        if ! [[ "$figure" =~ ^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$ ]]; then
+            echo "study: $name = $figure at $corner is not a number"
+            exit 1
+        fi
+        if ! awk -v figure="$figure" -v value="$value" 'BEGIN { exit !(figure + 0 <= value + 0) }'; then
+            echo "study: $name = $figure at $corner is above its limit of $value"
+            exit 1
+        fi
+        echo "study: $name = $figure at $corner is within its limit of $value"
+    done < "$here/limits"
 done < "$here/decks"

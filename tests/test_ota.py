@@ -33,7 +33,7 @@ def test_ota_has_the_ports_of_the_pin_table():
 
 
 def test_ota_holds_only_kit_devices_and_library_cells():
-    print("ota: every element is a kit device or a library cell, with no ideal element and no m=")
+    print("ota: every element is a kit device or a library cell, with no ideal element and no m= on a library cell")
     found = subcircuits(ota.netlist())
     assert list(found) == ota.cells() + ["ota"]
     for line in found["ota"]:
@@ -41,7 +41,26 @@ def test_ota_holds_only_kit_devices_and_library_cells():
         assert words[0][0] == "x", line
         model = [word for word in words if "=" not in word][-1]
         assert model in KIT | set(ota.cells()), line
-        assert " m=" not in line
+        if model in ota.cells():
+            assert " m=" not in line
+
+
+def test_plain_devices_carry_their_drawn_fingers():
+    print("ota: each plain device has the drawn finger width, with m for the finger count")
+    lines = {line.split()[0]: line for line in subcircuits(ota.netlist())["ota"]}
+    for key, (width, count) in ota.fingers().items():
+        drawn = [line for line in lines.values() if f" w={width} " in line and f" m={count}" in line]
+        assert drawn, key
+        assert width * count == pytest.approx(ota.DEVICES[key][0])
+    assert ota.fingers()["sink"] == (2.0, 24)
+    assert ota.fingers()["output"] == (4.0, 16)
+
+
+def test_a_device_drawn_at_another_width_is_refused(monkeypatch):
+    print("ota: a device whose fingers do not add up to its width is refused")
+    monkeypatch.setitem(ota.DEVICES, "tail", (10, ota.BIAS_LENGTH))
+    with pytest.raises(ValueError, match="tail is drawn 12.0 um wide"):
+        ota.fingers()
 
 
 def test_miller_capacitor_is_whole_units():
@@ -56,9 +75,9 @@ def test_nmos_currents_mirror_one_diode():
     lines = {line.split()[0]: line.split() for line in subcircuits(ota.netlist())["ota"]}
     sources = [name for name, words in lines.items() if words[2] == "ibias" and words[1] != "vss"]
     assert sorted(sources) == ["xm5", "xm7", "xmb", "xmq", "xms"]
-    lengths = {lines[name][-1] for name in sources}
+    lengths = {lines[name][-2] for name in sources}
     assert lengths == {f"l={ota.BIAS_LENGTH}"}
-    widths = {name: float(lines[name][-2][2:]) for name in sources}
+    widths = {name: float(lines[name][-3][2:]) * int(lines[name][-1][2:]) for name in sources}
     assert widths["xm5"] / widths["xmb"] == 3
     assert widths["xm7"] / widths["xmb"] == 12
 

@@ -1,5 +1,6 @@
 """Study runs against hand figures"""
 
+import cmath
 import math
 import pathlib
 import shutil
@@ -169,6 +170,127 @@ def test_settling_of_a_one_pole_transconductor(tmp_path):
     assert 1.0 < figures(text)["settle_ns"] / hand < 1.25
 
 
+# Stand-ins whose worst element comes first or last
+
+NETWORKS = ("reset", "hold", "integrate")
+LEVELS = [round(0.3 + 0.1 * step, 1) for step in range(13)]
+TAIL_DRAIN = 0.7
+STAND_INS = {
+    "first": {"file": "worst_first_ota.spice", "network": "reset", "tilt": 0.2, "level": 0.3, "device": "xm1",
+              "drains": {"xm1": 0.5, "xm2": 0.9}},
+    "last": {"file": "worst_last_ota.spice", "network": "integrate", "tilt": -0.3, "level": 1.5, "device": "xm2",
+             "drains": {"xm1": 0.9, "xm2": 0.5}},
+}
+SLOW_STEPS = {"first": "slow_first_step_ota.spice", "last": "slow_last_step_ota.spice"}
+
+
+def run_with_stand_in(folder, stand_in, decks):
+    """Run the OTA topology study with a stand-in from tests/cases in place of ota_a.spice"""
+    shutil.copytree(ROOT / "studies" / "ota_topology", folder / "ota_topology")
+    shutil.copy(CASES / stand_in, folder / "ota_topology" / "ota_a.spice")
+    (folder / "ota_topology" / "decks").write_text(decks)
+    code, text = run_study(folder / "ota_topology", folder / "run")
+    assert code == 0, text
+    return figures(text)
+
+
+@pytest.fixture(scope="module", params=list(STAND_INS))
+def worst_stand_in(request, tmp_path_factory):
+    order = request.param
+    print(f"studies: the bench deck on the stand-in with its worst figures {order}")
+    folder = tmp_path_factory.mktemp(f"worst_{order}")
+    return order, run_with_stand_in(folder, STAND_INS[order]["file"], f"{CHOSEN} tt {len(TOPOLOGY_FIGURES)}\n")
+
+
+def pole(frequency, resistance, capacitance):
+    return 1 / (1 + 2j * math.pi * frequency * resistance * capacitance)
+
+
+def hand_margin(loop):
+    """Phase margin of a loop gain whose magnitude falls through one between 1 kHz and 1 GHz"""
+    low, high = 1e3, 1e9
+    for _ in range(80):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(loop(middle)) > 1 else (low, middle)
+    return 180 + math.degrees(cmath.phase(loop(low)))
+
+
+# Take ideal switches and the drawn Cf of 2 pF and Cs of 1 pF. Each loop sits at 0.9 V, where the
+# stage resistance is 10 MOhm, so the DC gain is 1000 for either stand-in.
+def hand_margins(order):
+    feedback, sampling = 2e-12, 1e-12
+    if order == "first":
+        # Drive every network from the stand-in's 10 Ohm output, so that the feedback alone differs
+        betas = {"reset": 1.0, "hold": feedback / (feedback + 2e-12),
+                 "integrate": feedback / (feedback + sampling + 2e-12)}
+        return {network: hand_margin(lambda f, beta=beta: 1000 * beta * pole(f, 10e6, 8e-12) * pole(f, 1e3, 66e-12)
+                                     * pole(f, 1e3, 0.8e-12))
+                for network, beta in betas.items()}
+
+    # Load the transconductor with 1 pF, and with Cf in series with Cs in the integration network
+    betas = {"reset": 1.0, "hold": 1.0, "integrate": feedback / (feedback + sampling)}
+    loads = {"reset": 1e-12, "hold": 1e-12, "integrate": 1e-12 + feedback * sampling / (feedback + sampling)}
+    return {network: hand_margin(lambda f, beta=betas[network], load=loads[network]:
+                                 1000 * beta * pole(f, 10e6, load) * pole(f, 5e3, 45e-12) / pole(f, 1e3, 45e-12)
+                                 * pole(f, 1e3, 1.6e-12) ** 2)
+            for network in NETWORKS}
+
+
+def hand_gain_db(tilt, level):
+    resistance = 10e6 * (1 - 1.5 * (level - 0.9) ** 2 + tilt * (level - 0.9))
+    return 20 * math.log10(100e-6 * resistance)
+
+
+def test_least_phase_margin_in_either_order(worst_stand_in):
+    order, found = worst_stand_in
+    worst = STAND_INS[order]["network"]
+    hand = hand_margins(order)[worst]
+    others = {network: found[f"pm_{network}_deg"] for network in NETWORKS if network != worst}
+    print(f"studies: the {worst} network's {hand:.2f} deg by hand is the least margin, against {others}")
+    assert found["pm_deg"] == pytest.approx(hand, abs=1.0)
+    assert found["pm_deg"] == found[f"pm_{worst}_deg"]
+    assert all(abs(margin - hand) > 3.0 for margin in others.values())
+
+
+def test_least_gain_in_either_order(worst_stand_in):
+    order, found = worst_stand_in
+    tilt, worst = STAND_INS[order]["tilt"], STAND_INS[order]["level"]
+    gains = {level: hand_gain_db(tilt, level) for level in LEVELS}
+    others = [gain for level, gain in gains.items() if level != worst]
+    print(f"studies: the gain of {gains[worst]:.3f} dB by hand at {worst} V is the least, "
+          f"against {min(others):.3f} dB or more at the other levels")
+    assert found["gain_min_db"] == pytest.approx(gains[worst], abs=0.01)
+    assert min(others) > gains[worst] + 1.0
+    assert found["gain_db"] == pytest.approx(gains[0.9], abs=0.01)
+
+
+# The tail device xm5 shares gate, source and body with the pair, and the kit's saturation
+# voltage moves by microvolts between these drains, so xm5 lends the pair its vdsat.
+def test_lesser_pair_margin_in_either_order(worst_stand_in):
+    order, found = worst_stand_in
+    worst = STAND_INS[order]["device"]
+    saturation = TAIL_DRAIN - found["tail_margin_v"]
+    margins = {device: drain - saturation for device, drain in STAND_INS[order]["drains"].items()}
+    other = next(device for device in margins if device != worst)
+    print(f"studies: {worst}'s drain-source margin of {margins[worst]:.4f} V by hand is the lesser, "
+          f"against {margins[other]:.4f} V of {other}")
+    assert found["pair_margin_v"] == pytest.approx(margins[worst], abs=2e-3)
+    assert margins[other] > margins[worst] + 0.1
+
+
+@pytest.mark.parametrize("order", SLOW_STEPS)
+def test_worst_settling_in_either_order(tmp_path, order):
+    print(f"studies: the settle deck on a transconductor halved to 50 uS in the {order} of four held steps")
+    found = run_with_stand_in(tmp_path, SLOW_STEPS[order], f"{CHOSEN}_settle tt {len(SETTLE_FIGURES)}\n")
+
+    # Take beta and the load of the drawn capacitors alone; the switches' resistance and capacitance add the rest
+    beta = 2.0 / 3.0
+    load = 1e-12 + 2e-12 * (1 - beta)
+    slow, fast = (load / (beta * gm) * math.log(0.6 / 60e-6) * 1e9 for gm in (50e-6, 100e-6))
+    assert 1.0 < found["settle_ns"] / slow < 1.25
+    assert 1.25 * fast < slow
+
+
 def test_loop_gain_probe_on_a_loop_of_known_gain(tmp_path):
     print("studies: voltage and current injection give the loop gain of a known loop at 1 MHz")
     shutil.copy(CASES / "loop_probe.sp", tmp_path)
@@ -233,3 +355,27 @@ def test_unknown_corner_fails(tmp_path):
     (study / "decks").write_text("unit nokit 3\n")
     code, text = run_study(study, tmp_path / "out")
     assert code != 0 and "ngspice failed on unit" in text, text
+
+
+# Limits of a study
+
+LIMIT_DECK = "* one figure\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = 2.5\nprint x\n.endc\n.end\n"
+
+
+@pytest.mark.parametrize("limit, message", [
+    ("x at_most 2.5", "x = 2.500000e+00 at tt is within its limit of 2.5"),
+    ("x at_most 2.49", "x = 2.500000e+00 at tt is above its limit of 2.49"),
+    ("y at_most 2.5", "one printed no y at tt"),
+    ("x below 2.5", "garbled limit line 'x below 2.5'"),
+    ("x at_most two", "garbled limit line 'x at_most two'"),
+], ids=["at", "just-past", "missing", "garbled-bound", "garbled-value"])
+def test_study_holds_its_limits(tmp_path, limit, message):
+    print(f"studies: a study with the limit '{limit}' on a figure of 2.5")
+    study = tmp_path / "bounded"
+    study.mkdir()
+    (study / "decks").write_text("one tt 1\n")
+    (study / "one.sp").write_text(LIMIT_DECK)
+    (study / "limits").write_text(limit + "\n")
+    code, text = run_study(study, tmp_path / "out")
+    assert message in text, text
+    assert (code == 0) == message.endswith("within its limit of 2.5"), text

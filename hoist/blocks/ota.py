@@ -48,7 +48,7 @@ def netlist():
         render("mirror.spice.j2", name=mirror.name(*LOAD), **mirror.devices(*LOAD)),
     ]
     side = r.MIM_UNIT / 1000
-    sizes = {key: {"w": width, "l": length} for key, (width, length) in DEVICES.items()}
+    sizes = {key: {"w": width, "l": DEVICES[key][1], "m": count} for key, (width, count) in fingers().items()}
     parts.append(render("ota.spice.j2", name=NAME, ports=" ".join(PORTS), pair=f"diffpair_{PAIR}",
                         load=mirror.name(*LOAD), size=sizes, cc_units=CC_UNITS, unit_side=side,
                         dummies=dummies()))
@@ -96,6 +96,29 @@ TRACK = M3_PAD + r.M3_2_SPACING
 STUB_END = VIA2_DRAWN // 2 + r.VIA2_4A_M2_ENCLOSURE_ONE_SIDE
 TRUNK_LEAST = -(-r.M3_6_AREA // M3_PAD)
 RAILS = {"n": ("vss", "nfet_01v8"), "p": ("vdd", "pfet_01v8")}
+
+
+def fingers():
+    """Finger width in um and finger count of each plain device as drawn
+
+    The netlist gives each device its drawn finger width with m for the count,
+    because the kit's models are binned by width and a device of the whole
+    width falls in another bin than its fingers.
+    """
+    found = {}
+    for name, rows in ROWS.items():
+        for row in rows:
+            for key in set(row.gates) - {None}:
+                device = KEYS[name][key]
+                width, count = found.get(device, (row.width / 1000, 0))
+                if width != row.width / 1000:
+                    raise ValueError(f"{device} is drawn with fingers of two widths")
+                found[device] = (width, count + row.gates.count(key))
+    found["bias_gate"] = (DEVICES["bias_gate"][0] / GATE_FINGERS, GATE_FINGERS)
+    for device, (width, count) in found.items():
+        if abs(width * count - DEVICES[device][0]) > 1e-9:
+            raise ValueError(f"{device} is drawn {width * count} um wide, not {DEVICES[device][0]} um")
+    return found
 
 
 def dummies():

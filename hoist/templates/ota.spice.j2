@@ -1,10 +1,10 @@
 * {{ name }}: two-stage Miller OTA with a replica-biased nulling nfet, written by hoist.build from hoist/templates/ota.spice.j2
 .subckt {{ name }} {{ ports }}
 {%- macro nfet(instance, drain, gate, source, key) %}
-{{ instance }} {{ drain }} {{ gate }} {{ source }} vss sky130_fd_pr__nfet_01v8 w={{ size[key].w }} l={{ size[key].l }}
+{{ instance }} {{ drain }} {{ gate }} {{ source }} vss sky130_fd_pr__nfet_01v8 w={{ size[key].w }} l={{ size[key].l }} m={{ size[key].m }}
 {%- endmacro %}
 {%- macro pfet(instance, drain, gate, source, key) %}
-{{ instance }} {{ drain }} {{ gate }} {{ source }} vdd sky130_fd_pr__pfet_01v8 w={{ size[key].w }} l={{ size[key].l }}
+{{ instance }} {{ drain }} {{ gate }} {{ source }} vdd sky130_fd_pr__pfet_01v8 w={{ size[key].w }} l={{ size[key].l }} m={{ size[key].m }}
 {%- endmacro %}
 * Bias diode, tail 1:3 and second-stage sink 1:12
 {{- nfet("xmb", "ibias", "ibias", "vss", "diode") }}

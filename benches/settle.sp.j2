@@ -1,0 +1,116 @@
+* Settle bench: {{ cell }} through reset, two cycles with vin = vdac, full-scale and mid-scale steps, each measured phase held {{ hold }} ns
+
+* Supply, bias and common mode
+vsupply vdd 0 {vdd}
+ibias vdd bias {{ bias }}
+vcommon vcm 0 {{ common_mode }}
+
+* Phases from 0 V to vdd of the corner with 1 ns edges
+{%- for name in names %}
+v{{ name }} {{ name }} 0 pwl({{ phases[name] }})
+{%- endfor %}
+
+* Input and DAC levels
+vinput vin 0 pwl({{ vin }})
+vlevel vdac 0 pwl({{ vdac }})
+
+xdut vdd 0 bias vin vdac vcm out {{ names | join(" ") }} {{ cell }}
+cload out 0 {{ load }}
+
+* Transient tolerances. A 60 uV band on a 0.9 V node needs reltol below its default 1e-3.
+.option reltol={{ reltol }} vntol={{ vntol }} abstol={{ abstol }} chgtol={{ chgtol }} method={{ method }}
+.option klu
+
+.control
+set num_threads=1
+tran {{ time_step }} {{ stop }}n 0 {{ max_step }}
+
+* Print the run time of the transient
+rusage trantime
+
+* Results gathered in their own plot
+set simulation = $curplot
+setplot new
+set results = $curplot
+let settle = vector({{ steps | length }})
+let moved = vector({{ steps | length }})
+let slopes = vector({{ steps | length }})
+let idd_ua = 0
+let reset_shift_uv = 0
+let inject_uv = 0
+let measured = 0
+let phases_ok = 0
+setplot $simulation
+
+* Refuse a run whose phases do not swing from 0 V to the supply
+meas tran supply_level find v(vdd) at=1n > /dev/null
+{%- for name in names %}
+unlet top bottom
+meas tran top max v({{ name }}) > /dev/null
+meas tran bottom min v({{ name }}) > /dev/null
+let {$results}.phases_ok = {$results}.phases_ok + ((abs(top - supply_level) lt 1e-3) and (abs(bottom) lt 1e-3))
+{%- endfor %}
+{% for step in steps %}
+* Held step {{ loop.index }}: {{ step.difference }} V from {{ step.begin }} V to {{ step.end }} V
+* Fit a line to the last {{ fit }} ns by least squares, and find when the output last leaves the band about it
+unlet reference moment spread shift before last
+meas tran reference find v(out) at={{ step.stop }}n > /dev/null
+meas tran before find v(out) at={{ step.start }}n > /dev/null
+let residual = v(out) - reference
+let centred = residual * (time - {{ (step.fit + step.stop) / 2 }}e-9)
+let squared = (time - {{ (step.fit + step.stop) / 2 }}e-9) ^ 2
+meas tran shift integ residual from={{ step.fit }}n to={{ step.stop }}n > /dev/null
+meas tran moment integ centred from={{ step.fit }}n to={{ step.stop }}n > /dev/null
+meas tran spread integ squared from={{ step.fit }}n to={{ step.stop }}n > /dev/null
+let slope = moment / spread
+let mean = reference + shift / {{ fit }}e-9
+let error = abs(v(out) - mean - slope * (time - {{ (step.fit + step.stop) / 2 }}e-9))
+meas tran last when error={{ band }} cross=last from={{ step.start }}n to={{ step.stop }}n > /dev/null
+let {$results}.settle[{{ loop.index0 }}] = (last - {{ step.start }}e-9) * 1e9
+let {$results}.moved[{{ loop.index0 }}] = mean + slope * {{ fit / 2 }}e-9 - before
+let {$results}.slopes[{{ loop.index0 }}] = slope
+let {$results}.measured = {$results}.measured + (reference * 0 + before * 0 + shift * 0 + moment * 0 + spread * 0 + last * 0 + 1)
+{% endfor %}
+* Supply current over a normal period, and the held output around the release of rst and the quiet cycle
+unlet charge reset_before reset_after inject_before inject_after
+let supplied = -i(vsupply)
+meas tran charge integ supplied from={{ supply[0] }}n to={{ supply[1] }}n > /dev/null
+meas tran reset_before find v(out) at={{ reset[0] }}n > /dev/null
+meas tran reset_after find v(out) at={{ reset[1] }}n > /dev/null
+meas tran inject_before find v(out) at={{ inject[0] }}n > /dev/null
+meas tran inject_after find v(out) at={{ inject[1] }}n > /dev/null
+let {$results}.idd_ua = charge / {{ supply[1] - supply[0] }}e-9 * 1e6
+let {$results}.reset_shift_uv = (reset_after - reset_before) * 1e6
+let {$results}.inject_uv = (inject_after - inject_before) * 1e6
+let {$results}.measured = {$results}.measured + (charge * 0 + reset_before * 0 + reset_after * 0 + inject_before * 0 + inject_after * 0 + 1)
+
+* Figures
+setplot $results
+let settle_ns = vecmax(settle)
+let settle_step = 0
+{%- for step in steps %}
+if settle[{{ loop.index0 }}] = settle_ns
+  let settle_step = {{ loop.index }}
+end
+{%- endfor %}
+* Read a slope in V/s as uV/us
+{%- for name, members in droop.items() %}
+let droop_{{ name }}_uv_us = ({% for index in members %}{{ "" if loop.first else " + " }}slopes[{{ index }}]{% endfor %}) / {{ members | length }}
+{%- endfor %}
+let a1_err_pct = ((moved[{{ pair[0] }}] - moved[{{ pair[1] }}]) / {{ 2 * full_scale }} / {{ gain }} - 1) * 100
+* Print nothing unless every measure was found and every phase swung rail to rail
+if measured = {{ steps | length + 1 }}
+  if phases_ok = {{ names | length }}
+    print settle_ns
+    print settle_step
+    print idd_ua
+{%- for name in droop %}
+    print droop_{{ name }}_uv_us
+{%- endfor %}
+    print a1_err_pct
+    print inject_uv
+    print reset_shift_uv
+  end
+end
+.endc
+.end

@@ -100,6 +100,7 @@ Continuous integration runs `.ci/run`, which installs the system and Python pack
 | `make study-ota` | runs the OTA topology study, both candidates with both capacitor sizes, and prints every figure |
 | `make study-ota-point` | prints the OTA's operating point, capacitances and open-loop response at the five corners |
 | `make study-ota-settle` | runs the topology study's settle deck on the OTA in the integration stage at the five corners |
+| `make study-accumulator-settle` | runs the settle bench with the accumulator's cells on the extraction of the last accumulator sign-off, and fails past the settling or supply-current limit |
 
 ## The ring check
 
@@ -179,11 +180,19 @@ The cell ota is the two-stage Miller OTA of the first accumulator, topology A of
 | inp, inn | non-inverting and inverting inputs |
 | out | output |
 
-signoff/accumulator.toml holds the OTA to the rows of the specification with six benches, ac, swing, loop, offset, psrr and noise, rendered from benches/ like the library's. The OTA, the tgate_l switches and cap_array_l are taken on their Magic RC extraction. The loop and noise benches build the reset, hold and integration networks of the accumulator with the switches and the array. The row noise_4k is the project's own stretch row on the noise of the band of N = 128. The planted fault miller_half halves Cc in the layout and the netlist and must fail the phase_margin row, and out_bias_short joins the output to the bias line with one metal 2 shape and must fail lvs.
+signoff/accumulator.toml holds the OTA to the rows of the specification with six benches, ac, swing, loop, offset, psrr and noise, rendered from benches/ like the library's. The OTA, the tgate_l switches and cap_array_l are taken on their Magic RC extraction. The loop and noise benches build the reset, hold and integration networks of the accumulator with the switches and the array. The row noise_4k is the project's own stretch row on the noise of the band of N = 128. The planted fault miller_half halves Cc in the layout and the netlist and must fail the phase_margin row, out_bias_short joins the output to the bias line with one metal 2 shape and must fail lvs, and tail_quarter draws the tail device at a quarter of its width and must fail the settling row.
 
-In `signoff run signoff/accumulator.toml` the OTA is clean in both DRC decks, matches its netlist in LVS, and meets dc_gain, phase_margin and swing_gain on its extraction at all five corners. Its least gain is 78.3 dB, its least phase margin 59.96 deg at ff_cold and its least gain from 0.3 V to 1.5 V 67.05 dB at ss_hot. The stretch rows offset, noise and noise_4k are met, and psrr misses 40 dB by 15 to 21 dB at 1 MHz. Both planted faults are caught. The cell covers 7022.5 um2. The resolution report of that run gives 14.04 bits at N = 128 and 13.32 bits at N = 64 at ff_hot. `make ota-schematic` runs the same benches with the OTA on its schematic, for comparison. The guide OTA in doc/ gives the circuit, the operating point with its hand figures, the floorplan, every bench figure on the schematic and the extraction at each corner, and the sizing steps.
+In `signoff run signoff/accumulator.toml` the OTA is clean in both DRC decks, matches its netlist in LVS, and meets dc_gain, phase_margin and swing_gain on its extraction at all five corners. Its least gain is 78.3 dB, its least phase margin 59.96 deg at ff_cold and its least gain from 0.3 V to 1.5 V 67.05 dB at ss_hot. The stretch rows offset, noise and noise_4k are met, and psrr misses 40 dB by 15 to 21 dB at 1 MHz. All three planted faults are caught. The cell covers 7022.5 um2. The resolution report of that run gives 14.04 bits at N = 128 and 13.32 bits at N = 64 at ff_hot. `make ota-schematic` runs the same benches with the OTA on its schematic, for comparison. The guide OTA in doc/ gives the circuit, the operating point with its hand figures, the floorplan, every bench figure on the schematic and the extraction at each corner, and the sizing steps.
 
 Each ring side carries its contacts at most 2 um apart. With continuous contact strips, a sign-off run during the layout work, which is not kept, extracted 18430 resistors in the OTA against the 6571 of `signoff run signoff/accumulator.toml`, and its benches ran far slower. The benches other than noise solve with KLU, which ngspice does not offer for a noise analysis.
+
+## The accumulator
+
+The cell accumulator is the first accumulator, a switched-capacitor integrator with bottom-plate sampling around the OTA. Cs is the 8-unit group of cap_array_l and Cf its 16-unit group, so a1 = 0.5, and four tgate_l switch the plates while a fifth tgate_l resets Cf on rst. hoist/blocks/accumulator.py writes build/spice/accumulator.spice through hoist/templates/accumulator.spice.j2. The cell is not laid out yet.
+
+signoff/accumulator.toml holds its rows settling and supply_current with the settle bench, benches/settle.sp.j2, whose schedule hoist/settle.py writes. The bench resets the accumulator, runs two cycles with vin = vdac and seven integration steps on the 1 MHz phases, holds each measured phase for 1 us and fits a line to its last 0.4 us. It prints the worst settling time into a 60 uV band about that line, the supply current, the droop of the held output at 0.3 V, 0.9 V and 1.5 V, the gain error, the injection of one cycle and the shift at the release of rst.
+
+In `signoff run signoff/accumulator.toml` both rows are met on the schematic at all five corners, the settling at worst in 325.4 ns at ss_hot against 400 ns and the supply current at most 98.52 uA against 200 uA. The sign-off command runs a cell without a layout with every cell inside it on its schematic, so `make study-accumulator-settle` runs the same bench with the OTA, tgate_l and cap_array_l on their extraction, and there the settling reads at worst 306.6 ns at ff_hot. The guide Accumulator in doc/ gives the circuit, the phases, the bench and every figure at each corner.
 
 ## Loop model
 
@@ -193,8 +202,8 @@ In that run the target converter, the second-order loop with two 3-bit flashes, 
 
 ## Design review
 
-The Design review table in doc/ follows every finding of the design review to its fix and to the test or run that covers it, and names the pending row of each test not written yet. Two cases of a second review were run on a stand-in Miller OTA in studies/review, and both held. The OTA topology study in studies/ota_topology then sized two candidates for the OTA, plain Miller compensation (A) and Cc returned to the source of an NMOS cascode (C), and measured both in the integration stage with the library's switches and capacitor arrays. Its guide, OTA topology study in doc/, gives every figure side by side and takes A with Cs of 1.0 pF, the only candidate whose converter noise at N = 128 stays inside 14 bits at 125 C. The OTA is designed from A, and its supply rejection stays in signoff/pending as a miss.
+The Design review table in doc/ follows every finding of the design review to its fix and to the test or run that covers it, and names the pending row of each test not written yet. Two cases of a second review were run on a stand-in Miller OTA in studies/review, and both held. The OTA topology study in studies/ota_topology then sized two candidates for the OTA, plain Miller compensation (A) and Cc returned to the source of an NMOS cascode (C), and measured both in the integration stage with the library's switches and capacitor arrays. Its guide, OTA topology study in doc/, gives every figure side by side and takes A with Cs of 1.0 pF, the only candidate whose converter noise at N = 128 stays inside 14 bits at 125 C. The OTA is designed from A, and its supply rejection stays in signoff/pending as a miss. The findings R17 to R20 of the review of the accumulator sections are followed in the same table to the settle bench and its tests, or to their pending rows.
 
 ## Open items
 
-signoff/pending lists every row, cell, view and fault that is not signed off yet, and CI prints it at the end of each run. A bare ring cell holds no device, and the sign-off command's LVS refuses a schematic without one. Those six LVS items therefore stay open with a reason that starts with 'tool:'. The ring check and the LVS of the three tgates, whose rings come from the same drawing code, stand in for them.
+signoff/pending lists every row, cell, view and fault that is not signed off yet, and CI prints it at the end of each run. A bare ring cell holds no device, and the sign-off command's LVS refuses a schematic without one. Those six LVS items therefore stay open with a reason that starts with 'tool:'. The ring check and the LVS of the three tgates, whose rings come from the same drawing code, stand in for them. The sign-off command also holds the accumulator, which has no layout yet, with every cell inside it on its schematic, and the item hoist:tool:settle_cells records that `make study-accumulator-settle`, which CI runs after the accumulator sign-off, stands in for the view with those cells on their extraction.
