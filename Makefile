@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all layout rings centroids signoff ota-schematic resolution test clean loop study-review study-switch study-ota study-ota-point study-ota-settle study-accumulator-settle
+.PHONY: all layout rings centroids signoff ota-schematic resolution converter converter-extracted test clean loop study-review study-switch study-ota study-ota-point study-ota-settle study-accumulator-settle study-reset-switch study-droop
 
 all: layout rings centroids signoff resolution
 
@@ -44,6 +44,14 @@ ota-schematic: layout
 resolution:
 	$(PYTHON) -m hoist.loop.measured build/signoff/accumulator
 
+# Converter offset and INL from the settle and ac benches of the last accumulator sign-off
+converter:
+	$(PYTHON) -m hoist.loop.converter build/signoff/accumulator
+
+# The same with the settle figures of the cells on their extraction, from make study-accumulator-settle
+converter-extracted:
+	$(PYTHON) -m hoist.loop.converter build/signoff/accumulator build/study/accumulator_settle
+
 test:
 	$(PYTHON) -m pytest -v tests
 
@@ -54,7 +62,7 @@ clean:
 loop:
 	$(PYTHON) -m hoist.loop
 
-# Study runs behind the design review table, the switch sizes, the OTA topology and the OTA's design
+# Study runs behind the design review table, the switch sizes, the OTA topology, the OTA's design and the reset switch
 study-review:
 	studies/run.sh review
 
@@ -70,6 +78,13 @@ study-ota-point:
 study-ota-settle:
 	studies/run.sh ota_settle
 
+study-reset-switch:
+	studies/run.sh reset_switch
+
 # Settle bench with the accumulator on its schematic and its cells on the last sign-off's extraction
 study-accumulator-settle: layout
 	studies/run.sh accumulator_settle
+
+# Current into the virtual ground from each element of the accumulator on the last sign-off's extraction
+study-droop:
+	studies/run.sh droop

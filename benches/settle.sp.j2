@@ -19,7 +19,10 @@ cload out 0 {{ load }}
 
 * Transient tolerances. A 60 uV band on a 0.9 V node needs reltol below its default 1e-3.
 .option reltol={{ reltol }} vntol={{ vntol }} abstol={{ abstol }} chgtol={{ chgtol }} method={{ method }}
-.option klu
+
+* Lower gmin, since its default puts 1 pS across every junction and integrates 12 pA from each
+* switch terminal on the virtual ground at 0.9 V, which reads as droop
+.option gmin={{ gmin }} klu
 
 .control
 set num_threads=1
@@ -35,6 +38,7 @@ set results = $curplot
 let settle = vector({{ steps | length }})
 let moved = vector({{ steps | length }})
 let slopes = vector({{ steps | length }})
+let levels = vector({{ steps | length }})
 let idd_ua = 0
 let reset_shift_uv = 0
 let inject_uv = 0
@@ -69,6 +73,7 @@ meas tran last when error={{ band }} cross=last from={{ step.start }}n to={{ ste
 let {$results}.settle[{{ loop.index0 }}] = (last - {{ step.start }}e-9) * 1e9
 let {$results}.moved[{{ loop.index0 }}] = mean + slope * {{ fit / 2 }}e-9 - before
 let {$results}.slopes[{{ loop.index0 }}] = slope
+let {$results}.levels[{{ loop.index0 }}] = reference
 let {$results}.measured = {$results}.measured + (reference * 0 + before * 0 + shift * 0 + moment * 0 + spread * 0 + last * 0 + 1)
 {% endfor %}
 * Supply current over a normal period, and the held output around the release of rst and the quiet cycle
@@ -93,9 +98,10 @@ if settle[{{ loop.index0 }}] = settle_ns
   let settle_step = {{ loop.index }}
 end
 {%- endfor %}
-* Read a slope in V/s as uV/us
+* Read a slope in V/s as uV/us, and the level where each group ends
 {%- for name, members in droop.items() %}
 let droop_{{ name }}_uv_us = ({% for index in members %}{{ "" if loop.first else " + " }}slopes[{{ index }}]{% endfor %}) / {{ members | length }}
+let held_{{ name }}_v = ({% for index in members %}{{ "" if loop.first else " + " }}levels[{{ index }}]{% endfor %}) / {{ members | length }}
 {%- endfor %}
 let a1_err_pct = ((moved[{{ pair[0] }}] - moved[{{ pair[1] }}]) / {{ 2 * full_scale }} / {{ gain }} - 1) * 100
 * Print nothing unless every measure was found and every phase swung rail to rail
@@ -106,6 +112,7 @@ if measured = {{ steps | length + 1 }}
     print idd_ua
 {%- for name in droop %}
     print droop_{{ name }}_uv_us
+    print held_{{ name }}_v
 {%- endfor %}
     print a1_err_pct
     print inject_uv

@@ -19,7 +19,7 @@ Findings of the first review
      - A 2/4 um switch passing 0.9 V at ss_cold is about 120 kOhm, and a mid-scale integration step then misses 400 ns.
      - high
      - Switches that can sit between 0.7 V and 1.1 V are sized at ss_cold. tgate_l has 6 nfet fingers of 4 um and 19 pfet fingers of 2 um.
-     - Row tgate_ron, met at all five corners after extraction, worst 14565 ohm at ss_cold in ``signoff run signoff/primitives.toml``. Steps 6 and 7 of the settle bench pass vin and vdac at 0.9 V and 1.0 V. Its slowest step settles in 325.4 ns at ss_hot on the schematic (``signoff run signoff/accumulator.toml``) and in 306.6 ns at ff_hot with the cells on their extraction (``make study-accumulator-settle``).
+     - Row tgate_ron, met at all five corners after extraction, worst 14565 ohm at ss_cold in ``signoff run signoff/primitives.toml``. Steps 6 and 7 of the settle bench pass vin and vdac at 0.9 V and 1.0 V. Its slowest step settles in 325.6 ns at ss_hot on the schematic (``signoff run signoff/accumulator.toml``) and in 307.8 ns at ff_hot with the cells on their extraction (``make study-accumulator-settle``).
    * - R2
      - A bench that clocks at a fixed 1.8 V while vdd is 1.71 V hides the weak switch by a factor of about 7.
      - high
@@ -39,12 +39,12 @@ Findings of the first review
      - Phase margin budgeted without C1, the switches and the hold and reset networks was 52 deg in integration and 43 deg in hold.
      - high
      - A 10 uA tail, a nulling transistor from the start, and a loop bench over all three networks.
-     - The loop bench of ``signoff run signoff/accumulator.toml`` probes the loop gain in the reset, hold and integration networks, built with the OTA, tgate_l and cap_array_l on their RC extraction and the 1 pF load. The OTA's replica-biased nulling nfet and 16 units of Cc give a least margin of 59.96 deg at ff_cold on the OTA's RC extraction, in the reset network, and 64.22 deg on its schematic (``make ota-schematic``). The planted fault miller_half, which halves Cc in the layout and the netlist, is caught there at 28.3 deg on the extraction. The row phase_margin is met at all five corners.
+     - The loop bench of ``signoff run signoff/accumulator.toml`` probes the loop gain in the reset, hold and integration networks, built with the OTA, cap_array_l, tgate_l in the four switches of Cs and tgate_long across Cf as the reset switch, all on their RC extraction, and the 1 pF load. The OTA's replica-biased nulling nfet and 16 units of Cc give a least margin of 59.01 deg at ff_cold on the OTA's RC extraction, in the reset network, and 64.16 deg on its schematic (``make ota-schematic``). The planted fault miller_half, which halves Cc in the layout and the netlist, is caught there at 27.2 deg on the extraction. The row phase_margin is met at all five corners.
    * - R6
      - A quarter-width tail still settled inside 400 ns with a 20 uA tail.
      - high
      - The OTA is sized for the least current that meets every row with about 30 % margin.
-     - The OTA runs a 15 uA tail and 60 uA in its second stage by design, and the accumulator draws 97.8 uA with ibias at tt. Its slowest step in the settle bench takes 325.4 ns at ss_hot on the schematic, 19 % inside 400 ns (``signoff run signoff/accumulator.toml``). A 10 uA tail left 16 % in the topology study (``make study-ota``). The fault tail_quarter is caught in the same sign-off run at all five corners, where the settling reads 571.0 to 966.2 ns.
+     - The OTA runs a 15 uA tail and 60 uA in its second stage by design, and the accumulator draws 97.8 uA with ibias at tt. Its slowest step in the settle bench takes 325.6 ns at ss_hot on the schematic, 19 % inside 400 ns (``signoff run signoff/accumulator.toml``). A 10 uA tail left 16 % in the topology study (``make study-ota``). The fault tail_quarter is caught in the same sign-off run at all five corners, where the settling reads 571.6 to 965.8 ns.
    * - R7
      - kT/C alone is 18.5 uV, but the OTA adds about 33 uV, so N = 64 gives about 13 bits.
      - medium
@@ -64,7 +64,7 @@ Findings of the first review
      - Reset through a 120 kOhm switch leaves 145 uV of the last conversion.
      - low
      - The rst switch is sized with the others, and the settle bench prints the residue.
-     - The switch is tgate_l (R1). The settle bench prints reset_shift_uv, the shift at the release of rst, 530 to 3319 uV on the schematic in ``signoff run signoff/accumulator.toml``. It starts from its operating point, so the residue of an earlier conversion is not measured yet. The low-leakage reset switch, which must still clear Cf within a clock period, is open (hoist:block:accumulator).
+     - The reset switch is tgate_long, whose largest on-resistance of 29.6 kOhm at ss_cold gives 9.2 Ron Cf = 545 ns, inside the 990 ns that rst is high (``signoff sim signoff/primitives.toml tgate_long``). The settle bench prints reset_shift_uv, the shift at the release of rst, -5411 to +610 uV on the schematic in ``signoff run signoff/accumulator.toml``, and ``make converter`` counts it in the converter's offset. The bench starts from its operating point, so the residue of an earlier conversion is not measured.
 
 Cases of the second review
 --------------------------
@@ -89,7 +89,7 @@ Both cases were run on a stand-in, a plain two-stage Miller OTA at the plan's fi
      - The plain Miller OTA rejects supply ripple by only 23.4 dB at 1 MHz in unity gain (43.4 dB at 100 kHz), against the 40 dB of the psrr row. Cc joins the output to the gate of a device whose source is vdd, and the first stage must supply the current that flows through it.
      - medium
      - Return Cc to a low-impedance node referred to ground, such as the source of an NMOS cascode in the first stage, and redo the headroom and phase-margin budgets for it. A sketch of this fix at the same currents, which is not kept here, found no setting of Cc and Rz with a stable loop gain, since its cascode's gm was no larger than gm1. The design must give the cascode about three times gm1 without raising the noise.
-     - The OTA topology study compared A with C and took A for its noise (``make study-ota``). The psrr bench of the OTA reads 19.0 dB to 25.0 dB at 1 MHz over the five corners on its RC extraction in ``signoff run signoff/accumulator.toml``, and the hand figure gm1 / (2 pi f Cc) gives 23.5 dB at tt against 23.2 dB on the schematic (``make ota-schematic``). Listed as hoist:miss:psrr_plain_miller.
+     - The OTA topology study compared A with C and took A for its noise (``make study-ota``). The psrr bench of the OTA reads 19.0 dB to 25.0 dB at 1 MHz over the five corners on its RC extraction in ``signoff run signoff/accumulator.toml``, and the hand figure gm1 / (2 pi f Cc) gives 22.6 dB at tt against 22.4 dB on the schematic (``make ota-schematic``). Listed as hoist:miss:psrr_plain_miller.
 
 Findings of the review of the OTA section
 -----------------------------------------
@@ -109,17 +109,17 @@ The rewritten OTA section went to one more reader, who simulated a stand-in at f
      - The OTA's broadband noise held on Cs when phi2 opens was not counted. The review measured 165 uV across Cs at tt and 196 uV at ff_hot, which reach the input like kT/C and bring the converter to 26.8 uV at tt and 30.9 uV at ff_hot at N = 128, against 21.1 uV at 14 bits.
      - high
      - The noise bench prints vn_sampled_uv, and the loop model weights it like kT/C. The OTA study compares Cs of 0.5 pF and 1.0 pF.
-     - The noise bench's vn_sampled_uv, the noise across Cs in the integration network from 10 kHz to 2 GHz with the switches' own noise kept, 106 uV at tt and 131 uV at ff_hot. ``make resolution`` weights it like kT/C, with the test test_total_at_128_cycles_matches_a_hand_calculation, and gives 19.85 uV at N = 128 at ff_hot, against 21.1 uV (``signoff run signoff/accumulator.toml``).
+     - The noise bench's vn_sampled_uv, the noise across Cs in the integration network from 10 kHz to 2 GHz with the switches' own noise kept, 104 uV at tt and 130 uV at ff_hot. ``make resolution`` weights it like kT/C, with the test test_total_at_128_cycles_matches_a_hand_calculation, and gives 19.82 uV at N = 128 at ff_hot, against 21.1 uV (``signoff run signoff/accumulator.toml``).
    * - R14
      - The noise budget held only at 27 C. kT/C at 125 C is 15.1 uV at N = 128, which leaves the OTA 14.8 uV, not 16 uV.
      - medium
      - The budget is closed at the hot corners, and the white part is lowered with gm1.
-     - The noise bench runs at every corner, and the resolution report takes kT/C from the measured Cs at each corner's temperature. At ss_hot and ff_hot the converter totals 17.87 uV and 19.85 uV at N = 128, inside the 21.1 uV of 14 bits (``make resolution`` on ``signoff run signoff/accumulator.toml``). The tail current of 15 uA raises gm1 to 143 uS to 230 uS over the corners (``make study-ota-point``).
+     - The noise bench runs at every corner, and the resolution report takes kT/C from the measured Cs at each corner's temperature. At ss_hot and ff_hot the converter totals 17.57 uV and 19.82 uV at N = 128, inside the 21.1 uV of 14 bits (``make resolution`` on ``signoff run signoff/accumulator.toml``). The tail current of 15 uA raises gm1 to 133.6 uS to 204.8 uS over the corners (``make study-ota-point``).
    * - R15
      - Four times the gate area moves the mirror pole from about 109 MHz to 28 MHz, and the reset network then has 51.3 to 54.0 deg with Cc = 1 pF.
      - medium
      - Cc is redone at the final area, with the mirror pole and the reset network in the budget.
-     - The OTA's Cc is 16 units at the final gate area of a 120/2 pair and a 20/2 mirror. On the OTA's RC extraction the loop bench gives a least margin of 59.96 deg at ff_cold in the reset network and 63.66 deg to 76.55 deg at the other corners (``signoff run signoff/accumulator.toml``), 2.25 to 5.59 deg below the schematic (``make ota-schematic``). The mirror pole lies at 31.6 to 42.4 MHz by hand from the run of ``make study-ota-point``. tail_quarter is caught by the settle bench at all five corners (R6).
+     - The OTA's Cc is 16 units at the final gate area of a 120/2 pair and a 20/2 mirror. On the OTA's RC extraction the loop bench gives a least margin of 59.01 deg at ff_cold in the reset network and 64.49 deg to 75.76 deg at the other corners (``signoff run signoff/accumulator.toml``), 3.71 to 5.81 deg below the schematic (``make ota-schematic``). The mirror pole lies at 29.9 to 40.2 MHz by hand at ss_hot, tt and ff_cold from the run of ``make study-ota-point``. tail_quarter is caught by the settle bench at all five corners (R6).
    * - R16
      - Topology C's cascode needs its own 15 uA, which costs headroom through the mirror or noise through sinks at its source.
      - medium
@@ -144,17 +144,17 @@ After the OTA was laid out, the accumulator sections went to one more reader, wh
      - With tgate_l as the reset switch, the hold network at ff_hot drew 1.3 nA into the virtual ground with the output at 1.585 V (740 uV/us on Cf). The pfet's gate at vdd leaves it only 0.3 V of off drive when the output is high.
      - high
      - A low-leakage reset switch as a library cell, the settle band centred on a line fitted to the end of each held phase, and the loop model's cost of the remaining droop at N = 128.
-     - The settle bench prints the droop at 0.3 V, 0.9 V and 1.5 V. At ff_hot the 1.5 V level drifts -112.8 uV/us on the schematic (``signoff run signoff/accumulator.toml``), and with the cells on their extraction the 0.3 V level drifts +133.7 uV/us (``make study-accumulator-settle``). The drift is listed as hoist:miss:virtual_ground_droop, and the missing junctions of the schematic as hoist:miss:schematic_junctions. The low-leakage switch and the loop model's droop study are not done yet (hoist:block:accumulator, hoist:study:droop).
+     - The reset switch is tgate_long, whose open current at ff_hot is -0.87 pA to -0.28 pA over the output levels against -89.9 pA to +37.2 pA for tgate_l, on the extraction in ``make study-droop``. The stretch row tgate_long_leak reads at most 3.34 pA at ss_hot in ``signoff run signoff/primitives.toml``. The droop at 1.5 V and ff_hot on the schematic falls from -112.8 uV/us to -0.73 uV/us (``signoff run signoff/accumulator.toml``). With the cells on their extraction the junctions of the tgate_l top-plate switches still lift the output by 78 uV/us at ff_hot at every level (``make study-accumulator-settle``), and the guide Accumulator records the attempts. ``make converter`` and ``make converter-extracted`` give an INL of at most 0.157 LSB of 14 bits at N = 128 on both views, within half an LSB at every corner. The reset network's least margin is 59.01 deg at ff_cold. The missing junctions of the schematic stay listed as hoist:miss:schematic_junctions.
    * - R18
      - A transient of the integration stage on the extracted cells used 20.7 s of CPU a simulated microsecond at tt, and the planned benches would have added 30 to 43 min to CI on two cores.
      - high
      - Each measured phase is held 1 us with its line fitted to the last 0.4 us, the droop comes from the held phases of the settle bench, and each bench prints its run time.
-     - The settle bench simulates 13.63 us and took 28.0 to 30.7 s of transient time a corner on the schematic in ``signoff run signoff/accumulator.toml``, and 163 to 185 s with the cells on their extraction in ``make study-accumulator-settle``. The two-core CI time is in the README.
+     - The settle bench simulates 13.63 us and took 33.2 to 37.0 s of transient time a corner on the schematic in ``signoff run signoff/accumulator.toml``, and 178 to 207 s with the cells on their extraction in ``make study-accumulator-settle``. The two-core CI time is in the README.
    * - R19
      - With vin = vdac = 0.9 V at tt the output moved 450 uV every cycle and a further 1.55 mV at the release of rst, so a single-step a1_err_pct read +0.095 % or -0.055 % by the step's sign.
      - medium
      - a1_err_pct from the difference of a +1.2 V and a -1.2 V step, and the bench prints inject_uv and reset_shift_uv for the loop model's offset.
-     - The stand-in test test_constant_injection_cancels_in_the_gain_error. At tt on the schematic a1_err_pct reads -0.0198 % against -1/(A beta) = -0.0195 % (test_gain_error_is_one_over_a_beta). With the cells on their extraction at tt, inject_uv reads 449.1 uV and reset_shift_uv 1716.4 uV (``make study-accumulator-settle``). The loop model's offset is not computed yet (hoist:study:droop).
+     - The stand-in test test_constant_injection_cancels_in_the_gain_error. At tt on the schematic a1_err_pct reads -0.0198 % against -1/(A beta) = -0.0195 % (test_gain_error_is_one_over_a_beta). With the cells on their extraction at tt, inject_uv reads 484.1 uV and reset_shift_uv -3144.4 uV (``make study-accumulator-settle``). ``make converter`` turns the injection, the reset shift, the droop and the gain into the converter's offset, 7.3 to 17.0 LSB of 14 bits on the schematic, and ``make converter-extracted`` gives 8.7 to 19.7 LSB with the cells on their extraction. No row of the specification limits the offset.
    * - R20
      - A band of 0.01 % of a 50 mV mid-scale step is 5 uV, while the output moved 3.9 uV after four cycles between reltol 1e-3 and 1e-4.
      - medium

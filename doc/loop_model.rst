@@ -244,7 +244,26 @@ The paper measures each reduction against the incremental loop of the same order
 
 The model agrees with the paper on the loops of Fig. 2, Fig. 3 and Fig. 7. It does not reproduce the halving of the second accumulator's swing in Fig. 4. In the rebuilt loop that swing is smaller than in the conventional loop for inputs within a tenth of the span of mid-scale, but it reaches a full span at the ends of the range, where the DAC clips. A test holds both. Nor does the model reproduce Fig. 6, whose first accumulator leaves its range at once. Both differences may come from the rebuilt structure, since the paper's figures are not available. They do not touch the first accumulator, which is the block this release builds.
 
+Offset and nonlinearity from the measured accumulator
+-----------------------------------------------------
+
+``python -m hoist.loop.converter [RUN [SETTLE]]`` runs the target converter at N = 128 with a first accumulator built from the figures that the settle and ac benches of an accumulator sign-off printed at each of the five corners. ``make converter`` runs it on build/signoff/accumulator. It reads droop_low_uv_us, droop_mid_uv_us, droop_high_uv_us, inject_uv and reset_shift_uv from spec/settle/<corner>/run.log and gain_db from spec/ac/<corner>/run.log under the run folder. Given the output folder of a settle study as SETTLE, it reads the settle figures from SETTLE/settle.<corner>.out instead, and ``make converter-extracted`` runs it so with build/study/accumulator_settle, the settle bench with the cells on their extraction.
+
+Every figure is a shift of the first accumulator's output, whose level is 0.9 V plus a1 times 1.2 V times its state v1, so a shift of u uV moves v1 by u / 0.6e6 spans at a1 = 0.5. Each cycle the model updates
+
+    v1[n+1] = v1[n] + x - d[n] + droop(v1[n]) + c - loss v1[n]
+
+where droop(v1) is the droop over one 1 us period at the present output level, linear between the three measured levels at 0.3 V, 0.9 V and 1.5 V and held flat beyond them. The loss comes from the OTA's open-loop gain A = 10^(gain_db / 20). Charge conservation at the virtual ground puts the integrator's pole at (1 + 1/A) / (1 + (1 + a1) / A), so a cycle loses a1 / (A + 1 + a1) of the state, not 1/A. The bench's inject_uv is the whole shift of a cycle with vin = vdac that starts from the reset shift, so it already holds that cycle's droop and loss. The injection c is inject_uv less the droop and the loss of that cycle, and the model's own quiet cycle therefore moves by inject_uv. The state starts from the reset shift, v1[0] = reset_shift_uv / 0.6e6 spans. The second accumulator, the flashes and the DAC stay ideal, the injection does not depend on the level, and the gain error of a1 is not modelled.
+
+The model has no decoder of its own, so the converter decodes in the standard way for two plain accumulators. From reset, v2[N] = N v1[0] + W x - the sum of (N - n) d[n] over the cycles n = 0 to N - 1, with W = N (N + 1) / 2. The decoder adds the second flash's reading of the residue v2[N] to the weighted sum of the DAC levels and divides by W. The error of the ideal loop is then the residue's quantization error divided by W, at most half a flash step, 1 / (14 W) = 0.142 LSB of 14 bits at N = 128, while the residue stays within the flash. A test holds the ideal loop within that bound at every input of the grid.
+
+The errors are taken on 257 inputs spread evenly over the range of the target converter found above, 0.482 V to 1.395 V, both ends included, in LSB of 14 bits (1.2 V / 2^14 = 73.24 uV). The INL is the largest distance of an error from the least-squares line through them, and the offset is that line's value at mid-scale, vin = 0.9 V. The error at mid-scale itself is not used, since the ideal residue at mid-scale sits on the middle threshold of the flash and reads half a step, which is the whole quantization bound. A corner whose INL is past 0.5 LSB is printed as a miss and the command still exits 0. A missing log, a missing or unreadable figure and a result that is not finite stop it with a message and a non-zero exit. The last lines name the corner of the worst INL and say whether every corner is within 0.5 LSB.
+
+By hand, a charge c that the first accumulator gains every cycle adds to x - d[n] like the input and reads as an offset of c, so a flat droop of D uV/us reads as 2 D uV at the input. A reset shift r reads as an offset of 2 r / (N + 1), and a loss of the state each cycle reads as a gain error of about -2 loss / (k2 (N + 1)), since the mean of the second accumulator follows x / k2. Tests hold each of these, and the figure that the model's quiet cycle gives for inject_uv.
+
+The row ideal of the table, which does not depend on the run, reads an offset of 0.004 LSB and an INL of 0.168 LSB in ``make converter``. That INL is the quantization of the residue flash, and it is part of every corner's INL.
+
 Limits of the model
 -------------------
 
-The model is ideal. Its accumulators have no finite gain, no settling error and no noise, its flashes have no offset, and its DAC levels are exact. The range and swing sweeps use DC inputs only, on a grid of 4097 points and at the refined ends, so a narrow pocket of inputs between grid points is not excluded.
+Apart from the first accumulator of the converter study above, the model is ideal. Its accumulators have no finite gain, no settling error and no noise, its flashes have no offset, and its DAC levels are exact. The range and swing sweeps use DC inputs only, on a grid of 4097 points and at the refined ends, so a narrow pocket of inputs between grid points is not excluded.

@@ -392,7 +392,7 @@ The same run gives the cell an area of 7022.5 um2. The plan budgets about 2500 u
 Benches
 -------
 
-Six benches measure the OTA. ``python -m hoist.build`` renders them from benches/ into build/benches, and ``signoff run signoff/accumulator.toml`` runs each at the five corners. Every bench feeds 5 uA into ibias, loads the output with 1 pF, sets the input at 0.9 V and takes vdd from the corner. Each phase of a switch in a network is tied to vdd or to ground.
+Six benches measure the OTA. ``python -m hoist.build`` renders them from benches/ into build/benches, and ``signoff run signoff/accumulator.toml`` runs each at the five corners. Every bench feeds 5 uA into ibias, loads the output with 1 pF, sets the input at 0.9 V and takes vdd from the corner. Each phase of a switch in a network is tied to vdd or to ground. The networks put tgate_long across Cf as the reset switch, and tgate_l in the four switches of Cs.
 
 .. list-table::
    :header-rows: 1
@@ -405,7 +405,7 @@ Six benches measure the OTA. ``python -m hoist.build`` renders them from benches
    * - swing
      - the same gain with the output moved from 0.3 V to 1.5 V in 0.1 V steps by a source in the servo, gain_min_db and the level where it falls, gain_min_level_v
    * - loop
-     - loop gain by voltage and then current injection at the OTA output (Tian) in the reset, hold and integration networks, each built with the OTA, five tgate_l switches and cap_array_l. The phase margin is read at the first 0 dB crossing, pm_deg is the least of the three, ugf_mhz is the crossing in reset and crossover_integrate_mhz that in integration. A 10 GOhm path across Cf sets the level of the virtual ground in hold and integration. If any crossing is not found the bench prints no figure
+     - loop gain by voltage and then current injection at the OTA output (Tian) in the reset, hold and integration networks, each built with the OTA, its five switches and cap_array_l. The phase margin is read at the first 0 dB crossing, pm_deg is the least of the three, ugf_mhz is the crossing in reset and crossover_integrate_mhz that in integration. A 10 GOhm path across Cf sets the level of the virtual ground in hold and integration. If any crossing is not found the bench prints no figure
    * - offset
      - output less input of the unity-gain follower, 40 mismatch seeds at tt, vos_mv
    * - psrr
@@ -420,7 +420,7 @@ The benches' own tests run them against stand-ins of known figures (tests/test_o
 Results
 -------
 
-Every extraction figure of this section comes from ``signoff run signoff/accumulator.toml``, whose last line read SIGNOFF OPEN, open only on the accumulator's pending rows. There the OTA, tgate_l and cap_array_l are on their Magic RC extraction. Every schematic figure comes from ``make ota-schematic``, which runs ``signoff sim`` on the same benches with the OTA on its schematic and the switches and the array still on their extraction. Each cell gives the schematic figure first and the extraction second.
+Every extraction figure of this section comes from ``signoff run signoff/accumulator.toml``, whose last line read SIGNOFF OPEN, open only on the accumulator's pending rows. There the OTA, tgate_l, tgate_long and cap_array_l are on their Magic RC extraction. Every schematic figure comes from ``make ota-schematic``, which runs ``signoff sim`` on the same benches with the OTA on its schematic and the switches and the array still on their extraction. Each cell gives the schematic figure first and the extraction second.
 
 .. list-table::
    :header-rows: 1
@@ -455,46 +455,46 @@ Every extraction figure of this section comes from ``signoff run signoff/accumul
      - 0.3 / 0.3
    * - pm_reset_deg
      -
-     - 70.97 / 65.98
-     - 67.80 / 63.66
-     - 81.45 / 76.55
-     - 65.13 / 59.96
-     - 78.49 / 72.65
+     - 69.47 / 64.49
+     - 71.67 / 67.95
+     - 80.66 / 75.76
+     - 64.16 / 59.01
+     - 77.64 / 71.82
    * - pm_hold_deg
      -
-     - 80.05 / 76.85
-     - 79.15 / 76.16
-     - 84.33 / 81.28
-     - 76.56 / 73.37
-     - 83.69 / 80.28
+     - 80.49 / 77.26
+     - 79.53 / 76.53
+     - 87.03 / 83.77
+     - 77.10 / 73.87
+     - 86.84 / 83.19
    * - pm_integrate_deg
      -
-     - 82.45 / 79.85
-     - 89.39 / 86.55
-     - 84.94 / 82.69
-     - 79.71 / 77.01
-     - 84.36 / 81.70
+     - 82.71 / 80.10
+     - 89.68 / 86.82
+     - 84.74 / 82.73
+     - 79.90 / 77.22
+     - 84.13 / 81.49
    * - pm_deg
      - at least 55
-     - 70.97 / 65.98
-     - 67.80 / 63.66
-     - 81.45 / 76.55
-     - 65.13 / 59.96
-     - 78.49 / 72.65
+     - 69.47 / 64.49
+     - 71.67 / 67.95
+     - 80.66 / 75.76
+     - 64.16 / 59.01
+     - 77.64 / 71.82
    * - ugf_mhz
      -
-     - 13.10 / 12.49
-     - 10.50 / 10.02
-     - 9.59 / 9.21
-     - 17.77 / 16.80
-     - 13.44 / 12.65
+     - 12.98 / 12.38
+     - 9.80 / 9.31
+     - 9.55 / 9.17
+     - 17.69 / 16.72
+     - 13.37 / 12.59
    * - crossover_integrate_mhz
      -
-     - 6.56 / 6.26
-     - 7.90 / 7.49
-     - 4.42 / 4.23
-     - 8.69 / 8.24
-     - 5.83 / 5.54
+     - 6.49 / 6.19
+     - 7.88 / 7.46
+     - 4.03 / 3.81
+     - 8.42 / 7.98
+     - 5.81 / 5.51
    * - psrr_1mhz_db
      - at least 40 (stretch)
      - 22.4 / 22.2
@@ -532,11 +532,11 @@ Every extraction figure of this section comes from ``signoff run signoff/accumul
      - 10.07 / 10.07
    * - vn_sampled_uv
      -
-     - 105.5 / 104.6
-     - 61.2 / 61.7
-     - 114.4 / 113.4
-     - 95.5 / 94.6
-     - 133.4 / 130.7
+     - 104.7 / 103.6
+     - 61.2 / 61.6
+     - 109.6 / 108.4
+     - 93.3 / 92.1
+     - 132.5 / 130.0
    * - cs_pf
      -
      - 1.007 / 1.007
@@ -563,19 +563,19 @@ The rows dc_gain, phase_margin and swing_gain are met at all five corners on the
      - -0.03
      - -0.03
    * - ugf_mhz (%)
-     - -4.6
-     - -4.6
+     - -4.7
+     - -5.0
      - -3.9
      - -5.5
      - -5.9
    * - pm_deg (deg)
      - -4.98
-     - -4.14
-     - -4.91
-     - -5.17
-     - -5.84
+     - -3.71
+     - -4.90
+     - -5.15
+     - -5.81
 
-The wiring of the extraction, 515.4 fF in all, lowers the loop crossover by 3.9 to 5.9 %, the least margin by 4.1 to 5.8 deg and the open-loop gain by at most 0.04 dB. The least margin, 59.96 deg at ff_cold, still falls in the reset network and stays 4.96 deg above its row, 0.04 deg under the 60 to 65 deg that the architecture aims for. The least gain from 0.3 V to 1.5 V, 67.05 dB at ss_hot, is 7.05 dB above its row, and the open-loop gain keeps 12.3 dB above its row.
+The wiring of the extraction, 515.4 fF in all, lowers the loop crossover by 3.9 to 5.9 %, the least margin by 3.7 to 5.8 deg and the open-loop gain by at most 0.04 dB. The least margin, 59.01 deg at ff_cold, still falls in the reset network and stays 4.01 deg above its row, 0.99 deg under the 60 to 65 deg that the architecture aims for. The least gain from 0.3 V to 1.5 V, 67.05 dB at ss_hot, is 7.05 dB above its row, and the open-loop gain keeps 12.3 dB above its row.
 
 The offset over 40 seeds at tt has a mean of 0.64 mV and a sigma of 0.75 mV on the schematic, and 0.82 mV and 0.69 mV on the extraction. The stretch row offset reads -1.60 mV to 2.88 mV and -1.26 mV to 2.90 mV at three sigma about the mean, inside 5 mV.
 
@@ -602,53 +602,53 @@ The stretch row noise_4k is the project's own. It holds vn_4k_uv at 12.1 uV, the
    * - tt
      - 64
      - 13.04
-     - 15.04
+     - 14.90
      - 8.70
-     - 21.73
-     - 13.96
+     - 21.63
+     - 13.97
      - 13.49
    * - tt
      - 128
      - 9.24
-     - 10.65
+     - 10.55
      - 8.10
-     - 16.26
+     - 16.20
      - 14.38
      - 14.31
    * - ss_hot
      - 64
      - 14.07
-     - 16.31
+     - 15.58
      - 10.07
-     - 23.78
-     - 13.83
-     - 13.42
+     - 23.28
+     - 13.86
+     - 13.44
    * - ss_hot
      - 128
      - 9.96
-     - 11.56
+     - 11.04
      - 9.35
-     - 17.90
-     - 14.24
-     - 14.18
+     - 17.57
+     - 14.27
+     - 14.21
    * - ff_hot
      - 64
      - 16.11
-     - 18.80
+     - 18.69
      - 10.07
-     - 26.73
-     - 13.66
+     - 26.65
+     - 13.67
      - 13.32
    * - ff_hot
      - 128
      - 11.41
-     - 13.32
+     - 13.24
      - 9.35
-     - 19.88
+     - 19.82
      - 14.09
      - 14.04
 
-The converter reaches 14 bits at N = 128 at every corner of the report, with 19.88 uV at ff_hot against the 21.1 uV of 14 bits. At N = 64 it reaches 13.3 bits at ff_hot. The tests of the report hold its total at N = 128 within 0.1 % of a hand calculation.
+The converter reaches 14 bits at N = 128 at every corner of the report, with 19.82 uV at ff_hot against the 21.1 uV of 14 bits. At N = 64 it reaches 13.3 bits at ff_hot. The tests of the report hold its total at N = 128 within 0.1 % of a hand calculation.
 
 Settling in the integration stage
 ---------------------------------
@@ -683,7 +683,7 @@ The accumulator's own settle bench holds the rows settling and supply_current (s
      - 31.4
      - 108.0
 
-The slowest step takes 325.5 ns at ss_hot, 19 % inside the 400 ns of the settling row. The band about the end value alone still reads the drift of the integration stage at the hot corners, which stays listed as hoist:miss:virtual_ground_droop.
+The slowest step takes 325.5 ns at ss_hot, 19 % inside the 400 ns of the settling row. The band about the end value alone still reads the drift of the integration stage at the hot corners. That drift came with tgate_l as the reset switch and ngspice's default gmin, and the guide Accumulator follows it to its sources.
 
 Planted faults
 --------------
@@ -699,13 +699,13 @@ The three faults are patches under tests/faults that the sign-off run applies to
      - how the sign-off run catches it
    * - miller_half
      - halves Cc to 8 units, in the layout and the netlist, which both take CC_UNITS
-     - spec:phase_margin on the extraction, whose least margin falls to 28.3 deg at ff_cold and stays at most 46.5 deg at every corner
+     - spec:phase_margin on the extraction, whose least margin falls to 27.2 deg at ff_cold and stays at most 48.3 deg at every corner
    * - out_bias_short
      - joins the out and ibias lines of the lower bias row with one metal 2 shape, so the output meets the gate line of the NMOS current sources
      - lvs, which reports that the ports ibias and out are shorted
    * - tail_quarter
      - draws the tail at a quarter of its width, six fingers of 0.5 um in a row of their own, in the layout and the netlist
-     - spec:settling on the accumulator's schematic, whose settle bench reads 571.0 to 966.2 ns at the five corners, 966.2 ns at ss_hot (see Accumulator)
+     - spec:settling on the accumulator's schematic, whose settle bench reads 571.6 to 965.8 ns at the five corners, 965.8 ns at ss_hot (see Accumulator)
 
 Sizing
 ------

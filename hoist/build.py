@@ -15,10 +15,14 @@ SIZES = ("s", "m", "l")
 
 # Switch sweep in volts, and the bench decks with their templates and values
 SWITCH_SWEEP = {"low": 0.3, "high": 1.5, "increment": 0.01, "step": 0.01}
+LEAK_LEVELS = {"level": 0.9, "high": 1.5, "low": 0.3}
 BENCHES = {
     "tgate": ("tgate.sp.j2", {"cell": "tgate_l", **SWITCH_SWEEP}),
     "tgate_m": ("tgate.sp.j2", {"cell": "tgate_m", **SWITCH_SWEEP}),
     "tgate_s": ("tgate.sp.j2", {"cell": "tgate_s", **SWITCH_SWEEP}),
+    "tgate_long": ("tgate.sp.j2", {"cell": "tgate_long", **SWITCH_SWEEP}),
+    "leak": ("leak.sp.j2", {"cell": "tgate_long", **LEAK_LEVELS}),
+    "leak_l": ("leak.sp.j2", {"cell": "tgate_l", **LEAK_LEVELS}),
     "mirror": ("mirror.sp.j2", {"cell": "mirror_m", "ratio": 4, "current": 5}),
     "pair": ("pair.sp.j2", {"cell": "diffpair_m", "load": "mirror_p_s", "tail": 10, "common_mode": 0.9,
                             "span": 20, "step": 0.05}),
@@ -28,7 +32,7 @@ BENCHES = {
 
 # OTA benches, with the accumulator's switch and capacitor array around it in the networks
 OTA = {"cell": ota.NAME, "bias": "5u", "common_mode": 0.9, "load": "1p"}
-NETWORK = {"switch": "tgate_l", "capacitors": "cap_array_l", "points": 50}
+NETWORK = {"switch": accumulator.SWITCH, "reset": accumulator.RESET, "capacitors": "cap_array_l", "points": 50}
 SWING = {"low": 0.3, "high": 1.5, "step": 0.1}
 SWING["shifts"] = [round(SWING["low"] + index * SWING["step"] - OTA["common_mode"], 1)
                    for index in range(round((SWING["high"] - SWING["low"]) / SWING["step"]) + 1)]
@@ -50,12 +54,13 @@ def cells():
     for size in SIZES:
         yield rings.ptap_ring(size), render("ring.spice.j2", name=f"ptap_ring_{size}", port="vss")
         yield rings.nwell_ring(size), render("ring.spice.j2", name=f"nwell_ring_{size}", port="vdd")
-        yield tgate.tgate(size), render("tgate.spice.j2", name=f"tgate_{size}", **tgate.devices(size))
         for kind in ("n", "p"):
             yield mirror.mirror(kind, size), render("mirror.spice.j2", name=mirror.name(kind, size),
                                                     **mirror.devices(kind, size))
         yield cap_array.cap_array(size), render("cap_array.spice.j2", name=f"cap_array_{size}",
                                                 **cap_array.devices(size))
+    for size in tgate.SIZES:
+        yield tgate.tgate(size), render("tgate.spice.j2", name=f"tgate_{size}", **tgate.devices(size))
     for size in diffpair.SIZES:
         yield diffpair.diffpair(size), render("diffpair.spice.j2", name=f"diffpair_{size}",
                                               **diffpair.devices(size))

@@ -24,7 +24,7 @@ VIN_MOVE = 510
 HELD_READ = 479
 
 # Transient tolerances and steps
-TOLERANCES = {"reltol": 1e-4, "vntol": 1e-6, "abstol": 1e-12, "chgtol": 1e-15, "method": "trap",
+TOLERANCES = {"reltol": 1e-4, "vntol": 1e-6, "abstol": 1e-12, "chgtol": 1e-15, "gmin": 1e-15, "method": "trap",
               "time_step": "0.5n", "max_step": "0.5n"}
 
 # Output levels whose held phases give the droop, in V

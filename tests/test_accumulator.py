@@ -2,6 +2,7 @@
 
 import math
 import os
+import pathlib
 import re
 import shutil
 import subprocess
@@ -13,7 +14,7 @@ from cases.study_runs import figures, run_study
 from hoist import settle
 from hoist.blocks import accumulator, ota
 from hoist.build import cells
-from hoist.primitives import cap_array
+from hoist.primitives import cap_array, tgate
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COMBINED = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
@@ -45,13 +46,13 @@ def test_accumulator_has_the_pins_of_the_pin_table():
 
 
 def test_switches_and_capacitors_sit_where_the_phases_need_them():
-    print("accumulator: top plate to vcm on phi1 and to the virtual ground on phi2, bottom plate to vin on "
+    print("accumulator: top plate to vcm on phi1 and to the virtual ground on phi2, each with b on it, bottom plate to vin on "
           "phi1d and to vdac on phi2d, reset across Cf on rst")
     switches = {tuple(words[1:5]): words[-1] for words in body() if words[-1].startswith("tgate")}
-    assert switches == {("top", "vcm", "phi1", "phi1_b"): "tgate_l", ("top", "sum", "phi2", "phi2_b"): "tgate_l",
+    assert switches == {("vcm", "top", "phi1", "phi1_b"): "tgate_l", ("top", "sum", "phi2", "phi2_b"): "tgate_l",
                         ("bottom", "vin", "phi1d", "phi1d_b"): "tgate_l",
                         ("bottom", "vdac", "phi2d", "phi2d_b"): "tgate_l",
-                        ("sum", "out", "rst", "rst_b"): "tgate_l"}
+                        ("sum", "out", "rst", "rst_b"): "tgate_long"}
     array, = [words for words in body() if words[-1].startswith("cap_array")]
     assert array[1:] == ["top", "bottom", "sum", "out", "vss", "cap_array_l"]
     amplifier, = [words for words in body() if words[-1] == ota.NAME]
@@ -169,3 +170,86 @@ def test_settling_is_the_slew_and_nine_time_constants(schematic):
     print(f"accumulator: settle_ns of {schematic['settle.settle_ns']:.1f} ns against {slew:.1f} ns of slew at "
           f"{rate:.2f} V/us and 9.2 times {constant:.1f} ns, {hand:.1f} ns")
     assert 0.6 <= schematic["settle.settle_ns"] / hand <= 1.2
+
+
+# Leak study on the schematic
+
+UNIT_DECK = """* One MiM unit at the corner
+.include models.spice
+vdrive drive 0 dc 0 ac 1
+vsense sense 0 dc 0
+xunit sense drive sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
+.control
+ac lin 1 1meg 1meg
+let unit_pf = imag(i(vsense)) / (2 * pi * 1e6) * 1e12
+print unit_pf
+.endc
+.end
+"""
+
+
+def schematic_study(tmp_path_factory, name, decks, extra=None, reset=accumulator.RESET):
+    """A study run with the accumulator's cells on their schematic in place of their extraction"""
+    out = tmp_path_factory.mktemp(name)
+    study = out / name
+    shutil.copytree(os.path.join(ROOT, "studies", name), study)
+    (study / "extracted").unlink()
+    (study / "extracted.spice").write_text(library().replace(accumulator.netlist(), ""))
+    if (study / "cells").exists():
+        (study / "cells").unlink()
+        netlist = accumulator.netlist().replace(f" {accumulator.RESET}\n", f" {reset}\n")
+        (study / "library.spice").write_text(netlist)
+    for file, text in (extra or {}).items():
+        (study / file).write_text(text)
+    (study / "decks").write_text(decks)
+    code, text = run_study(study, out / "run")
+    assert code == 0, text
+    return {tuple(part.split()[0:3:2]): figures(part) for part in text.split(f"study: {name}: ")[1:] if " at " in part}
+
+
+# Take tgate_l as the reset switch here, since its channel leak at 1.5 V is large enough to read
+@pytest.fixture(scope="module")
+def hot(tmp_path_factory):
+    print("accumulator: the settle bench at ff_hot with tgate_l as the reset switch and the cells on their schematic")
+    return schematic_study(tmp_path_factory, "accumulator_settle", "settle ff_hot 12\n",
+                           reset="tgate_l")["settle", "ff_hot"]
+
+
+# Sweep the output over the levels where the settle bench holds it, since the switch's leak rises steeply with them
+@pytest.fixture(scope="module")
+def leaks(tmp_path_factory, hot):
+    print("accumulator: the droop study's integration network at tt and ff_hot with the cells on their schematic")
+    low, high = hot["held_low_v"], hot["held_high_v"]
+    deck = (pathlib.Path(ROOT) / "studies" / "droop" / "integrate.sp").read_text()
+    deck = deck.replace("dc voutput 0.3 1.5 0.6", f"dc voutput {low:.6f} {high:.6f} {(high - low) / 2:.6f}")
+    return schematic_study(tmp_path_factory, "droop", "integrate tt 24\nintegrate ff_hot 24\nunit ff_hot 1\n",
+                           {"unit.sp": UNIT_DECK, "integrate.sp": deck})
+
+
+# ngspice puts gmin across each junction, and a switch terminal meets one junction of every finger
+def test_default_gmin_gives_the_droop_at_tt(leaks):
+    typical = leaks["integrate", "tt"]
+    (switch_n, _), (switch_p, _), _ = tgate.SIZES["l"]
+    (reset_n, _), (reset_p, _), _ = tgate.SIZES["long"]
+    junctions = 3 * (switch_p - switch_n) + (reset_p - reset_n)
+    hand = junctions * 1e-12 * 0.9 * 1e12
+    print(f"accumulator: {typical['gmin_total_mid_pa']:.2f} pA into the virtual ground with the default gmin, "
+          f"against {junctions} more pfet junctions to vdd than nfet junctions to vss at 0.9 V through 1 pS, "
+          f"{hand:.2f} pA, and {typical['total_mid_pa']:.3f} pA with gmin lowered")
+    assert typical["gmin_total_mid_pa"] == pytest.approx(hand, rel=0.02)
+    for level in ("low", "mid", "high"):
+        assert abs(typical[f"total_{level}_pa"]) < 0.02 * typical["gmin_total_mid_pa"]
+
+
+# Compare the change from the low to the high level, the reset switch's channel, since the schematic holds no
+# junction leak
+def test_leak_study_matches_the_settle_bench_droop(leaks, hot):
+    feedback = cap_array.count(accumulator.CAPACITORS, "b") * leaks["unit", "ff_hot"]["unit_pf"]
+    hold = leaks["integrate", "ff_hot"]
+    current = hold["tgate_l_reset_high_pa"] - hold["tgate_l_reset_low_pa"]
+    droop = -current / feedback
+    bench = hot["droop_high_uv_us"] - hot["droop_low_uv_us"]
+    print(f"accumulator: at ff_hot tgate_l passes {current:.1f} pA more into the virtual ground at "
+          f"{hot['held_high_v']:.4f} V than at {hot['held_low_v']:.4f} V, over Cf of {feedback:.3f} pF "
+          f"{droop:.2f} uV/us, against {bench:.2f} uV/us in the settle bench")
+    assert bench == pytest.approx(droop, rel=0.05)

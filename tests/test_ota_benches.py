@@ -5,6 +5,7 @@ import math
 import pytest
 
 from cases.bench_runs import run_bench
+from hoist.blocks import accumulator
 
 BOLTZMANN = 1.380649e-23
 
@@ -20,9 +21,10 @@ def ota(body):
 
 def network():
     """Switches that conduct 1 mS when en is high, Cs of 1 pF and Cf of 2 pF"""
-    return (".subckt tgate_l a b en en_b vdd vss\n"
-            "bswitch a b i = v(a, b) * (v(en) > 0.5 ? 1m : 1p)\n.ends\n"
-            ".subckt cap_array_l ta ba tb bb vss\ncsample ta ba 1p\ncfeedback tb bb 2p\n.ends\n")
+    switches = "".join(f".subckt {name} a b en en_b vdd vss\n"
+                       "bswitch a b i = v(a, b) * (v(en) > 0.5 ? 1m : 1p)\n.ends\n"
+                       for name in (accumulator.SWITCH, accumulator.RESET))
+    return switches + ".subckt cap_array_l ta ba tb bb vss\ncsample ta ba 1p\ncfeedback tb bb 2p\n.ends\n"
 
 
 # AC

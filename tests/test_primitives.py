@@ -16,7 +16,7 @@ def layer_boxes(cell, layer):
     return [s.box for s in cell.shapes if s.layer == layer]
 
 
-@pytest.mark.parametrize("size", ["s", "m", "l"])
+@pytest.mark.parametrize("size", ["s", "m", "l", "long"])
 def test_tgate_ports_match_its_netlist(size):
     print(f"primitives: tgate_{size} ports equal the subcircuit's")
     netlist = render("tgate.spice.j2", name=f"tgate_{size}", **tgate.devices(size))
@@ -34,6 +34,25 @@ def test_tgate_l_netlist_widths():
     assert [float(w) for w in pfets] == [2.0] * 19
 
 
+def test_tgate_long_netlist_widths_and_length():
+    print("primitives: tgate_long holds 5 nfet fingers of 4 um and 37 pfet fingers of 2 um, all at L = 0.19 um")
+    netlist = render("tgate.spice.j2", name="tgate_long", **tgate.devices("long"))
+    nfets = re.findall(r"nfet_01v8 w=(\S+) l=(\S+)", netlist)
+    pfets = re.findall(r"pfet_01v8 w=(\S+) l=(\S+)", netlist)
+    assert [(float(w), float(l)) for w, l in nfets] == [(4.0, 0.19)] * 5
+    assert [(float(w), float(l)) for w, l in pfets] == [(2.0, 0.19)] * 37
+
+
+@pytest.mark.parametrize("size, length", [("s", 150), ("m", 150), ("l", 150), ("long", 190)])
+def test_tgate_draws_its_gates_at_its_own_length(size, length):
+    print(f"primitives: every gate finger of tgate_{size} is drawn {length} nm long, as its netlist says")
+    cell = tgate.tgate(size)
+    (n_fingers, _), (p_fingers, _), _ = tgate.SIZES[size]
+    fingers = [box for box in layer_boxes(cell, "polysilicon") if box.width == length]
+    assert len(fingers) == n_fingers + p_fingers
+    assert tgate.devices(size)["length"] == length / 1000
+
+
 def test_tgate_fingers_alternate_source_and_drain():
     print("primitives: neighbouring fingers share a terminal")
     netlist = render("tgate.spice.j2", name="tgate_m", **tgate.devices("m"))
@@ -42,7 +61,7 @@ def test_tgate_fingers_alternate_source_and_drain():
         assert left[2] == right[0]
 
 
-@pytest.mark.parametrize("size", ["s", "m", "l"])
+@pytest.mark.parametrize("size", ["s", "m", "l", "long"])
 def test_tgate_well_keeps_its_spacing_to_the_ptap_ring(size):
     print(f"primitives: tgate_{size} n-well clears the p-tap ring by at least difftap.11")
     cell = tgate.tgate(size)

@@ -12,7 +12,7 @@ from hoist.build import benches, cells
 
 COMBINED = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
 FIGURES = ["settle_ns", "settle_step", "idd_ua", "droop_low_uv_us", "droop_mid_uv_us", "droop_high_uv_us",
-           "a1_err_pct", "inject_uv", "reset_shift_uv"]
+           "held_low_v", "held_mid_v", "held_high_v", "a1_err_pct", "inject_uv", "reset_shift_uv"]
 SAMPLE = 1e-12
 FEEDBACK = 2e-12
 LOAD = 1e-12
@@ -31,9 +31,10 @@ def one_pole(gm, extra=""):
 
 
 # Switches conduct 1 mS in proportion to their enable, so the edges stay smooth
-IDEAL_CELLS = (".subckt tgate_l a b en en_b vdd vss\n"
-               "bswitch a b i = v(a, b) * (1e-12 + 1e-3 * min(max(v(en, vss) / v(vdd, vss), 0), 1))\n.ends\n"
-               f".subckt cap_array_l ta ba tb bb vss\ncsample ta ba {SAMPLE}\ncfeedback tb bb {FEEDBACK}\n.ends\n")
+IDEAL_CELLS = ("".join(f".subckt {name} a b en en_b vdd vss\n"
+                       "bswitch a b i = v(a, b) * (1e-12 + 1e-3 * min(max(v(en, vss) / v(vdd, vss), 0), 1))\n.ends\n"
+                       for name in (accumulator.SWITCH, accumulator.RESET))
+               + f".subckt cap_array_l ta ba tb bb vss\ncsample ta ba {SAMPLE}\ncfeedback tb bb {FEEDBACK}\n.ends\n")
 
 
 def hand_settle_ns(gm):
@@ -75,10 +76,10 @@ def test_one_pole_settles_near_its_hand_figure(clean):
 
 def test_one_pole_with_the_library_cells(tmp_path):
     hand = hand_settle_ns(100e-6)
-    print(f"settle bench: tgate_l and cap_array_l around 100 uS against {hand:.1f} ns by hand at tt")
+    print(f"settle bench: the library switches and cap_array_l around 100 uS against {hand:.1f} ns by hand at tt")
     library = {cell.name: netlist for cell, netlist in cells()}
-    extra = (f".lib {COMBINED}/sky130.lib.spice tt\n" + one_pole("100u") + library["tgate_l"]
-             + library["cap_array_l"] + accumulator.netlist())
+    extra = (f".lib {COMBINED}/sky130.lib.spice tt\n" + one_pole("100u") + library[accumulator.SWITCH]
+             + library[accumulator.RESET] + library["cap_array_l"] + accumulator.netlist())
     found, output = run_bench(tmp_path, "settle", 1.8, extra)
     assert 1.0 <= found["settle_ns"] / hand <= 1.25, output
 
@@ -98,6 +99,12 @@ def test_clean_stand_in_has_no_droop(clean):
     print("settle bench: the clean stand-in drifts by under 1 uV/us at every level")
     for level in settle.DROOP_LEVELS:
         assert abs(clean[f"droop_{level}_uv_us"]) < 1.0
+
+
+def test_held_levels_are_those_of_the_steps(clean):
+    print("settle bench: the clean stand-in ends its held phases within 1 mV of 0.3 V, 0.9 V and 1.5 V")
+    for name, level in settle.DROOP_LEVELS.items():
+        assert clean[f"held_{name}_v"] == pytest.approx(level, abs=1e-3)
 
 
 # The two gm values were set from this bench's readings at 63.17 uS and 65.75 uS (400.2 ns and

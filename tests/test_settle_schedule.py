@@ -171,11 +171,13 @@ def test_garbled_sequence_is_refused(name):
 
 
 def test_deck_states_its_tolerances_and_takes_no_fixed_level(tmp_path):
-    print("settle schedule: the deck states reltol 1e-4 or finer and ties every phase to {vdd}")
+    print("settle schedule: the deck states reltol 1e-4 or finer, gmin 1e-15 or less, and ties every phase to {vdd}")
     benches("benches", tmp_path)
     deck = (tmp_path / "settle.sp").read_text()
     option = re.search(r"^\.option reltol=(\S+) vntol=(\S+) abstol=(\S+) chgtol=(\S+) method=(\w+)$", deck, re.M)
     assert option and float(option.group(1)) <= 1e-4
+    gmin = re.search(r"^\.option gmin=(\S+) klu$", deck, re.M)
+    assert gmin and float(gmin.group(1)) <= 1e-15
     assert re.search(r"^vsupply vdd 0 \{vdd\}$", deck, re.M)
     assert not re.search(r"\b1\.[6-9]\d*\b", deck)
     assert re.search(r"^xdut vdd 0 bias vin vdac vcm out " + " ".join(VALUES["names"]) + r" accumulator$", deck,

@@ -70,6 +70,33 @@ def test_finger_conductance_predicts_the_switch(tmp_path):
     assert measured == pytest.approx(predicted, rel=0.02)
 
 
+def candidate_name(size):
+    """Name of a reset switch candidate of the drawn sizes of a tgate"""
+    (n_fingers, n_width), (p_fingers, p_width), length = tgate.SIZES[size]
+    return f"n{n_fingers}x{n_width // 1000}_p{p_fingers}x{p_width // 1000}_l{length}"
+
+
+def test_reset_switch_candidates_read_as_the_library_cells(tmp_path):
+    print("studies: reset switch candidates of the sizes of tgate_l and tgate_long match those cells at ss_cold")
+    shutil.copytree(ROOT / "studies" / "reset_switch", tmp_path / "reset_switch")
+    (tmp_path / "reset_switch" / "decks").write_text("on ss_cold 30\n")
+    code, text = run_study(tmp_path / "reset_switch", tmp_path / "run")
+    assert code == 0, text
+    found = figures(text)
+    for size in ("l", "long"):
+        assert found[f"ron_max_ohm_{candidate_name(size)}"] == pytest.approx(found[f"ron_max_ohm_tgate_{size}"],
+                                                                          rel=1e-4)
+
+
+def test_reset_switch_decks_sweep_the_same_candidates():
+    print("studies: both decks of the reset switch study sweep the same candidate list")
+    folder = ROOT / "studies" / "reset_switch"
+    lists = [[line for line in (folder / deck).read_text().splitlines() if line.startswith("set ")]
+             for deck in ("on.sp", "off.sp")]
+    assert lists[0] == lists[1] and len(lists[0]) > 5
+    assert candidate_name("long") in " ".join(lists[0])
+
+
 def test_study_without_deck_list_fails(tmp_path):
     print("studies: a study folder without its list of decks is refused")
     (tmp_path / "empty").mkdir()

@@ -16,7 +16,7 @@ BANDS = {64: "vn_8k_uv", 128: "vn_4k_uv"}
 FIGURE_LINE = re.compile(r"^([a-z0-9_]+) += +(\S+)\s*$")
 
 
-def read_figures(log):
+def read_figures(log, names=FIGURES):
     """Figures that a bench printed as name = value, refusing a missing or unreadable one"""
     log = pathlib.Path(log)
     if not log.is_file():
@@ -24,12 +24,12 @@ def read_figures(log):
     found = {}
     for line in log.read_text().splitlines():
         match = FIGURE_LINE.match(line)
-        if match and match.group(1) in FIGURES:
+        if match and match.group(1) in names:
             name, value = match.groups()
             if name in found:
                 raise ValueError(f"{log}: {name} is printed twice")
             found[name] = resolution.coefficient(name, value)
-    missing = [name for name in FIGURES if name not in found]
+    missing = [name for name in names if name not in found]
     if missing:
         raise ValueError(f"{log}: no figure {', '.join(missing)}")
     return found

@@ -82,6 +82,24 @@ class Run:
         return self.exit_cycle < 0
 
 
+def dac_level(scheme, state, history):
+    """Read the flashes into their code histories and form the DAC level of the cycle"""
+    level = np.zeros(state.shape[1])
+    for flash, (index, taps) in enumerate(zip(scheme.watched, scheme.taps)):
+        codes = history[flash]
+        codes[1:] = codes[:-1].copy()
+        codes[0] = quantize(state[index], scheme.bits)
+        level += np.tensordot(np.asarray(taps, float), codes, axes=1)
+    if scheme.dac_span is not None:
+        level = np.clip(level, -scheme.dac_span / 2, scheme.dac_span / 2)
+    return level
+
+
+def code_history(scheme, size):
+    """Empty code history of every flash for a count of inputs"""
+    return [np.zeros((len(taps), size)) for taps in scheme.taps]
+
+
 def simulate(scheme, inputs, cycles, limit=1.0):
     """Run every input from reset for a count of cycles, all inputs at once"""
     if cycles < 1:
@@ -91,18 +109,11 @@ def simulate(scheme, inputs, cycles, limit=1.0):
     peaks = np.zeros_like(state)
     dac_peak = np.zeros(inputs.size)
     exit_cycle = np.full(inputs.size, -1)
-    history = [np.zeros((len(taps), inputs.size)) for taps in scheme.taps]
+    history = code_history(scheme, inputs.size)
 
     for cycle in range(1, cycles + 1):
         # Read the flashes and form the DAC level
-        level = np.zeros(inputs.size)
-        for flash, (index, taps) in enumerate(zip(scheme.watched, scheme.taps)):
-            codes = history[flash]
-            codes[1:] = codes[:-1].copy()
-            codes[0] = quantize(state[index], scheme.bits)
-            level += np.tensordot(np.asarray(taps, float), codes, axes=1)
-        if scheme.dac_span is not None:
-            level = np.clip(level, -scheme.dac_span / 2, scheme.dac_span / 2)
+        level = dac_level(scheme, state, history)
         dac_peak = np.maximum(dac_peak, np.abs(level))
 
         # Update the accumulators in cascade order

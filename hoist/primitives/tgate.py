@@ -4,32 +4,32 @@ from hoist import rules as r
 from hoist.cell import Box, Cell
 from hoist.devices import PAD, finger_row, lowest_drain_bar, ring, via1
 
-LENGTH = 150
-
-# Fingers and finger width in nm, nfet then pfet. At ss_cold near 0.9 V the
-# nfet conducts more per um in wide fingers and the pfet in narrow ones.
+# Fingers and finger width in nm, nfet then pfet, and the channel length in nm. At ss_cold near 0.9 V the nfet
+# conducts more per um in wide fingers and the pfet in narrow ones. In the long size the nfet's junctions on a balance
+# the pfet's when hot, and 0.19 um lies inside a length bin of the kit, whose bins differ by over 10 % at 0.18 um.
 SIZES = {
-    "s": ((1, 2000), (2, 2000)),
-    "m": ((3, 4000), (10, 2000)),
-    "l": ((6, 4000), (19, 2000)),
+    "s": ((1, 2000), (2, 2000), 150),
+    "m": ((3, 4000), (10, 2000), 150),
+    "l": ((6, 4000), (19, 2000), 150),
+    "long": ((5, 4000), (37, 2000), 190),
 }
 
 
 def devices(size):
     """Device list for the netlist template"""
-    (n_fingers, n_width), (p_fingers, p_width) = SIZES[size]
+    (n_fingers, n_width), (p_fingers, p_width), length = SIZES[size]
     return {"n_fingers": n_fingers, "n_width": n_width / 1000,
-            "p_fingers": p_fingers, "p_width": p_width / 1000, "length": LENGTH / 1000}
+            "p_fingers": p_fingers, "p_width": p_width / 1000, "length": length / 1000}
 
 
 def tgate(size):
-    (n_fingers, n_width), (p_fingers, p_width) = SIZES[size]
+    (n_fingers, n_width), (p_fingers, p_width), length = SIZES[size]
     cell = Cell(f"tgate_{size}")
 
     # Rows with their drain bars level
     drain_y = max(lowest_drain_bar(n_width), lowest_drain_bar(p_width))
-    nrow = finger_row("n", n_width, LENGTH, n_fingers, drain_y)
-    prow = finger_row("p", p_width, LENGTH, p_fingers, drain_y)
+    nrow = finger_row("n", n_width, length, n_fingers, drain_y)
+    prow = finger_row("p", p_width, length, p_fingers, drain_y)
     margin = r.RING_CLEARANCE + r.TAP_BAND
 
     # Nfet in its p-tap ring

@@ -6,8 +6,9 @@ xota vdd vss ibias vcm sum out {{ ota }}
 * Cs from top to bottom, Cf from the virtual ground to the output
 xcaps top bottom sum out vss {{ capacitors }}
 
-* Top plate to vcm in phi1 and to the virtual ground in phi2
-xtop_vcm top vcm phi1 phi1_b vdd vss {{ switch }}
+* Top plate to vcm in phi1 and to the virtual ground in phi2. Each puts its terminal b on the side that meets
+* the virtual ground, since the junctions of b leak less than those of a when hot.
+xtop_vcm vcm top phi1 phi1_b vdd vss {{ switch }}
 xtop_sum top sum phi2 phi2_b vdd vss {{ switch }}
 
 * Bottom plate to vin in phi1d and to vdac in phi2d

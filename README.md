@@ -4,7 +4,7 @@ HOIST, the High-Order Incremental Stage Toolkit, is a library of layout primitiv
 
 ## Primitives
 
-Each primitive comes in three sizes, named after the primitive and the size, such as tgate_s, tgate_m and tgate_l. The diffpair also comes in a fourth size, xl. Every transistor and every capacitor array sits inside its own guard ring, so each cell is clean on its own. Every port is labelled on metal in the top cell.
+Each primitive comes in three sizes, named after the primitive and the size, such as tgate_s, tgate_m and tgate_l. The diffpair also comes in a fourth size, xl, and the tgate in a fourth size, long, the low-leakage reset switch of the accumulator. Every transistor and every capacitor array sits inside its own guard ring, so each cell is clean on its own. Every port is labelled on metal in the top cell.
 
 | cell | what it draws | ports | size s | size m | size l |
 |---|---|---|---|---|---|
@@ -16,7 +16,7 @@ Each primitive comes in three sizes, named after the primitive and the size, suc
 | mirror_p | interdigitated pfet mirror with dummies, in an n-well ring | in, out, vdd | 1:1 | 1:4 | 1:8 |
 | cap_array | common-centroid array of MiM units in two groups, inside a ring of dummy units and a p-tap ring | ta, ba, tb, bb, vss | 2 by 2 units, 2 and 2 | 4 by 4 units, 4 and 8 | 6 by 6 units, 8 and 16 |
 
-The tgate sizes give the fingers and the finger width of the nfet, then of the pfet, all at L = 0.15 um. The ring sizes are the outer outlines. A ring band is 0.34 um of tap with 0.29 um of local interconnect and metal 1 on it, joined by licon and mcon cuts at most 2 um apart, so signals leave a ring on metal 2. In a tgate, a and b run across both devices on metal 2, en leaves to the left and en_b to the right on metal 2, and vdd and vss are the metal 1 of the two rings.
+The tgate sizes s, m and l give the fingers and the finger width of the nfet, then of the pfet, all at L = 0.15 um. tgate_long holds 5 by 4 um and 37 by 2 um, all at L = 0.19 um. The ring sizes are the outer outlines. A ring band is 0.34 um of tap with 0.29 um of local interconnect and metal 1 on it, joined by licon and mcon cuts at most 2 um apart, so signals leave a ring on metal 2. In a tgate, a and b run across both devices on metal 2, en leaves to the left and en_b to the right on metal 2, and vdd and vss are the metal 1 of the two rings.
 
 The ports of a tgate are these.
 
@@ -67,9 +67,28 @@ The areas below are the extents of the drawn layers, implants included, as `sign
 | mirror_p | 216.4 um2 | 256.0 um2 | 414.4 um2 |
 | cap_array | 1685.3 um2 | 3586.3 um2 | 6194.0 um2 |
 
-diffpair_xl covers 1232.8 um2, as `signoff run signoff/primitives.toml --only drc,lvs,pex` reports it.
+diffpair_xl covers 1232.8 um2 and tgate_long 191.9 um2, as `signoff run signoff/primitives.toml --only drc,lvs,pex` reports them.
 
 The large switch is sized at ss_cold, where a switch passing about 0.94 V is weakest. There one nfet finger conducts 0.94 uS per um of width at 2 um and 1.13 uS per um at 4 um, while a pfet finger conducts 1.09 uS per um at 2 um and 0.86 uS per um at 4 um. Hence tgate_l pairs 4 um nfet fingers with 2 um pfet fingers. `make study-switch` prints these figures for widths of 2 to 5 um.
+
+The long switch is sized in studies/reset_switch for the reset of the accumulator, where it stays open across Cf with the virtual ground at 0.9 V on a and the output at 0.3 V to 1.5 V on b. Its decks model each candidate on the kit's devices, one instance of m fingers a device, with the junction areas and perimeters of the drawn rows, and set gmin to 1e-18 S, since ngspice's default of 1 pS across every junction passes about 1 pA for each finger on a. `make study-reset-switch` prints the largest on-resistance of each candidate over 0.3 V to 1.5 V at ss_cold, and at ff_hot and ss_hot the current that the open switch drives into a, with b at 1.5 V and at 0.3 V, and the shares of its nfet and pfet with b at 1.5 V. A candidate is named by its nfet fingers and finger width in um, its pfet fingers and finger width, and its length in nm.
+
+| candidate | ss_cold, largest on-resistance | ff_hot, b at 1.5 V | ff_hot, b at 0.3 V | ff_hot, nfet and pfet shares at 1.5 V | ss_hot, b at 1.5 V | ss_hot, b at 0.3 V |
+|---|---|---|---|---|---|---|
+| n6x4_p19x2_l150, as tgate_l | 14.5 kOhm at 0.94 V | +37.1 pA | -90.0 pA | -148.6 and +185.8 pA | +35.0 pA | -88.3 pA |
+| n6x4_p19x2_l500 | 191.5 kOhm at 1.02 V | -88.1 pA | -88.2 pA | -148.6 and +60.6 pA | -88.1 pA | -88.1 pA |
+| n29x4_p93x2_l500 | 39.3 kOhm at 1.02 V | -214.0 pA | -214.6 pA | -445.6 and +231.6 pA | -214.0 pA | -214.3 pA |
+| n3x4_p23x2_l150 | 16.7 kOhm at 0.93 V | +147.1 pA | -5.4 pA | -74.3 and +221.4 pA | +144.5 pA | -4.6 pA |
+| n3x4_p23x2_l170 | 30.7 kOhm at 0.93 V | -0.5 pA | -4.8 pA | -74.3 and +73.8 pA | +8.8 pA | -4.5 pA |
+| n3x4_p25x2_l190 | 45.7 kOhm at 0.94 V | +0.4 pA | +0.0 pA | -74.3 and +74.7 pA | +2.9 pA | +0.1 pA |
+| n3x4_p31x2_l190 | 40.0 kOhm at 0.93 V | +14.3 pA | +13.9 pA | -74.3 and +88.6 pA | +17.4 pA | +13.9 pA |
+| n5x4_p33x2_l190 | 31.8 kOhm at 0.94 V | -9.6 pA | -10.2 pA | -102.9 and +93.3 pA | -6.3 pA | -10.0 pA |
+| n5x4_p37x2_l190, as tgate_long | 29.6 kOhm at 0.94 V | -0.3 pA | -0.9 pA | -102.9 and +102.6 pA | +3.3 pA | -0.8 pA |
+| n5x4_p37x2_l200 | 35.4 kOhm at 0.94 V | -0.6 pA | -0.9 pA | -102.9 and +102.3 pA | +1.4 pA | -0.8 pA |
+
+The table holds ten of the fourteen candidates that the study prints. At 125 C the junctions on a carry as much current as the channel of a short pfet, and far more than a longer channel: the nfet's n+ diffusion draws current out of a, the pfet's p+ diffusion feeds it, and both grow with the widths whatever the length. At L = 0.15 um the pfet's channel adds about 125 pA at 1.5 V in tgate_l, since its gate at vdd stands only 0.39 V above its source. A length of 0.5 um removes that current, but near 1 V at ss_cold neither device then conducts much, and the switch needs about five times the widths of tgate_l to reach 40 kOhm, where its nfet and pfet shares grow from 148.6 pA and 60.6 pA to 445.6 pA and 231.6 pA. At 0.19 um the channels of tgate_long add 0.6 pA at ff_hot and 4.1 pA at ss_hot, where vdd is lower, as the difference between b at 1.5 V and at 0.3 V. tgate_long takes five nfet fingers, an odd count that gives a one outer diffusion and not two, and 37 pfet fingers, whose junctions on a feed it as much as the nfet's draw from it, and its largest on-resistance of 29.6 kOhm at ss_cold gives 9.2 Ron Cf = 545 ns for Cf = 2 pF, inside the 990 ns that rst is high. With three nfet fingers the pfet balances them at 25 fingers, and the switch then reads 45.7 kOhm. The net current is a difference of two currents of about 100 pA each, so it holds only as well as the kit's junction models.
+
+The kit's models change bin at lengths of 0.18 um, 0.25 um and 0.5 um among others, and their bins disagree where they meet: in the same run at ss_cold and 0.93 V, a pfet finger of 2 um conducts 0.817 uS at L = 0.1795 um and 0.711 uS at 0.18 um, and an nfet finger of 4 um 2.58 uS and 3.06 uS. A length written as 0.18 and one computed from a parameter can also fall in different bins at that edge, so tgate_long takes 0.19 um, inside a bin, and a test holds the study's candidates of the sizes of tgate_l and tgate_long to the on-resistance that those cells read in the same run. The candidates at 0.5 um sit on an edge, where the computed length that the study uses may take a different bin from a written one.
 
 ## Building and testing
 
@@ -81,7 +100,7 @@ make
 make test
 ```
 
-Continuous integration runs `.ci/run`, which installs the system and Python packages it uses, runs `make test`, the loop model, `make rings centroids`, the study runs and both sign-offs, runs the settle bench with the accumulator's cells on their extraction, prints the resolution and ends with signoff/pending. It must end within 60 minutes on two cores. On a clean clone of the commit that added the accumulator on its schematic, `taskset -c 0,1 .ci/run` with an empty HOME took 33 min 17 s and passed.
+Continuous integration runs `.ci/run`, which installs the system and Python packages it uses, runs `make test`, the loop model, `make rings centroids`, the study runs and both sign-offs, runs the settle bench and the leak study with the accumulator's cells on their extraction, prints the converter's offset and INL and the resolution, and ends with signoff/pending. It must end within 60 minutes on two cores. On a clean clone of the commit that added the accumulator on its schematic, `taskset -c 0,1 .ci/run` with an empty HOME took 33 min 17 s and passed.
 
 `make` builds every layout, netlist and bench from source into build/, runs the project's ring check on every GDS and its centroid check on every matched cell, runs `signoff run signoff/primitives.toml` and `signoff run signoff/accumulator.toml` whole, and prints the converter's resolution from the measured OTA noise. `make test` runs the tests with pytest. Nothing under build/ is committed.
 
@@ -100,7 +119,11 @@ Continuous integration runs `.ci/run`, which installs the system and Python pack
 | `make study-ota` | runs the OTA topology study, both candidates with both capacitor sizes, and prints every figure |
 | `make study-ota-point` | prints the OTA's operating point, capacitances and open-loop response at the five corners |
 | `make study-ota-settle` | runs the topology study's settle deck on the OTA in the integration stage at the five corners |
+| `make study-reset-switch` | prints the on-resistance at ss_cold and the current of the open switch at ff_hot and ss_hot of each reset switch candidate |
 | `make study-accumulator-settle` | runs the settle bench with the accumulator's cells on the extraction of the last accumulator sign-off, and fails past the settling or supply-current limit |
+| `make study-droop` | prints the current into the virtual ground from each element of the accumulator at three output levels and the five corners, on the same extraction |
+| `make converter` | prints the converter's offset and INL at N = 128 from the settle and ac benches of the last accumulator sign-off |
+| `make converter-extracted` | prints the same with the settle figures of `make study-accumulator-settle` |
 
 ## The ring check
 
@@ -124,17 +147,29 @@ It prints the gates or units, area and centroid of each side, their distance and
 
 ## Sign-off
 
-signoff/primitives.toml lists every built cell, the switch, mirror, pair and caps benches and the planted faults. A switch bench sweeps the input from 0.3 V to 1.5 V in 10 mV steps with 10 mV across the switch, drives both gates from vdd of the corner, and prints the largest on-resistance as `ron_max_ohm` and the input level where it occurs as `vin_worst_v`. The bench `tgate` measures tgate_l, whose limit is 20 kOhm at every corner, on the extracted netlist with wire resistance. The benches `tgate_m` and `tgate_s` measure the smaller switches, which carry no row.
+signoff/primitives.toml lists every built cell, the switch, leakage, mirror, pair and caps benches and the planted faults. A switch bench sweeps the input from 0.3 V to 1.5 V in 10 mV steps with 10 mV across the switch, drives both gates from vdd of the corner, and prints the largest on-resistance as `ron_max_ohm` and the input level where it occurs as `vin_worst_v`. The bench `tgate` measures tgate_l, whose limit is 20 kOhm at every corner, on the extracted netlist with wire resistance. The benches `tgate_m`, `tgate_s` and `tgate_long` measure the other switches, which carry no row.
 
-| corner | tgate_l | tgate_m | tgate_s |
-|---|---|---|---|
-| tt | 533 ohm at 1.00 V | 1014 ohm at 1.00 V | 5.52 kOhm at 0.98 V |
-| ss_cold | 14565 ohm at 0.94 V | 28.2 kOhm at 0.94 V | 162 kOhm at 0.93 V |
-| ss_hot | 479 ohm at 0.93 V | 908 ohm at 0.93 V | 4.88 kOhm at 0.90 V |
-| ff_cold | 439 ohm at 1.08 V | 833 ohm at 1.08 V | 4.61 kOhm at 1.06 V |
-| ff_hot | 191 ohm at 1.18 V | 348 ohm at 1.17 V | 1.72 kOhm at 1.14 V |
+| corner | tgate_l | tgate_m | tgate_s | tgate_long |
+|---|---|---|---|---|
+| tt | 533 ohm at 1.00 V | 1014 ohm at 1.00 V | 5.52 kOhm at 0.98 V | 894 ohm at 0.96 V |
+| ss_cold | 14565 ohm at 0.94 V | 28.2 kOhm at 0.94 V | 162 kOhm at 0.93 V | 29.6 kOhm at 0.94 V |
+| ss_hot | 479 ohm at 0.93 V | 908 ohm at 0.93 V | 4.88 kOhm at 0.90 V | 585 ohm at 0.88 V |
+| ff_cold | 439 ohm at 1.08 V | 833 ohm at 1.08 V | 4.61 kOhm at 1.06 V | 991 ohm at 1.03 V |
+| ff_hot | 191 ohm at 1.18 V | 348 ohm at 1.17 V | 1.72 kOhm at 1.14 V | 188 ohm at 1.03 V |
 
-The tgate_l column comes from `signoff run signoff/primitives.toml` and from `signoff sim signoff/primitives.toml tgate`, and the others from `signoff sim signoff/primitives.toml tgate_m` and `tgate_s`, all on the RC extraction. tgate_l meets its row with its worst case, 14.6 kOhm, at ss_cold.
+The tgate_l column comes from `signoff run signoff/primitives.toml` and from `signoff sim signoff/primitives.toml tgate`, and the others from `signoff sim signoff/primitives.toml tgate_m`, `tgate_s` and `tgate_long`, all on the RC extraction. tgate_l meets its row with its worst case, 14.6 kOhm, at ss_cold.
+
+The leakage bench holds a switch open, with en at 0 and en_b at vdd of the corner, puts a at 0.9 V and b at 1.5 V and then at 0.3 V, and prints the current that the switch drives into a in pA as `leak_high_pa` and `leak_low_pa`, positive when it feeds a, and the larger magnitude as `leak_max_pa`. It sets gmin to 1e-18 S, for the reason given above for the study. The bench `leak` measures tgate_long and `leak_l` tgate_l, both on the RC extraction. The project's own stretch row tgate_long_leak holds the `leak_max_pa` of tgate_long to 20 pA at every corner and gates nothing. tgate_l, at 89.95 pA at ff_hot, would miss it. In `signoff run signoff/primitives.toml` the row is met, at most 3.34 pA at ss_hot.
+
+| corner | tgate_long, b at 1.5 V | tgate_long, b at 0.3 V | tgate_l, b at 1.5 V | tgate_l, b at 0.3 V |
+|---|---|---|---|---|
+| tt | -0.0002 pA | -0.0002 pA | +0.0015 pA | -0.0085 pA |
+| ss_cold | +0.0013 pA | +0.0013 pA | +0.0001 pA | +0.0001 pA |
+| ss_hot | +3.34 pA | -0.78 pA | +35.03 pA | -88.26 pA |
+| ff_cold | +0.0072 pA | +0.0072 pA | +0.0041 pA | +0.0042 pA |
+| ff_hot | -0.31 pA | -0.91 pA | +37.14 pA | -89.95 pA |
+
+These come from `signoff sim signoff/primitives.toml leak leak_l`. On the extraction they lie within 0.01 pA of the study's figures for the candidates of the same sizes, which come from the junction areas of the drawn rows alone.
 
 Near mid-scale at ss_cold the nfet of the switch is close to threshold, so its resistance also depends on mismatch. The stretch row tgate_ron_mismatch runs the same bench at ss_cold over 40 fixed mismatch seeds. In `signoff run signoff/primitives.toml` its 40 values lay between 13273 and 16220 ohm, all inside 20 kOhm. This row is the project's own and gates nothing.
 
@@ -182,17 +217,17 @@ The cell ota is the two-stage Miller OTA of the first accumulator, topology A of
 
 signoff/accumulator.toml holds the OTA to the rows of the specification with six benches, ac, swing, loop, offset, psrr and noise, rendered from benches/ like the library's. The OTA, the tgate_l switches and cap_array_l are taken on their Magic RC extraction. The loop and noise benches build the reset, hold and integration networks of the accumulator with the switches and the array. The row noise_4k is the project's own stretch row on the noise of the band of N = 128. The planted fault miller_half halves Cc in the layout and the netlist and must fail the phase_margin row, out_bias_short joins the output to the bias line with one metal 2 shape and must fail lvs, and tail_quarter draws the tail device at a quarter of its width and must fail the settling row.
 
-In `signoff run signoff/accumulator.toml` the OTA is clean in both DRC decks, matches its netlist in LVS, and meets dc_gain, phase_margin and swing_gain on its extraction at all five corners. Its least gain is 78.3 dB, its least phase margin 59.96 deg at ff_cold and its least gain from 0.3 V to 1.5 V 67.05 dB at ss_hot. The stretch rows offset, noise and noise_4k are met, and psrr misses 40 dB by 15 to 21 dB at 1 MHz. All three planted faults are caught. The cell covers 7022.5 um2. The resolution report of that run gives 14.04 bits at N = 128 and 13.32 bits at N = 64 at ff_hot. `make ota-schematic` runs the same benches with the OTA on its schematic, for comparison. The guide OTA in doc/ gives the circuit, the operating point with its hand figures, the floorplan, every bench figure on the schematic and the extraction at each corner, and the sizing steps.
+In `signoff run signoff/accumulator.toml` the OTA is clean in both DRC decks, matches its netlist in LVS, and meets dc_gain, phase_margin and swing_gain on its extraction at all five corners. Its least gain is 78.3 dB, its least phase margin 59.01 deg at ff_cold and its least gain from 0.3 V to 1.5 V 67.05 dB at ss_hot. The stretch rows offset, noise and noise_4k are met, and psrr misses 40 dB by 15 to 21 dB at 1 MHz. All three planted faults are caught. The cell covers 7022.5 um2. The resolution report of that run gives 14.04 bits at N = 128 and 13.32 bits at N = 64 at ff_hot. `make ota-schematic` runs the same benches with the OTA on its schematic, for comparison. The guide OTA in doc/ gives the circuit, the operating point with its hand figures, the floorplan, every bench figure on the schematic and the extraction at each corner, and the sizing steps.
 
 Each ring side carries its contacts at most 2 um apart. With continuous contact strips, a sign-off run during the layout work, which is not kept, extracted 18430 resistors in the OTA against the 6571 of `signoff run signoff/accumulator.toml`, and its benches ran far slower. The benches other than noise solve with KLU, which ngspice does not offer for a noise analysis.
 
 ## The accumulator
 
-The cell accumulator is the first accumulator, a switched-capacitor integrator with bottom-plate sampling around the OTA. Cs is the 8-unit group of cap_array_l and Cf its 16-unit group, so a1 = 0.5, and four tgate_l switch the plates while a fifth tgate_l resets Cf on rst. hoist/blocks/accumulator.py writes build/spice/accumulator.spice through hoist/templates/accumulator.spice.j2. The cell is not laid out yet.
+The cell accumulator is the first accumulator, a switched-capacitor integrator with bottom-plate sampling around the OTA. Cs is the 8-unit group of cap_array_l and Cf its 16-unit group, so a1 = 0.5, and four tgate_l switch the plates while tgate_long resets Cf on rst. hoist/blocks/accumulator.py writes build/spice/accumulator.spice through hoist/templates/accumulator.spice.j2. The cell is not laid out yet.
 
 signoff/accumulator.toml holds its rows settling and supply_current with the settle bench, benches/settle.sp.j2, whose schedule hoist/settle.py writes. The bench resets the accumulator, runs two cycles with vin = vdac and seven integration steps on the 1 MHz phases, holds each measured phase for 1 us and fits a line to its last 0.4 us. It prints the worst settling time into a 60 uV band about that line, the supply current, the droop of the held output at 0.3 V, 0.9 V and 1.5 V, the gain error, the injection of one cycle and the shift at the release of rst.
 
-In `signoff run signoff/accumulator.toml` both rows are met on the schematic at all five corners, the settling at worst in 325.4 ns at ss_hot against 400 ns and the supply current at most 98.52 uA against 200 uA. The sign-off command runs a cell without a layout with every cell inside it on its schematic, so `make study-accumulator-settle` runs the same bench with the OTA, tgate_l and cap_array_l on their extraction, and there the settling reads at worst 306.6 ns at ff_hot. The guide Accumulator in doc/ gives the circuit, the phases, the bench and every figure at each corner.
+In `signoff run signoff/accumulator.toml` both rows are met on the schematic at all five corners, the settling at worst in 325.6 ns at ss_hot against 400 ns and the supply current at most 98.50 uA against 200 uA. The sign-off command runs a cell without a layout with every cell inside it on its schematic, so `make study-accumulator-settle` runs the same bench with the OTA, the switches and cap_array_l on their extraction, and there the settling reads at worst 307.8 ns at ff_hot. `make study-droop` prints the current into the virtual ground from each element of the accumulator, and `make converter` and `make converter-extracted` turn the measured droop, injection, reset shift and gain into the converter's offset and INL at N = 128. The INL stays within half an LSB of 14 bits at every corner on both views. The guide Accumulator in doc/ gives the circuit, the phases, the bench and every figure at each corner.
 
 ## Loop model
 
@@ -206,4 +241,4 @@ The Design review table in doc/ follows every finding of the design review to it
 
 ## Open items
 
-signoff/pending lists every row, cell, view and fault that is not signed off yet, and CI prints it at the end of each run. A bare ring cell holds no device, and the sign-off command's LVS refuses a schematic without one. Those six LVS items therefore stay open with a reason that starts with 'tool:'. The ring check and the LVS of the three tgates, whose rings come from the same drawing code, stand in for them. The sign-off command also holds the accumulator, which has no layout yet, with every cell inside it on its schematic, and the item hoist:tool:settle_cells records that `make study-accumulator-settle`, which CI runs after the accumulator sign-off, stands in for the view with those cells on their extraction.
+signoff/pending lists every row, cell, view and fault that is not signed off yet, and CI prints it at the end of each run. A bare ring cell holds no device, and the sign-off command's LVS refuses a schematic without one. Those six LVS items therefore stay open with a reason that starts with 'tool:'. The ring check and the LVS of the four tgates, whose rings come from the same drawing code, stand in for them. The sign-off command also holds the accumulator, which has no layout yet, with every cell inside it on its schematic, and the item hoist:tool:settle_cells records that `make study-accumulator-settle`, which CI runs after the accumulator sign-off, stands in for the view with those cells on their extraction.
