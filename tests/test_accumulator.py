@@ -13,7 +13,7 @@ from cases.bench_runs import SPICE_INIT, run_bench
 from cases.study_runs import figures, run_study
 from hoist import settle
 from hoist.blocks import accumulator, ota
-from hoist.build import cells
+from hoist.build import benches, cells
 from hoist.primitives import cap_array, tgate
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -202,6 +202,15 @@ def schematic_study(tmp_path_factory, name, decks, extra=None, reset=accumulator
     for file, text in (extra or {}).items():
         (study / file).write_text(text)
     (study / "decks").write_text(decks)
+
+    # Render the bench decks here, since a clean checkout has no build/benches before the build
+    if (study / "benches").exists():
+        rendered = out / "benches"
+        benches(os.path.join(ROOT, "benches"), rendered)
+        for bench in (study / "benches").read_text().split():
+            (out / "run").mkdir(exist_ok=True)
+            shutil.copy(rendered / f"{bench}.sp", out / "run" / f"{bench}.bench")
+        (study / "benches").unlink()
     code, text = run_study(study, out / "run")
     assert code == 0, text
     return {tuple(part.split()[0:3:2]): figures(part) for part in text.split(f"study: {name}: ")[1:] if " at " in part}
