@@ -100,7 +100,7 @@ make
 make test
 ```
 
-Continuous integration runs `.ci/run`, which installs the system and Python packages it uses, runs `make test`, the loop model, `make rings centroids`, the study runs and both sign-offs, runs the settle bench and the leak study with the accumulator's cells on their extraction, prints the converter's offset and INL and the resolution, and ends with signoff/pending. It must end within 60 minutes on two cores. On a clean clone of the commit that added the accumulator on its schematic, `taskset -c 0,1 .ci/run` with an empty HOME took 33 min 17 s and passed.
+Continuous integration runs `.ci/run`, which installs the system and Python packages it uses, runs `make test`, the loop model, `make rings centroids`, the study runs and both sign-offs, runs the settle bench and the leak study with the accumulator's cells on their extraction, prints the converter's offset and INL and the resolution, and ends with signoff/pending. It must end within 60 minutes on two cores. On a clean clone of the commit that gave the accumulator its low-leakage reset switch and the converter's offset and INL, `taskset -c 0,1 .ci/run` with an empty HOME took 33 min 30 s and passed.
 
 `make` builds every layout, netlist and bench from source into build/, runs the project's ring check on every GDS and its centroid check on every matched cell, runs `signoff run signoff/primitives.toml` and `signoff run signoff/accumulator.toml` whole, and prints the converter's resolution from the measured OTA noise. `make test` runs the tests with pytest. Nothing under build/ is committed.
 
