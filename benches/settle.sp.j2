@@ -20,8 +20,8 @@ cload out 0 {{ load }}
 * Transient tolerances. A 60 uV band on a 0.9 V node needs reltol below its default 1e-3.
 .option reltol={{ reltol }} vntol={{ vntol }} abstol={{ abstol }} chgtol={{ chgtol }} method={{ method }}
 
-* Lower gmin, since its default puts 1 pS across every junction and integrates 12 pA from each
-* switch terminal on the virtual ground at 0.9 V, which reads as droop
+* Lower gmin, since its default puts 1 pS across every junction and integrates about 12 pA from each tgate_l
+* terminal on the virtual ground at 0.9 V, which reads as droop
 .option gmin={{ gmin }} klu
 
 .control
