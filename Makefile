@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all layout rings centroids signoff ota-schematic resolution converter converter-extracted test clean loop study-review study-switch study-ota study-ota-point study-ota-settle study-accumulator-settle study-reset-switch study-droop
+.PHONY: all layout rings centroids signoff ota-schematic resolution converter converter-schematic settle-schematic test clean loop study-review study-switch study-ota study-ota-point study-ota-settle study-accumulator-settle study-reset-switch study-droop
 
 all: layout rings centroids signoff resolution
 
@@ -14,7 +14,8 @@ layout:
 rings: layout
 	$(PYTHON) -m hoist.checks.ring build/gds/*.gds
 
-# Own centroid check on every matched cell and on the OTA's pair and load, sides as GATE/DRAIN or TOP/BOTTOM
+# Own centroid check on every matched cell, on the OTA's pair and load, and on Cs, Cf, the pair and the load placed in
+# the accumulator, sides as GATE/DRAIN or TOP/BOTTOM
 centroids: layout
 	$(PYTHON) -m hoist.checks.centroid build/gds/diffpair_s.gds ga/da gb/db
 	$(PYTHON) -m hoist.checks.centroid build/gds/diffpair_m.gds ga/da gb/db
@@ -31,6 +32,9 @@ centroids: layout
 	$(PYTHON) -m hoist.checks.centroid build/gds/cap_array_l.gds ta/ba tb/bb --kind mim --ratio 1:2
 	$(PYTHON) -m hoist.checks.centroid build/gds/ota.gds inn/d1 inp/n1
 	$(PYTHON) -m hoist.checks.centroid build/gds/ota.gds d1/d1 d1/n1
+	$(PYTHON) -m hoist.checks.centroid build/gds/accumulator.gds top/bottom sum/out --kind mim --ratio 1:2
+	$(PYTHON) -m hoist.checks.centroid build/gds/accumulator.gds sum/d1 vcm/n1
+	$(PYTHON) -m hoist.checks.centroid build/gds/accumulator.gds d1/d1 d1/n1
 
 signoff: layout
 	signoff run signoff/primitives.toml
@@ -48,9 +52,13 @@ resolution:
 converter:
 	$(PYTHON) -m hoist.loop.converter build/signoff/accumulator
 
-# The same with the settle figures of the cells on their extraction, from make study-accumulator-settle
-converter-extracted:
-	$(PYTHON) -m hoist.loop.converter build/signoff/accumulator build/study/accumulator_settle
+# The same with the settle figures of the accumulator on its schematic, from make settle-schematic
+converter-schematic:
+	$(PYTHON) -m hoist.loop.converter build/signoff/accumulator build/signoff/settle_schematic
+
+# Settle bench with the accumulator and every cell inside it on the schematic
+settle-schematic: layout
+	signoff sim signoff/accumulator.toml settle --schematic --out build/signoff/settle_schematic
 
 test:
 	$(PYTHON) -m pytest -v tests

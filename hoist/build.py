@@ -69,11 +69,7 @@ def cells():
 def blocks():
     """Every block with its netlist"""
     yield ota.layout(), ota.netlist()
-
-
-def schematics():
-    """Every block not yet drawn, by name with its netlist"""
-    yield accumulator.NAME, accumulator.netlist()
+    yield accumulator.layout(), accumulator.netlist()
 
 
 def benches(source, target):
@@ -91,7 +87,6 @@ def netlists(names):
     """Print the netlists of the named cells"""
     found = {cell.name: netlist for cell, netlist in cells()}
     found.update((cell.name, netlist) for cell, netlist in blocks())
-    found.update(schematics())
     unknown = [name for name in names if name not in found]
     if unknown:
         print(f"build: no cell named {', '.join(unknown)}", file=sys.stderr)
@@ -124,11 +119,6 @@ def main(argv=None):
         gds = magic.write(cell, out)
         (spice / f"{cell.name}.spice").write_text(netlist)
         print(f"build: {cell.name}: {gds} and {spice / cell.name}.spice")
-
-    # Netlists of blocks not yet drawn
-    for name, netlist in schematics():
-        (spice / f"{name}.spice").write_text(netlist)
-        print(f"build: {name}: {spice / name}.spice, no layout yet")
 
     benches(args.benches, out / "benches")
     return 0

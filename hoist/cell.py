@@ -35,6 +35,10 @@ class Box:
     def grown(self, margin):
         return Box(self.x0 - margin, self.y0 - margin, self.x1 + margin, self.y1 + margin)
 
+    def flipped(self, dx, dy):
+        """Mirrored top to bottom about y = 0, then moved"""
+        return Box(self.x0 + dx, dy - self.y1, self.x1 + dx, dy - self.y0)
+
 
 @dataclass(frozen=True)
 class Shape:
@@ -53,10 +57,16 @@ class Label:
 
 @dataclass(frozen=True)
 class Use:
+    """A subcell placed with its origin at (x, y), mirrored top to bottom when flipped"""
     cell: "Cell"
     name: str
     x: int
     y: int
+    flipped: bool = False
+
+    def place(self, box):
+        """A box of the subcell in the coordinates of the cell that uses it"""
+        return box.flipped(self.x, self.y) if self.flipped else box.moved(self.x, self.y)
 
 
 @dataclass
@@ -74,8 +84,10 @@ class Cell:
     def label(self, text, layer, box, port=0, use="signal"):
         self.labels.append(Label(text, layer, box, port, use))
 
-    def place(self, cell, name, x, y):
-        self.uses.append(Use(cell, name, x, y))
+    def place(self, cell, name, x, y, flipped=False):
+        use = Use(cell, name, x, y, flipped)
+        self.uses.append(use)
+        return use
 
     def paste(self, other, dx=0, dy=0, mirror=False):
         """Copy another cell's shapes in, moved and optionally mirrored in x"""
@@ -86,8 +98,7 @@ class Cell:
         boxes = [s.box for s in self.shapes if layers is None or s.layer in layers]
         for use in self.uses:
             if layers is None:
-                inner = use.cell.bbox()
-                boxes.append(inner.moved(use.x, use.y))
+                boxes.append(use.place(use.cell.bbox()))
         if not boxes:
             raise ValueError(f"cell {self.name} has no shapes on {layers or 'any layer'}")
         return Box(min(b.x0 for b in boxes), min(b.y0 for b in boxes),

@@ -28,9 +28,10 @@ def cell_script(cell):
         lines.append(box_command(shape.box))
         lines.append(f"paint {shape.layer}")
 
-    # Place subcells
+    # Place subcells, orientation v mirroring top to bottom about the reference point
     for use in cell.uses:
-        lines.append(f"getcell {use.cell.name} child 0 0 parent {units(use.x)} {units(use.y)}")
+        orientation = " v" if use.flipped else ""
+        lines.append(f"getcell {use.cell.name}{orientation} child 0 0 parent {units(use.x)} {units(use.y)}")
         lines.append(f"identify {use.name}")
 
     # Label ports on metal

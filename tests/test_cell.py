@@ -58,3 +58,14 @@ def test_subcells_deepest_first_and_once():
     top.place(middle, "x1", 0, 0)
     top.place(leaf, "x2", 500, 0)
     assert [c.name for c in top.subcells()] == ["leaf", "middle"]
+
+
+def test_flipped_use_mirrors_top_to_bottom_about_its_origin():
+    print("cell: a flipped use maps a subcell box (0, 10)-(20, 30) at (100, 50) to (100, 20)-(120, 40)")
+    inner = Cell("inner")
+    inner.add("metal1", 0, 10, 20, 30)
+    outer = Cell("outer")
+    use = outer.place(inner, "x1", 100, 50, flipped=True)
+    assert use.place(Box(0, 10, 20, 30)) == Box(100, 20, 120, 40)
+    assert outer.bbox() == Box(100, 20, 120, 40)
+    assert outer.place(inner, "x2", 100, 50).place(Box(0, 10, 20, 30)) == Box(100, 60, 120, 80)

@@ -266,7 +266,7 @@ def test_settle_study_takes_the_place_of_the_settle_bench(tmp_path, capsys):
     study = write_study(tmp_path / "study", run, {"tt": {"inject_uv": 900.0}})
     assert converter.main([str(run), str(study)]) == 0
     out = capsys.readouterr().out
-    assert "the settle study in" in out
+    assert "the settle figures in" in out
     assert any(line.startswith("tt ") and "900.0" in line for line in out.splitlines())
 
 
@@ -277,3 +277,15 @@ def test_missing_settle_study_corner_fails(tmp_path, capsys):
     (study / "settle.ff_hot.out").unlink()
     assert converter.main([str(run), str(study)]) != 0
     assert "no bench log" in capsys.readouterr().out
+
+
+def test_signoff_sim_folder_takes_the_place_of_the_settle_bench(tmp_path, capsys):
+    print("converter: with a signoff sim folder given, its inject_uv at ss_cold is the one converted")
+    run = write_run(tmp_path / "run")
+    schematic = write_run(tmp_path / "schematic", {corner: dict(FIGURES, inject_uv=700.0 if corner == "ss_cold"
+                                                                   else FIGURES["inject_uv"])
+                                                   for corner in converter.CORNERS})
+    assert converter.main([str(run), str(schematic)]) == 0
+    out = capsys.readouterr().out
+    assert any(line.startswith("ss_cold ") and "700.0" in line for line in out.splitlines())
+    assert not any(line.startswith("tt ") and "700.0" in line for line in out.splitlines())

@@ -91,3 +91,26 @@ def test_magic_failure_is_reported(tmp_path):
     cell.add("nolayer", 0, 0, 100, 100)
     with pytest.raises(RuntimeError, match="broken"):
         magic.write(cell, tmp_path)
+
+
+def test_flipped_use_is_placed_with_orientation_v():
+    print("magic: a flipped use is placed with orientation v at its origin, a plain one with none")
+    outer = Cell("outer")
+    outer.place(small_cell(), "xplain", 1000, 0)
+    outer.place(small_cell(), "xflipped", 0, 2000, flipped=True)
+    lines = magic.cell_script(outer)
+    assert "getcell probe child 0 0 parent 200 0" in lines
+    assert "getcell probe v child 0 0 parent 0 400" in lines
+
+
+def test_magic_mirrors_a_flipped_subcell_as_the_cell_model_does(tmp_path):
+    print("magic: the GDS holds a flipped subcell's metal 1 where Use.place puts it")
+    top = Cell("holder")
+    top.add("metal2", 0, 0, 500, 500)
+    use = top.place(small_cell(), "x1", 1000, 2000, flipped=True)
+    layout = kdb.Layout()
+    layout.read(str(magic.write(top, tmp_path)))
+    index = layout.find_layer(kdb.LayerInfo(68, 20))
+    drawn = kdb.Region(layout.top_cell().begin_shapes_rec(index)).merged().bbox()
+    expected = use.place(Box(-30, -60, 200, 230))
+    assert (drawn.left, drawn.bottom, drawn.right, drawn.top) == (expected.x0, expected.y0, expected.x1, expected.y1)

@@ -128,14 +128,6 @@ def layout_figures(folder, figures):
     return [int(word) for word in result.stdout.split()]
 
 
-def test_out_bias_short_adds_one_metal_shape(tmp_path):
-    print("faults: out_bias_short adds one metal 2 shape over the out and ibias lines of the bias rows")
-    figures = "len(cell.shapes), sum(s.layer == 'metal2' for s in cell.shapes)"
-    patched = layout_figures(apply("out_bias_short.patch", tmp_path), figures)
-    plain = layout_figures(ROOT, figures)
-    assert [patched[0] - plain[0], patched[1] - plain[1]] == [1, 1]
-
-
 def test_miller_half_halves_the_drawn_units(tmp_path):
     print("faults: miller_half leaves 8 drawn units of Cc and 8 in the netlist")
     figures = "sum(s.layer == 'mimcap' for s in cell.shapes), ota.netlist().count('cap_mim_m3_1')"

@@ -172,13 +172,21 @@ def study(first, span, points=GRID, cycles=CYCLES):
     return linearity(inputs, convert(first, inputs, cycles))
 
 
+def settle_log(folder, corner):
+    """The settle bench's log of a corner in a sign-off or signoff sim folder, or in a settle study's folder"""
+    folder = pathlib.Path(folder)
+    if (folder / "spec").is_dir():
+        return folder / "spec" / "settle" / corner / "run.log"
+    return folder / f"settle.{corner}.out"
+
+
 def read_corner(run, corner, settled=None):
     """The settle and ac figures of one corner as the sign-off run left them
 
-    With settled, the settle figures come from that run of the settle study instead.
+    With settled, the settle figures come from that folder instead, a signoff sim run or a settle study.
     """
     spec = pathlib.Path(run) / "spec"
-    log = spec / "settle" / corner / "run.log" if settled is None else pathlib.Path(settled) / f"settle.{corner}.out"
+    log = settle_log(run if settled is None else settled, corner)
     figures = measured.read_figures(log, SETTLE_FIGURES)
     figures.update(measured.read_figures(spec / "ac" / corner / "run.log", AC_FIGURES))
     return figures
@@ -199,7 +207,7 @@ def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
     run = arguments[0] if arguments else RUN
     settled = arguments[1] if len(arguments) > 1 else None
-    source = f"the settle study in {settled} and the ac bench of {run}" if settled else f"the settle and ac benches of {run}"
+    source = f"the settle figures in {settled} and the ac bench of {run}" if settled else f"the settle and ac benches of {run}"
     print(f"converter: first accumulator from {source}")
     try:
         figures = {corner: read_corner(run, corner, settled) for corner in CORNERS}

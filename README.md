@@ -108,7 +108,7 @@ Continuous integration runs `.ci/run`, which installs the system and Python pack
 |---|---|
 | `make layout` | writes build/mag, build/gds, build/spice and build/benches |
 | `make rings` | builds, then runs the ring check on every GDS |
-| `make centroids` | builds, then runs the centroid check on every pair, mirror and capacitor array, and on the pair and load placed in the OTA |
+| `make centroids` | builds, then runs the centroid check on every pair, mirror and capacitor array, on the pair and load placed in the OTA, and on Cs and Cf, the pair and the load placed in the accumulator |
 | `make signoff` | builds, then runs the sign-off of the primitive library and of the first accumulator |
 | `make ota-schematic` | runs the OTA's benches with the OTA on its schematic into build/signoff/ota_schematic |
 | `make resolution` | prints the converter's resolution from the noise bench of the last accumulator sign-off |
@@ -120,10 +120,11 @@ Continuous integration runs `.ci/run`, which installs the system and Python pack
 | `make study-ota-point` | prints the OTA's operating point, capacitances and open-loop response at the five corners |
 | `make study-ota-settle` | runs the topology study's settle deck on the OTA in the integration stage at the five corners |
 | `make study-reset-switch` | prints the on-resistance at ss_cold and the current of the open switch at ff_hot and ss_hot of each reset switch candidate |
-| `make study-accumulator-settle` | runs the settle bench with the accumulator's cells on the extraction of the last accumulator sign-off, and fails past the settling or supply-current limit |
+| `make settle-schematic` | runs the settle bench with the accumulator and every cell inside it on the schematic into build/signoff/settle_schematic |
+| `make study-accumulator-settle` | runs the settle bench with the accumulator on its schematic and its cells on the extraction of the last accumulator sign-off, and fails past the settling or supply-current limit |
 | `make study-droop` | prints the current into the virtual ground from each element of the accumulator at three output levels and the five corners, on the same extraction |
 | `make converter` | prints the converter's offset and INL at N = 128 from the settle and ac benches of the last accumulator sign-off |
-| `make converter-extracted` | prints the same with the settle figures of `make study-accumulator-settle` |
+| `make converter-schematic` | prints the same with the settle figures of `make settle-schematic` |
 
 ## The ring check
 
