@@ -3,7 +3,7 @@ Accumulator
 
 The first accumulator is a switched-capacitor integrator with bottom-plate sampling around the OTA. Cs samples vin on its bottom plate in phi1 while its top plate sits at vcm, and in phi2 its top plate joins the virtual ground and its bottom plate moves to vdac, so that a1 (vin - vdac) moves onto Cf. rst shorts Cf at the start of a conversion and sets the output to vcm. Cs is the 8-unit group of cap_array_l and Cf its 16-unit group, so a1 = Cs / Cf = 0.5.
 
-The cell accumulator is written by ``python -m hoist.build`` from hoist/blocks/accumulator.py through hoist/templates/accumulator.spice.j2 into build/spice/accumulator.spice. It holds only library cells, one ota, one cap_array_l, four tgate_l and one tgate_long. It has no layout yet, so its rows are held on its schematic. The reset switch is tgate_long, the library's low-leakage switch (see Leakage into the virtual ground).
+The cell accumulator is written by ``python -m hoist.build`` from hoist/blocks/accumulator.py through hoist/templates/accumulator.spice.j2 into build/spice/accumulator.spice. It holds only library cells, one ota, one cap_array_l, four tgate_l and one tgate_long. The same module draws the cell whole into build/gds/accumulator.gds (see Layout), and ``signoff run signoff/accumulator.toml`` holds its rows on its own Magic RC extraction. The reset switch is tgate_long, the library's low-leakage switch (see Leakage into the virtual ground).
 
 Pins
 ----
@@ -113,6 +113,148 @@ The phases and their complements come from the modulator's clock generator, whic
 
 The top-plate switches open first, so the charge of the top-plate switch does not depend on the signal.
 
+Layout
+------
+
+``python -m hoist.build`` also draws the accumulator whole, from hoist/blocks/accumulator.py into build/gds/accumulator.gds. The cell places the library's ota, cap_array_l, four tgate_l and tgate_long as subcells, each inside its own guard ring, and routes between them on metal 2 and metal 3. The array sits left of the OTA, mirrored top to bottom, so that its bus tb, the virtual ground, runs along its lower edge level with the OTA's inn line. The switches sit in two rows under the array, those on the top plate and the reset switch in the upper row and those on the bottom plate in the lower row. Positions are those of each subcell's lower-left corner in um from the cell's lower-left corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 20 12 12 12 12
+
+   * - instance
+     - cell
+     - orientation
+     - x
+     - y
+     - width
+     - height
+   * - xota
+     - ota
+     - as drawn
+     - 78.445
+     - 3.565
+     - 67.095
+     - 104.220
+   * - xcaps
+     - cap_array_l
+     - mirrored top to bottom
+     - 2.185
+     - 30.600
+     - 74.260
+     - 82.880
+   * - xtop_sum
+     - tgate_l
+     - as drawn
+     - 3.685
+     - 22.265
+     - 16.610
+     - 7.315
+   * - xtop_vcm
+     - tgate_l
+     - as drawn
+     - 24.115
+     - 22.265
+     - 16.610
+     - 7.315
+   * - xreset
+     - tgate_long
+     - mirrored top to bottom
+     - 44.545
+     - 22.265
+     - 26.110
+     - 7.315
+   * - xbottom_vin
+     - tgate_l
+     - as drawn
+     - 1.685
+     - 12.810
+     - 16.610
+     - 7.315
+   * - xbottom_vdac
+     - tgate_l
+     - as drawn
+     - 22.115
+     - 12.810
+     - 16.610
+     - 7.315
+
+The virtual ground is the array's bus tb, a metal 3 link of 3.6 um across the 2 um channel to a via on the OTA's inn line, and two metal 3 stubs that rise from the upper row into the bus, from b of xtop_sum and from a of xreset. xreset is mirrored so that its a line faces the bus. Only the top plate's metal 2 line passes under the bus, and every phase line drops from its switch to the bottom edge, away from it. The top plate reaches its bus ta through a metal 2 line from b of xtop_vcm that passes under tb, and a metal 3 link in the channel between xtop_sum and xtop_vcm joins a of xtop_sum. Two vss lines on metal 3 shield that link from the phase risers of its two switches. The bottom plate leaves its bus ba at the top of the array and runs down the left edge to the a lines of the lower row. The output leaves the array's bus bb over the top of the OTA to the OTA's output trunk, and a second line from the foot of that trunk runs under the OTA to b of xreset. vcm runs from the OTA's inp line around the right and under the OTA to a of xtop_vcm.
+
+Each phase has a metal 3 riser that drops from a via on its switch's en or en_b stub, just inside the ring, to its pin on the bottom edge. The risers of the upper row cross the lower row, whose lines carry the bottom plate and the inputs. A switch drives the bottom plate whenever its charge counts, so a phase edge that couples onto it leaves nothing on Cs. vin and vdac leave the lower row downward, and the phase pins, vin and vdac lie on metal 3 at the bottom edge. out is on the output line over the OTA, vcm on its line right of the OTA, ibias on the foot of the OTA's ibias trunk, vdd on a metal 1 rail between the two rows and vss on a metal 1 rail under the lower row.
+
+The p-tap rings of the upper row join the array's ring on metal 1 and those of the lower row join the vss rail, which joins the array's ring up the left edge. The n-well rings of both rows join the vdd rail between them. The array's ring joins the ring of the OTA's Cc across the channel. vdd reaches the rail from the top band of the OTA's load ring, through a metal 2 line over the OTA and a metal 1 line down the channel.
+
+The sign-off measures the accumulator at 16799 um2, against the plan's expected 16000 um2 and the area row's 30000 um2. Its cells cover 13898 um2 of it, 7022.5 um2 in the OTA, 6194 um2 in cap_array_l, 4 x 122.42 um2 in tgate_l and 191.91 um2 in tgate_long. The rest is the channel and the routing, and mostly the space that the OTA, 21.3 um taller than the array, leaves below the lower row.
+
+The wiring of the whole cell adds 72.4 fF to the 998.3 fF that Magic extracts in its cells, 1070.7 fF in all (accumulator.wiring_fF of the same run).
+
+``make centroids`` runs the centroid check on build/gds/accumulator.gds with the accumulator's own net names. Cs (top over bottom) and Cf (sum over out) of the placed array have their centroids 0.0 nm apart and an area ratio of 2.000000, and the pair (sum with d1 against vcm with n1) and the load (d1 with d1 against d1 with n1) of the placed OTA have theirs 0.0 nm apart. ``make rings`` finds 18 closed rings in the accumulator with its 66 device shapes inside them.
+
+Couplings onto the virtual ground
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table sums the capacitances of the accumulator's RC extraction in ``signoff run signoff/accumulator.toml`` over the pieces of each net, and sets beside them the same sums over the extractions of the cells that carry the net, ota (inn), cap_array_l (tb), tgate_l (b of xtop_sum) and tgate_long (a of xreset), from the same run. The difference is what the accumulator's own wiring adds. Magic couples lines that lie up to 8 um apart.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - net coupled to sum
+     - in the cells (fF)
+     - in the accumulator (fF)
+     - added by the wiring (fF)
+   * - out
+     - 33.605
+     - 33.677
+     - +0.072
+   * - top
+     - 26.267
+     - 26.544
+     - +0.277
+   * - bottom
+     - 10.709
+     - 10.731
+     - +0.022
+   * - vcm
+     - 10.193
+     - 10.215
+     - +0.022
+   * - vdd
+     - 6.150
+     - 6.834
+     - +0.684
+   * - vss
+     - 56.657
+     - 56.244
+     - -0.413
+   * - rst_b
+     - 2.096
+     - 2.221
+     - +0.125
+   * - phi2_b
+     - 1.136
+     - 1.199
+     - +0.063
+   * - phi2
+     - 0.700
+     - 0.775
+     - +0.075
+   * - rst
+     - 0.459
+     - 0.485
+     - +0.026
+   * - phi1_b
+     - 0
+     - 0.036
+     - +0.036
+   * - phi1
+     - 0
+     - 0.031
+     - +0.031
+
+The wiring adds 0.356 fF from the phase lines to the virtual ground, most of it from rst_b, phi2 and phi2_b, the phase lines of the two switches on it, and 0.072 fF from the output. The top plate, which joins the virtual ground in phi2, gains 0.132 fF from phi2, 0.112 fF from phi2_b, 0.048 fF from phi1 and 0.031 fF from phi1_b. A first layout ran each phase riser just outside its switch's ring and had no shields. It added 0.56 fF from phi1 to the top plate, and inject_uv read 1242.7 uV at tt in a ``signoff sim`` of the settle bench, against 499.1 uV now. Those runs are not kept. In an extraction of a later trial, also not kept, cutting the phi1 riser short below its via took 0.135 fF off its coupling to the top plate, and the vss lines beside the link took off most of the rest. The vdd line and rail under the link and the row add 0.684 fF, which only loads the node.
+
 The settle bench
 ----------------
 
@@ -203,197 +345,403 @@ The injection reads keep vin at 0.9 V through both reads. cap_array_l couples th
 
 The bench's own tests run it on stand-ins of known figures (tests/test_settle_bench.py). A one-pole transconductor settles within 1.0 to 1.25 times its hand figure. A known leakage current into the virtual ground returns its slope within 2 % in both signs with settle_ns unchanged. Stand-ins settle just inside and just past 400 ns, and the slowest step is found whether it comes first or last. A constant injection cancels in a1_err_pct, a 10 fF coupling from the bottom plate to the virtual ground raises a1 by Cp / Cs without changing inject_uv, and a finite gain gives its 1/(A beta). A missing accumulator, a missing phase source or a phase at a fixed level prints no figure. tests/test_settle_schedule.py holds the schedule to the phase table and refuses a garbled sequence.
 
-Results on the schematic
-------------------------
+Results
+-------
 
-Every figure of this table comes from ``signoff run signoff/accumulator.toml``, whose last line read SIGNOFF OPEN, open only on the accumulator's pending rows. The row settling holds settle_ns to at most 400 ns and supply_current holds idd_ua to at most 200 uA. Both are met on the schematic at all five corners. The netlist that the run writes for this item, netlists/accumulator.schematic.spice among its logs, holds the schematic of every cell inside the accumulator, so the OTA, the switches and cap_array_l are on their schematics here too.
+Each table below gives one corner. The column schematic comes from ``make settle-schematic``, which runs the settle bench with the accumulator and every cell inside it on the schematic, three corners at a time. The column cells extracted comes from one run of ``make study-accumulator-settle``, one corner at a time, with the accumulator on its schematic and the OTA, tgate_l, tgate_long and cap_array_l on the extraction of the sign-off run. The column extraction comes from ``signoff run signoff/accumulator.toml``, whose last line read SIGNOFF PASS, with the accumulator on its own Magic RC extraction and five corners at a time. The shift is the extraction less the schematic, the change that the layout causes. The run time is the transient analysis time that ngspice reports for the 13.63 us of the bench.
+
+The row settling holds settle_ns to at most 400 ns and supply_current holds idd_ua to at most 200 uA. Both are met on the extraction at all five corners, the settling at worst in 317.4 ns at ff_hot, 21 % inside the row, and the supply current at most 98.49 uA at ff_hot.
+
+At tt:
 
 .. list-table::
    :header-rows: 1
+   :widths: 28 18 18 18 18
 
    * - figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
+     - schematic
+     - cells extracted
+     - extraction
+     - shift
    * - settle_ns
      - 213.6
-     - 259.2
-     - 325.6
-     - 195.9
-     - 255.6
+     - 282.5
+     - 287.4
+     - +73.8
    * - settle_step
      - 5
-     - 5
-     - 5
-     - 2
-     - 5
+     - 1
+     - 1
+     -
    * - idd_ua
      - 97.80
-     - 97.04
-     - 97.99
-     - 97.70
-     - 98.50
+     - 97.90
+     - 97.80
+     - 0.00
    * - droop_low_uv_us
      - -0.41
-     - -0.32
-     - -0.05
-     - +0.90
-     - -0.59
+     - -0.02
+     - +0.02
+     - +0.43
    * - droop_mid_uv_us
      - -0.38
-     - +0.58
-     - +0.91
-     - +2.97
-     - -0.45
+     - -0.06
+     - -0.03
+     - +0.36
    * - droop_high_uv_us
      - -0.41
-     - -0.46
-     - -2.23
-     - -0.44
-     - -0.73
+     - -0.04
+     - -0.05
+     - +0.36
    * - held_low_v
      - 0.2994
-     - 0.3021
-     - 0.3002
-     - 0.2977
-     - 0.2992
+     - 0.3045
+     - 0.3049
+     -
    * - held_mid_v
      - 0.8987
-     - 0.9015
-     - 0.8993
-     - 0.8972
-     - 0.8981
+     - 0.8980
+     - 0.8984
+     -
    * - held_high_v
      - 1.4986
-     - 1.5014
-     - 1.4992
-     - 1.4971
-     - 1.4981
+     - 1.4931
+     - 1.4934
+     -
    * - a1_err_pct
      - -0.0198
-     - -0.0209
-     - -0.0222
-     - -0.0263
-     - -0.0161
+     - -0.2645
+     - -0.2512
+     - -0.2314
    * - inject_uv
      - 410.9
-     - 329.0
-     - 557.8
-     - 285.1
-     - 706.9
+     - 484.1
+     - 499.1
+     - +88.2
    * - reset_shift_uv
      - -2118.4
-     - +610.0
-     - -4012.0
-     - -1078.9
-     - -5411.3
+     - -3144.4
+     - -3206.3
+     - -1087.9
    * - run time (s)
-     - 33.2
-     - 37.0
-     - 34.4
-     - 36.7
-     - 34.2
+     - 32.8
+     - 268.2
+     - 364.1
+     -
 
-The slowest step takes 325.6 ns at ss_hot, 19 % inside the row. The run time is the transient analysis time that ngspice reports for 13.63 us. The droop of the schematic lies between -2.2 and +3.0 uV/us with no order over the levels or the corners. The schematic holds no junction leakage (hoist:miss:schematic_junctions), so these figures are the bench's own scatter, a few uV/us over a line fitted to 0.4 us.
-
-The same run measured the loop bench's reset network with tgate_long as the reset switch, on the OTA's extraction. Its least margin is 59.01 deg at ff_cold, against the 55 deg of phase_margin, and 64.49 deg to 75.76 deg at the other corners.
-
-Results with the cells on their extraction
-------------------------------------------
-
-``make study-accumulator-settle`` runs the same bench with the accumulator on its schematic and the OTA, tgate_l, tgate_long and cap_array_l on the Magic RC extraction of the last accumulator sign-off. The study fails if settle_ns exceeds 400 ns or idd_ua exceeds 200 uA at any corner. Every figure of this table comes from one run of it on the extraction of the run above.
+At ss_cold:
 
 .. list-table::
    :header-rows: 1
+   :widths: 28 18 18 18 18
 
    * - figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
+     - schematic
+     - cells extracted
+     - extraction
+     - shift
    * - settle_ns
-     - 282.5
+     - 259.2
      - 261.4
-     - 305.1
-     - 238.4
-     - 307.8
+     - 268.3
+     - +9.1
    * - settle_step
-     - 1
+     - 5
      - 3
+     - 3
+     -
+   * - idd_ua
+     - 97.04
+     - 97.15
+     - 97.04
+     - 0.00
+   * - droop_low_uv_us
+     - -0.32
+     - -0.22
+     - -0.06
+     - +0.26
+   * - droop_mid_uv_us
+     - +0.58
+     - -0.02
+     - -0.02
+     - -0.60
+   * - droop_high_uv_us
+     - -0.46
+     - -0.03
+     - -0.03
+     - +0.42
+   * - held_low_v
+     - 0.3021
+     - 0.3064
+     - 0.3067
+     -
+   * - held_mid_v
+     - 0.9015
+     - 0.9007
+     - 0.9010
+     -
+   * - held_high_v
+     - 1.5014
+     - 1.4963
+     - 1.4967
+     -
+   * - a1_err_pct
+     - -0.0209
+     - -0.2381
+     - -0.2265
+     - -0.2056
+   * - inject_uv
+     - 329.0
+     - 390.8
+     - 404.3
+     - +75.3
+   * - reset_shift_uv
+     - +610.0
+     - -492.3
+     - -549.8
+     - -1159.8
+   * - run time (s)
+     - 30.0
+     - 239.0
+     - 377.0
+     -
+
+At ss_hot:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - figure
+     - schematic
+     - cells extracted
+     - extraction
+     - shift
+   * - settle_ns
+     - 325.6
+     - 305.1
+     - 299.1
+     - -26.5
+   * - settle_step
+     - 5
+     - 5
+     - 5
+     -
+   * - idd_ua
+     - 97.99
+     - 98.07
+     - 97.99
+     - 0.00
+   * - droop_low_uv_us
+     - -0.05
+     - +60.25
+     - +60.31
+     - +60.36
+   * - droop_mid_uv_us
+     - +0.91
+     - +59.75
+     - +59.89
+     - +58.97
+   * - droop_high_uv_us
+     - -2.23
+     - +57.75
+     - +57.69
+     - +59.93
+   * - held_low_v
+     - 0.3002
+     - 0.3052
+     - 0.3054
+     -
+   * - held_mid_v
+     - 0.8993
+     - 0.8991
+     - 0.8993
+     -
+   * - held_high_v
+     - 1.4992
+     - 1.4947
+     - 1.4949
+     -
+   * - a1_err_pct
+     - -0.0222
+     - -0.2334
+     - -0.2223
+     - -0.2001
+   * - inject_uv
+     - 557.8
+     - 663.9
+     - 656.9
+     - +99.1
+   * - reset_shift_uv
+     - -4012.0
+     - -4919.6
+     - -5071.2
+     - -1059.2
+   * - run time (s)
+     - 32.7
+     - 245.1
+     - 371.9
+     -
+
+At ff_cold:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - figure
+     - schematic
+     - cells extracted
+     - extraction
+     - shift
+   * - settle_ns
+     - 195.9
+     - 238.4
+     - 241.4
+     - +45.5
+   * - settle_step
+     - 2
+     - 1
+     - 1
+     -
+   * - idd_ua
+     - 97.70
+     - 97.81
+     - 97.70
+     - 0.00
+   * - droop_low_uv_us
+     - +0.90
+     - -0.40
+     - -0.04
+     - -0.94
+   * - droop_mid_uv_us
+     - +2.97
+     - -0.04
+     - -0.04
+     - -3.01
+   * - droop_high_uv_us
+     - -0.44
+     - -0.05
+     - -0.05
+     - +0.40
+   * - held_low_v
+     - 0.2977
+     - 0.3032
+     - 0.3043
+     -
+   * - held_mid_v
+     - 0.8972
+     - 0.8960
+     - 0.8969
+     -
+   * - held_high_v
+     - 1.4971
+     - 1.4903
+     - 1.4913
+     -
+   * - a1_err_pct
+     - -0.0263
+     - -0.3028
+     - -0.2874
+     - -0.2611
+   * - inject_uv
+     - 285.1
+     - 361.1
+     - 484.1
+     - +199.0
+   * - reset_shift_uv
+     - -1078.9
+     - -2772.2
+     - -2802.4
+     - -1723.5
+   * - run time (s)
+     - 33.1
+     - 239.2
+     - 393.7
+     -
+
+At ff_hot:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - figure
+     - schematic
+     - cells extracted
+     - extraction
+     - shift
+   * - settle_ns
+     - 255.6
+     - 307.8
+     - 317.4
+     - +61.8
+   * - settle_step
      - 5
      - 1
      - 1
+     -
    * - idd_ua
-     - 97.90
-     - 97.15
-     - 98.07
-     - 97.81
+     - 98.50
      - 98.58
+     - 98.49
+     - 0.00
    * - droop_low_uv_us
-     - -0.02
-     - -0.22
-     - +60.25
-     - -0.40
+     - -0.59
      - +78.24
+     - +78.33
+     - +78.92
    * - droop_mid_uv_us
-     - -0.06
-     - -0.02
-     - +59.75
-     - -0.04
+     - -0.45
      - +78.50
+     - +78.15
+     - +78.60
    * - droop_high_uv_us
-     - -0.04
-     - -0.03
-     - +57.75
-     - -0.05
+     - -0.73
      - +77.73
+     - +77.72
+     - +78.45
    * - held_low_v
-     - 0.3045
-     - 0.3064
-     - 0.3052
-     - 0.3032
+     - 0.2992
      - 0.3056
+     - 0.3050
+     -
    * - held_mid_v
-     - 0.8980
-     - 0.9007
-     - 0.8991
-     - 0.8960
+     - 0.8981
      - 0.8977
+     - 0.8973
+     -
    * - held_high_v
-     - 1.4931
-     - 1.4963
-     - 1.4947
-     - 1.4903
+     - 1.4981
      - 1.4920
+     - 1.4917
+     -
    * - a1_err_pct
-     - -0.2645
-     - -0.2381
-     - -0.2334
-     - -0.3028
+     - -0.0161
      - -0.2866
+     - -0.2723
+     - -0.2563
    * - inject_uv
-     - 484.1
-     - 390.8
-     - 663.9
-     - 361.1
+     - 706.9
      - 825.3
+     - 736.4
+     - +29.5
    * - reset_shift_uv
-     - -3144.4
-     - -492.3
-     - -4919.6
-     - -2772.2
+     - -5411.3
      - -6580.5
+     - -6903.7
+     - -1492.4
    * - run time (s)
-     - 194.3
-     - 190.9
-     - 177.5
-     - 207.5
-     - 203.8
+     - 32.5
+     - 203.1
+     - 358.6
+     -
 
-The slowest step takes 307.8 ns at ff_hot, 23 % inside the row. The extraction costs 13.0 to 15.2 s of transient time a simulated microsecond, against the 20.7 s of CPU a simulated microsecond of the design review's finding R18. At the hot corners the output drifts upward by 58 to 60 uV/us at ss_hot and 78 uV/us at ff_hot, the same within 2.5 uV/us at every level. Leakage into the virtual ground tells where that current comes from.
+Against the schematic, the layout moves the worst step by -26.5 ns at ss_hot to +73.8 ns at tt. The column with the cells extracted holds nearly all of it, so it comes from the cells, the OTA's most of all, and the accumulator's own wiring moves settle_ns by -6.0 ns to +9.7 ns. a1_err_pct falls by 0.20 % to 0.26 %, which Gain error traces to the couplings of the array and the reset switch, and the wiring gives back 0.011 % to 0.015 % of it. inject_uv rises by 29.5 uV at ff_hot to 199.0 uV at ff_cold, and the wiring's own share lies between -88.9 uV and +123.0 uV. At tt and the cold corners the droop on the extraction lies within 0.1 uV/us of zero at every level, inside the schematic's own scatter of -0.4 to +3.0 uV/us. At the hot corners the output drifts upward by 57.7 to 60.3 uV/us at ss_hot and 77.7 to 78.3 uV/us at ff_hot, the same within 2.6 uV/us at every level, from the junction leakage that the schematic lacks (hoist:miss:schematic_junctions). The wiring moves the droop by at most 0.34 uV/us. Leakage into the virtual ground tells where that current comes from.
+
+The extraction costs 26 to 29 s of transient time a simulated microsecond with five corners on the machine at once, against 15 to 20 s with only the cells extracted and one corner at a time, and the 20.7 s of CPU a simulated microsecond of the design review's finding R18.
+
+The same sign-off run measured the loop bench's reset network with tgate_long as the reset switch, on the OTA's extraction. Its least margin is 59.01 deg at ff_cold, against the 55 deg of phase_margin.
 
 Comparisons with hand figures
 -----------------------------
@@ -426,7 +774,7 @@ The hand figure of settle_ns adds the slew and the linear settling in full, whic
 Gain error
 ----------
 
-On the schematic a1_err_pct is the finite gain's -1/(A beta). With the cells on their extraction it reads 0.21 % to 0.28 % lower. The extracted cap_array_l and tgate_long of the sign-off run above carry these couplings, each summed over its pieces at tt, which move a1 on the extraction.
+On the schematic a1_err_pct is the finite gain's -1/(A beta). On the extraction it reads 0.20 % to 0.26 % lower. The accumulator's extraction in ``signoff run signoff/accumulator.toml`` carries these couplings, each summed over its pieces at tt, which move a1.
 
 .. list-table::
    :header-rows: 1
@@ -436,28 +784,24 @@ On the schematic a1_err_pct is the finite gain's -1/(A beta). With the cells on 
      - value
      - where it acts in phi2
      - shift of a1
-   * - ba to ta, across Cs
-     - 8.49 fF
+   * - bottom to top, across Cs
+     - 8.51 fF
      - adds to Cs
      - +0.85 %
-   * - ba to tb, bottom plate of Cs to the virtual ground
-     - 10.71 fF
+   * - bottom to sum, bottom plate of Cs to the virtual ground
+     - 10.73 fF
      - adds to Cs
      - +1.07 %
-   * - bb to tb, across Cf
-     - 18.42 fF
+   * - sum to out, across Cf
+     - 33.68 fF
      - adds to Cf
-     - -0.92 %
-   * - ta to bb, top plate of Cs to the output
+     - -1.68 %
+   * - top to out, top plate of Cs to the output
      - 10.60 fF
      - adds to Cf, since the top plate is on the virtual ground
      - -0.53 %
-   * - a to b of the reset switch tgate_long
-     - 15.18 fF
-     - adds to Cf
-     - -0.76 %
 
-The array's couplings raise a1 by 0.47 % and the reset switch lowers it by 0.76 %, so the hand figure of the shift is -0.29 %, against -0.24 % at tt between the two tables. The a-to-b wiring of tgate_l is 10.70 fF, and the 4.5 fF more of tgate_long move a1 by -0.22 % by hand. With the cells on their extraction at tt, a1_err_pct read -0.045 % with tgate_l in ``make study-accumulator-settle`` at the commit that added the accumulator, and reads -0.265 % now. The coupling from ba to tb also lets a step of vin reach the virtual ground in phi1, outside the sampling. Over a conversion this charge does not build up, because the bottom plate returns the coupled charge each time it moves back, so the converter sees only the difference of the first and the last level of the bottom plate.
+Of the 33.68 fF across Cf, 18.42 fF lie in cap_array_l, 15.18 fF between a and b of tgate_long, and 0.07 fF in the accumulator's wiring. The hand figure of the shift is -0.29 %, against -0.23 % at tt between the schematic and the extraction. The a-to-b wiring of tgate_l is 10.70 fF, and the 4.5 fF more of tgate_long move a1 by -0.22 % by hand. With the cells on their extraction at tt, a1_err_pct read -0.045 % with tgate_l in ``make study-accumulator-settle`` at the commit that added the accumulator, and reads -0.251 % on the extraction now. The coupling from the bottom plate to the virtual ground also lets a step of vin reach the virtual ground in phi1, outside the sampling. Over a conversion this charge does not build up, because the bottom plate returns the coupled charge each time it moves back, so the converter sees only the difference of the first and the last level of the bottom plate.
 
 Leakage into the virtual ground
 -------------------------------
@@ -624,17 +968,17 @@ The reset switch is open for the whole conversion with the output across it, and
    * - xtop_vcm turned to face the top plate with b
      - its current into the virtual ground falls from -88.0 pA, in a run of the study before the turn that is not kept, to -25.1 pA, and the total from -202 pA to -139 pA
 
-On the extraction the droop at ff_hot and 1.5 V does not fall a hundredfold. It read +59.6 uV/us with tgate_l and the default gmin in ``make study-accumulator-settle`` at the commit that added the accumulator, where the reset switch's channel and gmin offset the junctions, and reads +77.7 uV/us now, with no level dependence left. The rest is the junction leakage of the two tgate_l top-plate switches, which carry the integration current and whose size settling sets (R1). A top-plate switch whose nfet and pfet junctions balance, as those of tgate_long do, was not tried. tgate_long's balance is a difference of two currents of about 100 pA, so it holds only as well as the kit's junction models.
+On the extraction the droop at ff_hot and 1.5 V does not fall a hundredfold. It read +59.6 uV/us with tgate_l and the default gmin in ``make study-accumulator-settle`` at the commit that added the accumulator, where the reset switch's channel and gmin offset the junctions, and reads +77.7 uV/us on the accumulator's extraction in ``signoff run signoff/accumulator.toml``, with no level dependence left. The rest is the junction leakage of the two tgate_l top-plate switches, which carry the integration current and whose size settling sets (R1). A top-plate switch whose nfet and pfet junctions balance, as those of tgate_long do, was not tried. tgate_long's balance is a difference of two currents of about 100 pA, so it holds only as well as the kit's junction models.
 
 Injection and reset shift
 -------------------------
 
-A cycle with vin = vdac moves the output by 285 to 707 uV on the schematic and 361 to 825 uV on the extraction, the charge of the top-plate switches together with 1 us of the droop at 0.9 V. The release of rst moves the output by -5411 to +610 uV on the schematic and -6581 to -492 uV on the extraction. tgate_long has a larger channel than tgate_l, and its release shift is negative and larger at most corners, where that of tgate_l read +447 to +2831 uV on the extraction.
+A cycle with vin = vdac moves the output by 285 to 707 uV on the schematic and 404 to 736 uV on the extraction, the charge of the top-plate switches together with 1 us of the droop at 0.9 V. The release of rst moves the output by -5411 to +610 uV on the schematic and -6904 to -550 uV on the extraction. tgate_long has a larger channel than tgate_l, and its release shift is negative and larger at most corners, where that of tgate_l read +447 to +2831 uV with the cells on their extraction.
 
 The converter's offset and nonlinearity
 ---------------------------------------
 
-``make converter`` runs the loop model's target converter, second order with two 3-bit flashes and N = 128, with a first accumulator built from the settle and ac figures of the last accumulator sign-off, and ``make converter-extracted`` does the same with the settle figures of ``make study-accumulator-settle``. The guide Loop model of the ramp converters tells how the accumulator is modelled and how offset and INL are defined. The figures are in LSB of 14 bits, 73.24 uV, over 257 inputs from 0.482 V to 1.395 V.
+``make converter`` runs the loop model's target converter, second order with two 3-bit flashes and N = 128, with a first accumulator built from the settle and ac figures of the last accumulator sign-off, which are those of the extraction. ``make converter-schematic`` does the same with the settle figures of ``make settle-schematic``. The guide Loop model of the ramp converters tells how the accumulator is modelled and how offset and INL are defined. The figures are in LSB of 14 bits, 73.24 uV, over 257 inputs from 0.482 V to 1.395 V, from one run of each on the runs of Results.
 
 .. list-table::
    :header-rows: 1
@@ -658,24 +1002,43 @@ The converter's offset and nonlinearity
      - 0.150
      - 0.145
    * - offset, extraction
-     - 11.882
-     - 10.466
-     - 16.039
-     - 8.686
-     - 19.741
+     - 12.259
+     - 10.803
+     - 15.797
+     - 12.031
+     - 17.176
    * - INL, extraction
+     - 0.158
      - 0.142
+     - 0.162
+     - 0.140
      - 0.154
-     - 0.146
-     - 0.157
-     - 0.146
 
-The INL is within half an LSB at every corner on both views. An ideal first accumulator reads 0.168 LSB of INL on the same grid, the decoder's own quantization, so the accumulator adds no INL that this model resolves. The offset comes mostly from the injection of each cycle and the reset shift, and no row of the specification limits it.
+The INL is within half an LSB at every corner on both views, at most 0.162 LSB at ss_hot on the extraction. Magic names the pieces of the RC extraction differently from one run to the next, so a second sign-off run of the same layout, the one of CI on a clean clone, read the settle figures up to 0.67 uV/us of droop, 1.2 uV of injection and 0.03 ns of settling away from these, and its ``make converter`` gave an INL of at most 0.169 LSB at ss_hot. An ideal first accumulator reads 0.168 LSB of INL on the same grid, the decoder's own quantization, so the accumulator adds no INL that this model resolves. The offset comes mostly from the injection of each cycle and the reset shift, and no row of the specification limits it.
 
-Planted fault
--------------
+Planted faults
+--------------
 
-tail_quarter is a patch under tests/faults that draws the tail device of the OTA at a quarter of its width, 3 um in place of 12 um, in the layout and the netlist. The sign-off run applies it to a copy of the project, rebuilds it with ``make layout`` and runs the row settling alone. In ``signoff run signoff/accumulator.toml`` the fault was caught on the schematic at all five corners.
+The faults are patches under tests/faults that the sign-off run applies to a copy of the project, which it rebuilds with ``make layout``. In ``signoff run signoff/accumulator.toml`` all three were caught.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 46 36
+
+   * - fault
+     - what the patch does
+     - how the sign-off run catches it
+   * - out_bias_short
+     - adds one metal 2 shape to the accumulator's generator, from the output line under the OTA up to the foot of the OTA's ibias trunk
+     - lvs of the accumulator, which reports that the ports ibias and out are shorted
+   * - tail_quarter
+     - draws the OTA's tail at a quarter of its width, 3 um in place of 12 um, in the layout and the netlist
+     - spec:settling on the accumulator's extraction, whose settle bench reads 575.7 to 959.7 ns at the five corners
+   * - miller_half
+     - halves the OTA's Cc to 8 units in the layout and the netlist
+     - spec:phase_margin, whose least margin falls to 27.2 deg at ff_cold
+
+tail_quarter reads these figures on the extraction.
 
 .. list-table::
    :header-rows: 1
@@ -687,25 +1050,25 @@ tail_quarter is a patch under tests/faults that draws the tail device of the OTA
      - ff_cold
      - ff_hot
    * - settle_ns
-     - 910.1
-     - 899.8
-     - 965.8
-     - 571.6
+     - 912.4
+     - 900.0
+     - 959.7
+     - 575.7
      - 918.5
    * - settle_step
-     - 2
      - 3
+     - 2
      - 6
      - 1
      - 3
    * - idd_ua
-     - 86.78
-     - 85.80
-     - 86.41
-     - 87.41
-     - 87.69
+     - 86.80
+     - 85.83
+     - 86.43
+     - 87.44
+     - 87.71
 
 Open items
 ----------
 
-The accumulator is not laid out, so settling and supply_current stay open on their layout rows, and the area row is not measured. The sign-off command holds a cell without a layout on its schematic with every cell inside it on its schematic too, so the view with the OTA, the switches and cap_array_l on their extraction is held by ``make study-accumulator-settle``, and signoff/pending names that as a tool item. The schematic netlists of the library give no junction areas, so the schematic sees no junction leakage (hoist:miss:schematic_junctions).
+The schematic netlists of the library give no junction areas, so the schematic sees no junction leakage (hoist:miss:schematic_junctions). The accumulator has no LEF, no Verilog-A model and no datasheet yet, and each stays in signoff/pending.

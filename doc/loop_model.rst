@@ -247,7 +247,7 @@ The model agrees with the paper on the loops of Fig. 2, Fig. 3 and Fig. 7. It do
 Offset and nonlinearity from the measured accumulator
 -----------------------------------------------------
 
-``python -m hoist.loop.converter [RUN [SETTLE]]`` runs the target converter at N = 128 with a first accumulator built from the figures that the settle and ac benches of an accumulator sign-off printed at each of the five corners. ``make converter`` runs it on build/signoff/accumulator. It reads droop_low_uv_us, droop_mid_uv_us, droop_high_uv_us, inject_uv and reset_shift_uv from spec/settle/<corner>/run.log and gain_db from spec/ac/<corner>/run.log under the run folder. Given the output folder of a settle study as SETTLE, it reads the settle figures from SETTLE/settle.<corner>.out instead, and ``make converter-extracted`` runs it so with build/study/accumulator_settle, the settle bench with the cells on their extraction.
+``python -m hoist.loop.converter [RUN [SETTLE]]`` runs the target converter at N = 128 with a first accumulator built from the figures that the settle and ac benches of an accumulator sign-off printed at each of the five corners. ``make converter`` runs it on build/signoff/accumulator. It reads droop_low_uv_us, droop_mid_uv_us, droop_high_uv_us, inject_uv and reset_shift_uv from spec/settle/<corner>/run.log and gain_db from spec/ac/<corner>/run.log under the run folder. Given a second folder as SETTLE, it reads the settle figures from there instead, from SETTLE/spec/settle/<corner>/run.log where SETTLE is the output of ``signoff sim`` and from SETTLE/settle.<corner>.out where it is the output of a settle study. ``make converter-schematic`` runs it so with build/signoff/settle_schematic, the settle bench with the accumulator on its schematic.
 
 Every figure is a shift of the first accumulator's output, whose level is 0.9 V plus a1 times 1.2 V times its state v1, so a shift of u uV moves v1 by u / 0.6e6 spans at a1 = 0.5. Each cycle the model updates
 

@@ -701,11 +701,11 @@ The three faults are patches under tests/faults that the sign-off run applies to
      - halves Cc to 8 units, in the layout and the netlist, which both take CC_UNITS
      - spec:phase_margin on the extraction, whose least margin falls to 27.2 deg at ff_cold and stays at most 48.3 deg at every corner
    * - out_bias_short
-     - joins the out and ibias lines of the lower bias row with one metal 2 shape, so the output meets the gate line of the NMOS current sources
-     - lvs, which reports that the ports ibias and out are shorted
+     - joins the accumulator's output line under the OTA to the foot of the OTA's ibias trunk with one metal 2 shape, in the accumulator's generator, so the output meets the gate line of the NMOS current sources
+     - lvs of the accumulator, which reports that the ports ibias and out are shorted
    * - tail_quarter
      - draws the tail at a quarter of its width, six fingers of 0.5 um in a row of their own, in the layout and the netlist
-     - spec:settling on the accumulator's schematic, whose settle bench reads 571.6 to 965.8 ns at the five corners, 965.8 ns at ss_hot (see Accumulator)
+     - spec:settling on the accumulator's extraction, whose settle bench reads 575.7 to 959.7 ns at the five corners, 959.7 ns at ss_hot (see Accumulator)
 
 Sizing
 ------

@@ -100,9 +100,9 @@ make
 make test
 ```
 
-Continuous integration runs `.ci/run`, which installs the system and Python packages it uses, runs `make test`, the loop model, `make rings centroids`, the study runs and both sign-offs, runs the settle bench and the leak study with the accumulator's cells on their extraction, prints the converter's offset and INL and the resolution, and ends with signoff/pending. It must end within 60 minutes on two cores. On a clean clone of the commit that gave the accumulator its low-leakage reset switch and the converter's offset and INL, `taskset -c 0,1 .ci/run` with an empty HOME took 33 min 30 s and passed.
+Continuous integration runs `.ci/run`, which installs the system and Python packages it uses, runs `make test`, the loop model, `make rings centroids`, the study runs and both sign-offs, runs the leak study on the cells' extraction of the accumulator sign-off, prints the converter's offset and INL and the resolution, and ends with signoff/pending. It must end within 60 minutes on two cores. On a clean clone of the commit that laid out the accumulator and signed its rows off on its extraction, `taskset -c 0,1 .ci/run` with an empty HOME took 50 min 13 s and passed. The accumulator's sign-off takes most of it, since its settle bench and the fault tail_quarter each simulate the whole extraction at five corners.
 
-`make` builds every layout, netlist and bench from source into build/, runs the project's ring check on every GDS and its centroid check on every matched cell, runs `signoff run signoff/primitives.toml` and `signoff run signoff/accumulator.toml` whole, and prints the converter's resolution from the measured OTA noise. `make test` runs the tests with pytest. Nothing under build/ is committed.
+`make` builds every layout, netlist and bench from source into build/, runs the project's ring check on every GDS and its centroid check on every matched cell and on the OTA and the accumulator, runs `signoff run signoff/primitives.toml` and `signoff run signoff/accumulator.toml` whole, and prints the converter's resolution from the measured OTA noise. `make test` runs the tests with pytest. Nothing under build/ is committed.
 
 | command | what it does |
 |---|---|
@@ -216,7 +216,7 @@ The cell ota is the two-stage Miller OTA of the first accumulator, topology A of
 | inp, inn | non-inverting and inverting inputs |
 | out | output |
 
-signoff/accumulator.toml holds the OTA to the rows of the specification with six benches, ac, swing, loop, offset, psrr and noise, rendered from benches/ like the library's. The OTA, the tgate_l switches and cap_array_l are taken on their Magic RC extraction. The loop and noise benches build the reset, hold and integration networks of the accumulator with the switches and the array. The row noise_4k is the project's own stretch row on the noise of the band of N = 128. The planted fault miller_half halves Cc in the layout and the netlist and must fail the phase_margin row, out_bias_short joins the output to the bias line with one metal 2 shape and must fail lvs, and tail_quarter draws the tail device at a quarter of its width and must fail the settling row.
+signoff/accumulator.toml holds the OTA to the rows of the specification with six benches, ac, swing, loop, offset, psrr and noise, rendered from benches/ like the library's. The OTA, tgate_l, tgate_long, cap_array_l and the accumulator are taken on their Magic RC extraction. The loop and noise benches build the reset, hold and integration networks of the accumulator with the switches and the array. The row noise_4k is the project's own stretch row on the noise of the band of N = 128. The planted fault miller_half halves Cc in the layout and the netlist and must fail the phase_margin row, out_bias_short joins the accumulator's output to its bias line with one metal 2 shape and must fail lvs of the accumulator, and tail_quarter draws the tail device at a quarter of its width and must fail the settling row.
 
 In `signoff run signoff/accumulator.toml` the OTA is clean in both DRC decks, matches its netlist in LVS, and meets dc_gain, phase_margin and swing_gain on its extraction at all five corners. Its least gain is 78.3 dB, its least phase margin 59.01 deg at ff_cold and its least gain from 0.3 V to 1.5 V 67.05 dB at ss_hot. The stretch rows offset, noise and noise_4k are met, and psrr misses 40 dB by 15 to 21 dB at 1 MHz. All three planted faults are caught. The cell covers 7022.5 um2. The resolution report of that run gives 14.04 bits at N = 128 and 13.32 bits at N = 64 at ff_hot. `make ota-schematic` runs the same benches with the OTA on its schematic, for comparison. The guide OTA in doc/ gives the circuit, the operating point with its hand figures, the floorplan, every bench figure on the schematic and the extraction at each corner, and the sizing steps.
 
@@ -224,11 +224,11 @@ Each ring side carries its contacts at most 2 um apart. With continuous contact 
 
 ## The accumulator
 
-The cell accumulator is the first accumulator, a switched-capacitor integrator with bottom-plate sampling around the OTA. Cs is the 8-unit group of cap_array_l and Cf its 16-unit group, so a1 = 0.5, and four tgate_l switch the plates while tgate_long resets Cf on rst. hoist/blocks/accumulator.py writes build/spice/accumulator.spice through hoist/templates/accumulator.spice.j2. The cell is not laid out yet.
+The cell accumulator is the first accumulator, a switched-capacitor integrator with bottom-plate sampling around the OTA. Cs is the 8-unit group of cap_array_l and Cf its 16-unit group, so a1 = 0.5, and four tgate_l switch the plates while tgate_long resets Cf on rst. hoist/blocks/accumulator.py writes build/spice/accumulator.spice through hoist/templates/accumulator.spice.j2, and draws the cell whole into build/gds/accumulator.gds. The layout places the library's ota, cap_array_l, four tgate_l and tgate_long as subcells, each in its own guard ring, with the array left of the OTA and mirrored so that its virtual-ground bus meets the OTA's inverting input over a 3.6 um link. The switches sit in two rows under the array, and every phase line drops from its switch to a pin on the bottom edge, away from the virtual ground. Routing runs on metal 2 and metal 3.
 
 signoff/accumulator.toml holds its rows settling and supply_current with the settle bench, benches/settle.sp.j2, whose schedule hoist/settle.py writes. The bench resets the accumulator, runs two cycles with vin = vdac and seven integration steps on the 1 MHz phases, holds each measured phase for 1 us and fits a line to its last 0.4 us. It prints the worst settling time into a 60 uV band about that line, the supply current, the droop of the held output at 0.3 V, 0.9 V and 1.5 V, the gain error, the injection of one cycle and the shift at the release of rst.
 
-In `signoff run signoff/accumulator.toml` both rows are met on the schematic at all five corners, the settling at worst in 325.6 ns at ss_hot against 400 ns and the supply current at most 98.50 uA against 200 uA. The sign-off command runs a cell without a layout with every cell inside it on its schematic, so `make study-accumulator-settle` runs the same bench with the OTA, the switches and cap_array_l on their extraction, and there the settling reads at worst 307.8 ns at ff_hot. `make study-droop` prints the current into the virtual ground from each element of the accumulator, and `make converter` and `make converter-extracted` turn the measured droop, injection, reset shift and gain into the converter's offset and INL at N = 128. The INL stays within half an LSB of 14 bits at every corner on both views. The guide Accumulator in doc/ gives the circuit, the phases, the bench and every figure at each corner.
+In `signoff run signoff/accumulator.toml` the accumulator is clean in both DRC decks, matches its netlist in LVS with its 310 devices and 17 ports, and meets settling, supply_current and area on its Magic RC extraction at all five corners. The settling reads at worst 317.4 ns at ff_hot against 400 ns, the supply current at most 98.49 uA against 200 uA, and the area 16799 um2 against 30000 um2, near the plan's expected 16000 um2. The last line of that run read SIGNOFF PASS. The planted fault out_bias_short now joins the accumulator's output to its ibias line with one metal 2 shape in the accumulator's generator and is caught by lvs of the accumulator. `make settle-schematic` runs the settle bench on the schematic for comparison, and `make study-accumulator-settle` with only the cells on their extraction. `make study-droop` prints the current into the virtual ground from each element of the accumulator, and `make converter` and `make converter-schematic` turn the measured droop, injection, reset shift and gain into the converter's offset and INL at N = 128. The INL stays within half an LSB of 14 bits at every corner on both views, at most 0.162 LSB on the extraction in that run and 0.169 LSB in the run of CI. The guide Accumulator in doc/ gives the circuit, the phases, the floorplan, the bench and every figure at each corner.
 
 ## Loop model
 
@@ -242,4 +242,4 @@ The Design review table in doc/ follows every finding of the design review to it
 
 ## Open items
 
-signoff/pending lists every row, cell, view and fault that is not signed off yet, and CI prints it at the end of each run. A bare ring cell holds no device, and the sign-off command's LVS refuses a schematic without one. Those six LVS items therefore stay open with a reason that starts with 'tool:'. The ring check and the LVS of the four tgates, whose rings come from the same drawing code, stand in for them. The sign-off command also holds the accumulator, which has no layout yet, with every cell inside it on its schematic, and the item hoist:tool:settle_cells records that `make study-accumulator-settle`, which CI runs after the accumulator sign-off, stands in for the view with those cells on their extraction.
+signoff/pending lists every row, cell, view and fault that is not signed off yet, and CI prints it at the end of each run. A bare ring cell holds no device, and the sign-off command's LVS refuses a schematic without one. Those six LVS items therefore stay open with a reason that starts with 'tool:'. The ring check and the LVS of the four tgates, whose rings come from the same drawing code, stand in for them.
