@@ -253,7 +253,7 @@ The table sums the capacitances of the accumulator's RC extraction in ``signoff 
      - 0.031
      - +0.031
 
-The wiring adds 0.356 fF from the phase lines to the virtual ground, most of it from rst_b, phi2 and phi2_b, the phase lines of the two switches on it, and 0.072 fF from the output. The top plate, which joins the virtual ground in phi2, gains 0.132 fF from phi2, 0.112 fF from phi2_b, 0.048 fF from phi1 and 0.031 fF from phi1_b. A first layout ran each phase riser just outside its switch's ring and had no shields. It added 0.56 fF from phi1 to the top plate, and inject_uv read 1242.7 uV at tt in a ``signoff sim`` of the settle bench, against 499.1 uV now. Those runs are not kept. In an extraction of a later trial, also not kept, cutting the phi1 riser short below its via took 0.135 fF off its coupling to the top plate, and the vss lines beside the link took off most of the rest. The vdd line and rail under the link and the row add 0.684 fF, which only loads the node.
+The wiring adds 0.356 fF from the phase lines to the virtual ground, most of it from rst_b, phi2 and phi2_b, the phase lines of the two switches on it, and 0.072 fF from the output. The top plate, which joins the virtual ground in phi2, gains 0.132 fF from phi2, 0.112 fF from phi2_b, 0.048 fF from phi1 and 0.031 fF from phi1_b. A first layout ran each phase riser just outside its switch's ring and had no shields. It added 0.56 fF from phi1 to the top plate, and inject_uv read 1242.7 uV at tt in a ``signoff sim`` of the settle bench, against 499.1 uV now. Those runs are not kept. In an extraction of a later trial, also not kept, cutting the phi1 riser short below its via took 0.135 fF off its coupling to the top plate, and the vss lines beside the link took off most of the rest. vdd gains 0.684 fF, which only loads the node.
 
 The settle bench
 ----------------
@@ -737,7 +737,7 @@ At ff_hot:
      - 358.6
      -
 
-Against the schematic, the layout moves the worst step by -26.5 ns at ss_hot to +73.8 ns at tt. The column with the cells extracted holds nearly all of it, so it comes from the cells, the OTA's most of all, and the accumulator's own wiring moves settle_ns by -6.0 ns to +9.7 ns. a1_err_pct falls by 0.20 % to 0.26 %, which Gain error traces to the couplings of the array and the reset switch, and the wiring gives back 0.011 % to 0.015 % of it. inject_uv rises by 29.5 uV at ff_hot to 199.0 uV at ff_cold, and the wiring's own share lies between -88.9 uV and +123.0 uV. At tt and the cold corners the droop on the extraction lies within 0.1 uV/us of zero at every level, inside the schematic's own scatter of -0.4 to +3.0 uV/us. At the hot corners the output drifts upward by 57.7 to 60.3 uV/us at ss_hot and 77.7 to 78.3 uV/us at ff_hot, the same within 2.6 uV/us at every level, from the junction leakage that the schematic lacks (hoist:miss:schematic_junctions). The wiring moves the droop by at most 0.34 uV/us. Leakage into the virtual ground tells where that current comes from.
+Against the schematic, the layout moves the worst step by -26.5 ns at ss_hot to +73.8 ns at tt. The column with the cells extracted holds nearly all of it, so it comes from the cells, and the accumulator's own wiring moves settle_ns by -6.0 ns to +9.7 ns. a1_err_pct falls by 0.20 % to 0.26 %, which Gain error traces to the couplings of the array and the reset switch, and the wiring gives back 0.011 % to 0.015 % of it. inject_uv rises by 29.5 uV at ff_hot to 199.0 uV at ff_cold, and the wiring's own share lies between -88.9 uV and +123.0 uV. At tt and the cold corners the droop on the extraction lies within 0.1 uV/us of zero at every level, inside the schematic's own scatter of -0.4 to +3.0 uV/us. At the hot corners the output drifts upward by 57.7 to 60.3 uV/us at ss_hot and 77.7 to 78.3 uV/us at ff_hot, the same within 2.6 uV/us at every level, from the junction leakage that the schematic lacks (hoist:miss:schematic_junctions). The wiring moves the droop by at most 0.34 uV/us. Leakage into the virtual ground tells where that current comes from.
 
 The extraction costs 26 to 29 s of transient time a simulated microsecond with five corners on the machine at once, against 15 to 20 s with only the cells extracted and one corner at a time, and the 20.7 s of CPU a simulated microsecond of the design review's finding R18.
 
