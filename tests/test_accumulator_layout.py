@@ -1,18 +1,13 @@
 """Accumulator layout generator"""
 
-import pathlib
 import re
-import shutil
-import subprocess
-import sys
 
 import pytest
 
+from cases.patched import ROOT, apply, layout_figures
 from hoist.blocks import accumulator
 from hoist.cell import Box
 from hoist.primitives import tgate
-
-ROOT = pathlib.Path(__file__).resolve().parents[1]
 TERMINALS = ("a", "b", "en", "en_b")
 
 
@@ -75,29 +70,17 @@ def test_virtual_ground_link_is_short(cell):
     assert link.height == label.height and link.width < 4000
 
 
-def apply(patch, tmp_path):
-    """A patched copy of the package"""
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "hoist", copy / "hoist")
-    text = (ROOT / "tests" / "faults" / patch).read_text()
-    assert text.startswith("Deliberate test bug")
-    result = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / patch)], cwd=copy,
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return copy
-
-
-def layout_figures(folder, figures):
-    """Print figures of the accumulator's layout drawn by the package in folder"""
-    script = f"from hoist.blocks import accumulator\ncell = accumulator.layout()\nprint({figures})\n"
-    result = subprocess.run([sys.executable, "-c", script], cwd=folder, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    return [int(word) for word in result.stdout.split()]
-
-
 def test_out_bias_short_adds_one_metal_shape(tmp_path):
     print("faults: out_bias_short adds one metal 2 shape to the accumulator, from the output line to the ibias trunk")
     figures = "len(cell.shapes), sum(s.layer == 'metal2' for s in cell.shapes)"
-    patched = layout_figures(apply("out_bias_short.patch", tmp_path), figures)
-    plain = layout_figures(ROOT, figures)
+    patched = layout_figures(apply("out_bias_short.patch", tmp_path), "accumulator", figures)
+    plain = layout_figures(ROOT, "accumulator", figures)
     assert [patched[0] - plain[0], patched[1] - plain[1]] == [1, 1]
+
+
+def test_switch_without_its_en_b_label_is_refused():
+    print("accumulator layout: a tgate cell without its en_b label gives no frame")
+    cell = tgate.tgate("l")
+    cell.labels = [label for label in cell.labels if label.text != "en_b"]
+    with pytest.raises(ValueError, match="0 labels en_b"):
+        accumulator.Frame.of(cell)

@@ -289,3 +289,12 @@ def test_signoff_sim_folder_takes_the_place_of_the_settle_bench(tmp_path, capsys
     out = capsys.readouterr().out
     assert any(line.startswith("ss_cold ") and "700.0" in line for line in out.splitlines())
     assert not any(line.startswith("tt ") and "700.0" in line for line in out.splitlines())
+
+
+def test_missing_corner_of_a_signoff_sim_folder_fails(tmp_path, capsys):
+    print("converter: a signoff sim folder without the settle log of ff_hot fails")
+    run = write_run(tmp_path / "run")
+    schematic = write_run(tmp_path / "schematic")
+    (schematic / "spec" / "settle" / "ff_hot" / "run.log").unlink()
+    assert converter.main([str(run), str(schematic)]) != 0
+    assert "no bench log" in capsys.readouterr().out

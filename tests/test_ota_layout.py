@@ -1,15 +1,9 @@
 """OTA layout generator"""
 
-import pathlib
-import shutil
-import subprocess
-import sys
-
 import pytest
 
+from cases.patched import apply, layout_figures
 from hoist.blocks import ota
-
-ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
 def drawn_sizes():
@@ -108,30 +102,10 @@ def test_layout_labels_the_ports_of_the_pin_table():
     assert {"d1", "n1"} <= names
 
 
-def apply(patch, tmp_path):
-    """A patched copy of the package"""
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "hoist", copy / "hoist")
-    text = (ROOT / "tests" / "faults" / patch).read_text()
-    assert text.startswith("Deliberate test bug")
-    result = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / patch)], cwd=copy,
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return copy
-
-
-def layout_figures(folder, figures):
-    """Print figures of the OTA's layout drawn by the package in folder"""
-    script = f"from hoist.blocks import ota\ncell = ota.layout()\nprint({figures})\n"
-    result = subprocess.run([sys.executable, "-c", script], cwd=folder, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    return [int(word) for word in result.stdout.split()]
-
-
 def test_miller_half_halves_the_drawn_units(tmp_path):
     print("faults: miller_half leaves 8 drawn units of Cc and 8 in the netlist")
     figures = "sum(s.layer == 'mimcap' for s in cell.shapes), ota.netlist().count('cap_mim_m3_1')"
-    assert layout_figures(apply("miller_half.patch", tmp_path), figures) == [8 + 2 * 2, 8]
+    assert layout_figures(apply("miller_half.patch", tmp_path), "ota", figures) == [8 + 2 * 2, 8]
 
 
 @pytest.mark.parametrize("net, row", [("out", None), ("nz", None), ("tail", 0)])

@@ -55,6 +55,7 @@ SHIELD = 800                # vss lines beside the top-plate link, in from the s
 BOTTOM_LINES = (1100, 2400)  # output and vcm lines below the OTA
 PIN_MARGIN = 1000
 RIGHT_LINES = (800, 2150)   # output and vcm lines right of the OTA
+VIA2_METAL2 = VIA2_DRAWN + 2 * (r.VIA2_4A_M2_ENCLOSURE_ONE_SIDE - r.VIA2_4_M2_ENCLOSURE)  # metal 2 along x, via2.4a
 
 # Terminal x in nm from the left of the ring of each switch, where a stub leaves the cell
 TAPS = {
@@ -172,8 +173,7 @@ class Layout:
     def via(self, x, y):
         """A via 2 with the metal 2 around it that via2.4a asks along x"""
         via2(self.cell, x, y)
-        half = VIA2_DRAWN // 2 + r.VIA2_4A_M2_ENCLOSURE_ONE_SIDE - r.VIA2_4_M2_ENCLOSURE
-        self.add("metal2", x - half, y - VIA2_DRAWN // 2, x + half, y + VIA2_DRAWN // 2)
+        self.add("metal2", x - VIA2_METAL2 // 2, y - VIA2_DRAWN // 2, x + VIA2_METAL2 // 2, y + VIA2_DRAWN // 2)
 
     def riser(self, x, y0, y1):
         """A metal 3 line from a via 2 at (x, y0) to y1, a pad's half past both ends"""
@@ -215,19 +215,18 @@ def layout():
         bus[net] = Box(bus[net].x0, bus[net].y0, bus_right, bus[net].y1)
 
     # Rows of switches below the array
+    kinds = {kind: tgate.tgate(kind.removeprefix("tgate_")) for kind in (SWITCH, RESET)}
     switches = {}
     upper_top = ring.y0 - ROW_TOP_GAP
     left = ring.x0 + UPPER_START
     for name, kind, flipped, nets in UPPER:
-        switch_cell = tgate.tgate(kind.removeprefix("tgate_"))
-        switches[name] = Placed(cell, name, switch_cell, flipped, nets, left, upper_top)
+        switches[name] = Placed(cell, name, kinds[kind], flipped, nets, left, upper_top)
         left = switches[name].ring.x1 + UPPER_GAP
     upper_bottom = min(s.ring.y0 for s in switches.values())
     lower_top = upper_bottom - RAIL_CHANNEL
     left = ring.x0 + LOWER_START
     for name, kind, flipped, nets in LOWER:
-        switch_cell = tgate.tgate(kind.removeprefix("tgate_"))
-        switches[name] = Placed(cell, name, switch_cell, flipped, nets, left, lower_top)
+        switches[name] = Placed(cell, name, kinds[kind], flipped, nets, left, lower_top)
         left = switches[name].ring.x1 + LOWER_GAP
     upper = [switches[name] for name, *_ in UPPER]
     lower = [switches[name] for name, *_ in LOWER]
@@ -260,15 +259,13 @@ def layout():
     # channel from the top-plate switch's b line down to the a line of the switch to the virtual ground
     vcm_switch, sum_switch = switches["xtop_vcm"], switches["xtop_sum"]
     x = vcm_switch.x(TAPS["xtop_vcm", "b"])
-    width = VIA2_DRAWN + 2 * (r.VIA2_4A_M2_ENCLOSURE_ONE_SIDE - r.VIA2_4_M2_ENCLOSURE)
-    top.vertical("metal2", x, vcm_switch.line("b").y0, centre_y(bus["ta"]) + VIA2_DRAWN // 2
-                 + r.VIA2_4A_M2_ENCLOSURE_ONE_SIDE - r.VIA2_4_M2_ENCLOSURE, width)
+    top.vertical("metal2", x, vcm_switch.line("b").y0, centre_y(bus["ta"]) + VIA2_METAL2 // 2, VIA2_METAL2)
     via2(cell, x, centre_y(bus["ta"]))
     middle = (sum_switch.ring.x1 + vcm_switch.ring.x0) // (2 * r.GRID) * r.GRID
     line = sum_switch.line("a")
-    top.add("metal2", sum_switch.ring.x1, line.y0, middle + width // 2, line.y1)
+    top.add("metal2", sum_switch.ring.x1, line.y0, middle + VIA2_METAL2 // 2, line.y1)
     line = vcm_switch.line("b")
-    top.add("metal2", middle - width // 2, line.y0, vcm_switch.ring.x0, line.y1)
+    top.add("metal2", middle - VIA2_METAL2 // 2, line.y0, vcm_switch.ring.x0, line.y1)
     top.riser(middle, sum_switch.y("a"), vcm_switch.y("b"))
     via2(cell, middle, vcm_switch.y("b"))
 
@@ -288,7 +285,7 @@ def layout():
     first, second = lower
     a = first.line("a")
     top.vertical("metal3", x, centre_y(a) - half, bus["ba"].y1)
-    top.add("metal2", x - width // 2, a.y0, first.ring.x0, a.y1)
+    top.add("metal2", x - VIA2_METAL2 // 2, a.y0, first.ring.x0, a.y1)
     via2(cell, x, centre_y(a))
     top.add("metal2", first.ring.x1, a.y0, second.ring.x0, a.y1)
     cell.label("bottom", "metal3", Box(x - half, bus["ba"].y0, x + half, bus["ba"].y0 + M3_PAD))
@@ -310,7 +307,7 @@ def layout():
     top.vertical("metal3", out_x, out_y - half, out_trunk.y0 + M3_PAD)
     reset = switches["xreset"]
     reset_x = reset.x(TAPS["xreset", "b"])
-    top.horizontal("metal2", out_y, reset_x - width // 2, out_x + width // 2, PAD)
+    top.horizontal("metal2", out_y, reset_x - VIA2_METAL2 // 2, out_x + VIA2_METAL2 // 2, PAD)
     via2(cell, out_x, out_y)
     top.riser(reset_x, reset.y("b"), out_y)
     via2(cell, reset_x, out_y)
@@ -318,15 +315,15 @@ def layout():
     # Common mode: the OTA's inp line out to the right, down, under the OTA and up to the switch
     vcm_x = ota_box.x1 + RIGHT_LINES[1]
     line_y = centre_y(inp)
-    top.add("metal2", inp.x1, inp.y0, vcm_x + width // 2, inp.y1)
+    top.add("metal2", inp.x1, inp.y0, vcm_x + VIA2_METAL2 // 2, inp.y1)
     top.riser(vcm_x, line_y, vcm_y)
     via2(cell, vcm_x, vcm_y)
     a = vcm_switch.line("a")
     rise_x = vcm_switch.ring.x1 + (UPPER_GAP // 2) // r.GRID * r.GRID
-    top.add("metal2", vcm_switch.ring.x1, a.y0, rise_x + width // 2, a.y1)
+    top.add("metal2", vcm_switch.ring.x1, a.y0, rise_x + VIA2_METAL2 // 2, a.y1)
     top.riser(rise_x, centre_y(a), vcm_y)
     via2(cell, rise_x, vcm_y)
-    top.horizontal("metal2", vcm_y, rise_x - width // 2, vcm_x + width // 2, PAD)
+    top.horizontal("metal2", vcm_y, rise_x - VIA2_METAL2 // 2, vcm_x + VIA2_METAL2 // 2, PAD)
     top.pin("vcm", "metal3", Box(vcm_x - half, vcm_y - half, vcm_x + half, vcm_y + half))
 
     # Bias pin on the foot of the OTA's ibias trunk
