@@ -973,7 +973,7 @@ On the extraction the droop at ff_hot and 1.5 V does not fall a hundredfold. It 
 Injection and reset shift
 -------------------------
 
-A cycle with vin = vdac moves the output by 285 to 707 uV on the schematic and 404 to 736 uV on the extraction, the charge of the top-plate switches together with 1 us of the droop at 0.9 V. The release of rst moves the output by -5411 to +610 uV on the schematic and -6904 to -550 uV on the extraction. tgate_long has a larger channel than tgate_l, and its release shift is negative and larger at most corners, where that of tgate_l read +447 to +2831 uV with the cells on their extraction.
+In the runs of Results, a cycle with vin = vdac moves the output by 285 to 707 uV on the schematic and 404 to 736 uV on the extraction, the charge of the top-plate switches together with 1 us of the droop at 0.9 V. The release of rst moves the output by -5411 to +610 uV on the schematic and -6904 to -550 uV on the extraction. tgate_long has a larger channel than tgate_l, and its release shift is negative and larger at most corners, where that of tgate_l read +447 to +2831 uV with the cells on their extraction in ``make study-accumulator-settle`` at the commit that added the accumulator.
 
 The converter's offset and nonlinearity
 ---------------------------------------
