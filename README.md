@@ -100,7 +100,7 @@ make
 make test
 ```
 
-Continuous integration runs `.ci/run`, which installs the system and Python packages it uses, runs `make test`, the loop model, `make rings centroids`, the study runs and both sign-offs, runs the leak study on the cells' extraction of the accumulator sign-off, prints the converter's offset and INL and the resolution, and ends with signoff/pending. It must end within 60 minutes on two cores. On a clean clone of the commit that laid out the accumulator and signed its rows off on its extraction, `taskset -c 0,1 .ci/run` with an empty HOME took 50 min 13 s and passed. The accumulator's sign-off takes most of it, since its settle bench and the fault tail_quarter each simulate the whole extraction at five corners.
+Continuous integration runs `.ci/run`, which installs the system and Python packages it uses, runs `make test`, the loop model, `make rings centroids`, the study runs and both sign-offs, runs the leak study on the cells' extraction of the accumulator sign-off, prints the converter's offset and INL and the resolution, and ends with signoff/pending. It must end within 60 minutes on two cores. On a clean clone of the commit that laid out the accumulator and signed its rows off on its extraction, `taskset -c 0,1 .ci/run` with an empty HOME took 50 min 13 s and passed, and on the last commit of that work it took 57 min 49 s and passed, so the time moves by several minutes from run to run on the same machine and little of the 60 minutes is left. The accumulator's sign-off takes most of it, since its settle bench and the fault tail_quarter each simulate the whole extraction at five corners.
 
 `make` builds every layout, netlist and bench from source into build/, runs the project's ring check on every GDS and its centroid check on every matched cell and on the OTA and the accumulator, runs `signoff run signoff/primitives.toml` and `signoff run signoff/accumulator.toml` whole, and prints the converter's resolution from the measured OTA noise. `make test` runs the tests with pytest. Nothing under build/ is committed.
 
