@@ -48,6 +48,12 @@ BENCHES.update({
     "settle": ("settle.sp.j2", {**OTA, "cell": accumulator.NAME, **settle.values()}),
 })
 
+# The settle bench at other maximum steps, for the step study
+BENCHES.update({
+    f"settle_{round(step * 1000)}ps": ("settle.sp.j2", {**OTA, "cell": accumulator.NAME, **settle.values(),
+                                                         "time_step": f"{step}n", "max_step": f"{step}n"})
+    for step in settle.STUDY_STEPS})
+
 
 def cells():
     """Every primitive cell with its netlist"""

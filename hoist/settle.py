@@ -25,7 +25,10 @@ HELD_READ = 479
 
 # Transient tolerances and steps
 TOLERANCES = {"reltol": 1e-4, "vntol": 1e-6, "abstol": 1e-12, "chgtol": 1e-15, "gmin": 1e-15, "method": "trap",
-              "time_step": "0.5n", "max_step": "0.5n"}
+              "time_step": "1n", "max_step": "1n"}
+
+# Maximum steps in ns that the step study runs beside the bench's own
+STUDY_STEPS = (0.5, 1.5, 2)
 
 # Output levels whose held phases give the droop, in V
 DROOP_LEVELS = {"low": 0.3, "mid": 0.9, "high": 1.5}
