@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all layout rings centroids signoff ota-schematic resolution converter converter-schematic settle-schematic test clean loop study-review study-switch study-ota study-ota-point study-ota-settle study-accumulator-settle study-reset-switch study-droop
+.PHONY: all layout rings centroids signoff ota-schematic resolution converter converter-schematic settle-schematic test clean loop study-review study-switch study-ota study-ota-point study-ota-settle study-accumulator-settle study-reset-switch study-droop study-settle-step study-noise-points
 
 all: layout rings centroids signoff resolution
 
@@ -96,3 +96,11 @@ study-accumulator-settle: layout
 # Current into the virtual ground from each element of the accumulator on the last sign-off's extraction
 study-droop:
 	studies/run.sh droop
+
+# Settle bench at 0.5, 1, 1.5 and 2 ns maximum steps on the last sign-off's extraction of the accumulator
+study-settle-step: layout
+	studies/run.sh settle_step
+
+# Noise bench at 50, 25 and 10 points a decade on the last sign-off's extraction of the OTA and its networks
+study-noise-points: layout
+	studies/run.sh noise_points

@@ -339,11 +339,438 @@ For each held step the bench fits a line by least squares to the output over the
    * - reset_shift_uv
      - the output shift from 989 ns, before rst opens, to 479 ns into the next cycle
 
-The bench states its transient tolerances, reltol = 1e-4, vntol = 1 uV, abstol = 1 pA, chgtol = 1 fC, the trapezoidal method and a fixed 0.5 ns step, and prints the transient's run time. A 60 uV band on a 0.9 V node needs reltol below its default of 1e-3. The bench also sets gmin to 1e-15 S. The default of 1 pS, which ngspice puts across every junction, drives about 12 pA from each switch terminal on the virtual ground at tt and reads as droop (see Leakage into the virtual ground).
+The bench states its transient tolerances, reltol = 1e-4, vntol = 1 uV, abstol = 1 pA, chgtol = 1 fC, the trapezoidal method and a maximum step of 1 ns (see Maximum time step), and prints the transient's run time. A 60 uV band on a 0.9 V node needs reltol below its default of 1e-3. The bench also sets gmin to 1e-15 S. The default of 1 pS, which ngspice puts across every junction, drives about 12 pA from each switch terminal on the virtual ground at tt and reads as droop (see Leakage into the virtual ground).
 
 The injection reads keep vin at 0.9 V through both reads. cap_array_l couples the bottom plate of Cs to the virtual ground through its wiring (see Gain error), so a change of vin before the second read would add its coupled charge to the injection. In runs of an earlier schedule that read the second point after phi1 had put 0.3 V on the bottom plate, which are not kept, the extraction of cap_array_l alone raised inject_uv by 3187 uV at tt, against 10.71 fF times 0.6 V over 2.0 pF, 3213 uV, by hand.
 
 The bench's own tests run it on stand-ins of known figures (tests/test_settle_bench.py). A one-pole transconductor settles within 1.0 to 1.25 times its hand figure. A known leakage current into the virtual ground returns its slope within 2 % in both signs with settle_ns unchanged. Stand-ins settle just inside and just past 400 ns, and the slowest step is found whether it comes first or last. A constant injection cancels in a1_err_pct, a 10 fF coupling from the bottom plate to the virtual ground raises a1 by Cp / Cs without changing inject_uv, and a finite gain gives its 1/(A beta). A missing accumulator, a missing phase source or a phase at a fixed level prints no figure. tests/test_settle_schedule.py holds the schedule to the phase table and refuses a garbled sequence.
+
+Maximum time step
+-----------------
+
+The bench runs its transient at a maximum step of 1 ns. That is the longest step tried that holds settle_ns within 2 ns, every droop within 0.5 uV/us and inject_uv within 2 % of the figures at 0.5 ns, the step that the bench used before, at all five corners. ``make study-settle-step`` runs the bench at 0.5 ns, 1 ns, 1.5 ns and 2 ns on the accumulator's RC extraction from the last sign-off run, with nothing else of the bench changed. The figures below come from one such run on the extraction that ``signoff run signoff/accumulator.toml --only drc,lvs,pex`` wrote of this layout, with its five corners split over five processes and other runs on the machine at the same time. Its figures at 0.5 ns equal, to the digits that the guide gave them, those of the full sign-off run at 0.5 ns that the guide recorded before the step changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - largest change from 0.5 ns
+     - tolerance
+     - 1 ns
+     - 1.5 ns
+     - 2 ns
+   * - settle_ns
+     - 2 ns
+     - +0.05 ns at ff_cold
+     - -0.07 ns at ss_cold
+     - -0.19 ns at ss_cold
+   * - droop at any level
+     - 0.5 uV/us
+     - -0.34 uV/us, droop_mid_uv_us at ff_hot
+     - +0.77 uV/us, droop_mid_uv_us at ff_cold
+     - +1.47 uV/us, droop_mid_uv_us at tt
+   * - inject_uv
+     - 2 %
+     - -0.27 % at ff_cold
+     - -0.54 % at ff_cold
+     - -0.66 % at ff_cold
+   * - a1_err_pct
+     -
+     - +0.0002 at ff_hot
+     - +0.0008 at ff_hot
+     - +0.0011 at ff_hot
+   * - run time
+     -
+     - 159 to 179 s
+     - 182 to 201 s
+     - 145 to 168 s
+
+At 0.5 ns the run time was 261 to 314 s a corner. The step of 1.5 ns moves droop_mid_uv_us at ff_cold past its tolerance and takes longer than 1 ns, and 2 ns moves the droop at 0.9 V past it at tt, ff_cold and ff_hot. The run time is the transient analysis time that ngspice reports for the 13.63 us of the bench. Each table gives one corner.
+
+At tt:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - figure
+     - 0.5 ns
+     - 1 ns
+     - 1.5 ns
+     - 2 ns
+   * - settle_ns
+     - 287.41
+     - 287.44
+     - 287.36
+     - 287.41
+   * - settle_step
+     - 1
+     - 1
+     - 1
+     - 1
+   * - idd_ua
+     - 97.801
+     - 97.801
+     - 97.801
+     - 97.800
+   * - droop_low_uv_us
+     - +0.023
+     - +0.012
+     - +0.127
+     - +0.372
+   * - droop_mid_uv_us
+     - -0.030
+     - -0.025
+     - -0.022
+     - +1.439
+   * - droop_high_uv_us
+     - -0.047
+     - -0.048
+     - -0.043
+     - -0.041
+   * - held_low_v
+     - 0.30492
+     - 0.30492
+     - 0.30491
+     - 0.30491
+   * - held_mid_v
+     - 0.89839
+     - 0.89839
+     - 0.89839
+     - 0.89838
+   * - held_high_v
+     - 1.49345
+     - 1.49345
+     - 1.49345
+     - 1.49345
+   * - a1_err_pct
+     - -0.2512
+     - -0.2512
+     - -0.2511
+     - -0.2510
+   * - inject_uv
+     - 499.1
+     - 499.1
+     - 499.5
+     - 499.2
+   * - reset_shift_uv
+     - -3206.3
+     - -3204.9
+     - -3201.1
+     - -3204.5
+   * - run time (s)
+     - 282
+     - 179
+     - 201
+     - 145
+
+At ss_cold:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - figure
+     - 0.5 ns
+     - 1 ns
+     - 1.5 ns
+     - 2 ns
+   * - settle_ns
+     - 268.26
+     - 268.27
+     - 268.19
+     - 268.07
+   * - settle_step
+     - 3
+     - 3
+     - 3
+     - 3
+   * - idd_ua
+     - 97.038
+     - 97.038
+     - 97.038
+     - 97.038
+   * - droop_low_uv_us
+     - -0.063
+     - -0.013
+     - -0.014
+     - -0.005
+   * - droop_mid_uv_us
+     - -0.022
+     - -0.022
+     - -0.013
+     - -0.019
+   * - droop_high_uv_us
+     - -0.033
+     - -0.031
+     - -0.034
+     - -0.028
+   * - held_low_v
+     - 0.30673
+     - 0.30673
+     - 0.30673
+     - 0.30673
+   * - held_mid_v
+     - 0.90103
+     - 0.90103
+     - 0.90103
+     - 0.90103
+   * - held_high_v
+     - 1.49667
+     - 1.49667
+     - 1.49667
+     - 1.49666
+   * - a1_err_pct
+     - -0.2265
+     - -0.2263
+     - -0.2264
+     - -0.2262
+   * - inject_uv
+     - 404.3
+     - 404.2
+     - 404.7
+     - 404.2
+   * - reset_shift_uv
+     - -549.8
+     - -548.1
+     - -547.8
+     - -554.1
+   * - run time (s)
+     - 299
+     - 159
+     - 190
+     - 161
+
+At ss_hot:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - figure
+     - 0.5 ns
+     - 1 ns
+     - 1.5 ns
+     - 2 ns
+   * - settle_ns
+     - 299.11
+     - 299.10
+     - 299.08
+     - 299.07
+   * - settle_step
+     - 5
+     - 5
+     - 5
+     - 5
+   * - idd_ua
+     - 97.990
+     - 97.990
+     - 97.990
+     - 97.990
+   * - droop_low_uv_us
+     - +60.307
+     - +60.303
+     - +60.306
+     - +60.304
+   * - droop_mid_uv_us
+     - +59.889
+     - +59.745
+     - +59.753
+     - +59.747
+   * - droop_high_uv_us
+     - +57.694
+     - +57.692
+     - +57.692
+     - +57.726
+   * - held_low_v
+     - 0.30540
+     - 0.30539
+     - 0.30539
+     - 0.30539
+   * - held_mid_v
+     - 0.89930
+     - 0.89930
+     - 0.89930
+     - 0.89930
+   * - held_high_v
+     - 1.49494
+     - 1.49494
+     - 1.49494
+     - 1.49494
+   * - a1_err_pct
+     - -0.2223
+     - -0.2222
+     - -0.2219
+     - -0.2216
+   * - inject_uv
+     - 656.9
+     - 656.9
+     - 656.9
+     - 657.3
+   * - reset_shift_uv
+     - -5071.2
+     - -5071.0
+     - -5070.0
+     - -5070.1
+   * - run time (s)
+     - 261
+     - 168
+     - 182
+     - 166
+
+At ff_cold:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - figure
+     - 0.5 ns
+     - 1 ns
+     - 1.5 ns
+     - 2 ns
+   * - settle_ns
+     - 241.37
+     - 241.42
+     - 241.38
+     - 241.42
+   * - settle_step
+     - 1
+     - 1
+     - 1
+     - 1
+   * - idd_ua
+     - 97.699
+     - 97.699
+     - 97.699
+     - 97.699
+   * - droop_low_uv_us
+     - -0.041
+     - -0.043
+     - -0.035
+     - -0.044
+   * - droop_mid_uv_us
+     - -0.043
+     - -0.036
+     - +0.727
+     - -1.139
+   * - droop_high_uv_us
+     - -0.046
+     - -0.031
+     - -0.034
+     - -0.038
+   * - held_low_v
+     - 0.30431
+     - 0.30430
+     - 0.30429
+     - 0.30429
+   * - held_mid_v
+     - 0.89694
+     - 0.89694
+     - 0.89693
+     - 0.89693
+   * - held_high_v
+     - 1.49128
+     - 1.49128
+     - 1.49127
+     - 1.49127
+   * - a1_err_pct
+     - -0.2874
+     - -0.2872
+     - -0.2872
+     - -0.2871
+   * - inject_uv
+     - 484.1
+     - 482.8
+     - 481.5
+     - 480.9
+   * - reset_shift_uv
+     - -2802.4
+     - -2802.2
+     - -2795.9
+     - -2797.0
+   * - run time (s)
+     - 314
+     - 170
+     - 183
+     - 150
+
+At ff_hot:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - figure
+     - 0.5 ns
+     - 1 ns
+     - 1.5 ns
+     - 2 ns
+   * - settle_ns
+     - 317.41
+     - 317.44
+     - 317.44
+     - 317.55
+   * - settle_step
+     - 1
+     - 1
+     - 1
+     - 1
+   * - idd_ua
+     - 98.495
+     - 98.495
+     - 98.495
+     - 98.495
+   * - droop_low_uv_us
+     - +78.328
+     - +78.289
+     - +78.287
+     - +78.297
+   * - droop_mid_uv_us
+     - +78.153
+     - +77.811
+     - +78.041
+     - +78.742
+   * - droop_high_uv_us
+     - +77.722
+     - +77.720
+     - +77.722
+     - +77.727
+   * - held_low_v
+     - 0.30504
+     - 0.30504
+     - 0.30503
+     - 0.30504
+   * - held_mid_v
+     - 0.89730
+     - 0.89729
+     - 0.89729
+     - 0.89730
+   * - held_high_v
+     - 1.49167
+     - 1.49167
+     - 1.49166
+     - 1.49167
+   * - a1_err_pct
+     - -0.2723
+     - -0.2721
+     - -0.2715
+     - -0.2712
+   * - inject_uv
+     - 736.4
+     - 735.4
+     - 735.1
+     - 737.8
+   * - reset_shift_uv
+     - -6903.7
+     - -6903.8
+     - -6899.8
+     - -6898.8
+   * - run time (s)
+     - 281
+     - 175
+     - 182
+     - 168
 
 Results
 -------
