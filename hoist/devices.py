@@ -54,12 +54,58 @@ def lowest_drain_bar(width):
     return gate_pad_center(width) + PAD // 2 + r.M1_2_SPACING
 
 
+def gate_positions(length, fingers):
+    """Left edge of every gate finger on a diffusion that starts at 0, and the diffusion's right end"""
+    gates = [OUTER_SOURCE_DRAIN + i * (length + INNER_SOURCE_DRAIN) for i in range(fingers)]
+    return gates, gates[-1] + length + OUTER_SOURCE_DRAIN
+
+
+def diffusion_regions(length, fingers):
+    """Left and right end of every source or drain region of a row, left to right, one more than the fingers"""
+    gates, right = gate_positions(length, fingers)
+    edges = [0, *[x for gate in gates for x in (gate, gate + length)], right]
+    return list(zip(edges[0::2], edges[1::2]))
+
+
+def junctions(width, length, drain_left):
+    """Drain and source area in um2 and perimeter in um of every finger of one diffusion row
+
+    drain_left tells for each finger whether its drain is the region on its
+    left. A region between two gates gives each finger half of it, and an end
+    region belongs to its finger whole. The perimeter is the region's whole
+    outline, gate edge included, since the kit's nfet_01v8 and pfet_01v8 set
+    permod = 1 and take the gate edge, their effective width times nf, off
+    ps and pd themselves.
+    """
+    regions = diffusion_regions(length, len(drain_left))
+    ends = (0, len(regions) - 1)
+    found = []
+    for i, left in enumerate(drain_left):
+        values = {}
+        for terminal, index in zip(("d", "s") if left else ("s", "d"), (i, i + 1)):
+            x0, x1 = regions[index]
+            share = 1 if index in ends else 2
+            values[f"a{terminal}"] = width * (x1 - x0) / share / 1e6
+            values[f"p{terminal}"] = 2 * (width + x1 - x0) / share / 1e3
+        found.append(values)
+    return found
+
+
+def is_source_column(index):
+    """A finger row joins its even contact columns as the source and its odd ones as the drain"""
+    return index % 2 == 0
+
+
+def row_junctions(width, length, fingers):
+    """Junctions of every finger of a finger row, whose finger i has column i on its left"""
+    return junctions(width, length, [not is_source_column(i) for i in range(fingers)])
+
+
 def finger_row(kind, width, length, fingers, drain_bar_y=None):
     """Gate fingers on one diffusion, sources joined below, drains above, gate pad on the left"""
     layers = LAYERS[kind]
     cell = Cell(f"{kind}_row")
-    gates = [OUTER_SOURCE_DRAIN + i * (length + INNER_SOURCE_DRAIN) for i in range(fingers)]
-    right = gates[-1] + length + OUTER_SOURCE_DRAIN
+    gates, right = gate_positions(length, fingers)
 
     # Diffusion and poly fingers
     cell.add(layers["diff"], 0, 0, right, width)
@@ -98,8 +144,8 @@ def finger_row(kind, width, length, fingers, drain_bar_y=None):
     if drain_bar_y < lowest_drain_bar(width):
         raise ValueError(f"drain bar at {drain_bar_y} nm would touch the gate pad")
     source_bar_y1 = -r.TERMINAL_BAR_GAP
-    source_columns = columns[0::2]
-    drain_columns = columns[1::2]
+    source_columns = [x for index, x in enumerate(columns) if is_source_column(index)]
+    drain_columns = [x for index, x in enumerate(columns) if not is_source_column(index)]
     source = terminal_bar(cell, source_columns, source_bar_y1 - PAD, source_bar_y1)
     drain = terminal_bar(cell, drain_columns, drain_bar_y, drain_bar_y + PAD)
     for x in source_columns:

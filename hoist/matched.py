@@ -4,8 +4,7 @@ from dataclasses import dataclass, field
 
 from hoist import rules as r
 from hoist.cell import Box, Cell
-from hoist.devices import (INNER_SOURCE_DRAIN, LAYERS, OUTER_SOURCE_DRAIN, PAD, contact_column,
-                           via1)
+from hoist.devices import LAYERS, PAD, contact_column, gate_positions, junctions, via1
 
 BAR_HEIGHT = r.GATE_BAR_HEIGHT
 VIA2_DRAWN = r.VIA2_1A_SIZE + 2 * r.VIA2_4_M2_ENCLOSURE
@@ -43,13 +42,14 @@ def column_nets(gates, drains, source, first):
     return columns
 
 
-def finger_nets(gates, columns, gate_nets, source, rail):
-    """Drain, gate and source nets of every finger, with a dummy's gate on the rail"""
+def finger_nets(gates, columns, gate_nets, source, rail, width, length):
+    """Drain, gate and source nets of every finger and its junctions in the row, with a dummy's gate on the rail"""
     listed = []
-    for i, key in enumerate(gates):
+    drain_left = [columns[i + 1] == source for i in range(len(gates))]
+    for i, (key, values) in enumerate(zip(gates, junctions(width, length, drain_left))):
         left, right = columns[i], columns[i + 1]
-        drain, own_source = (left, right) if right == source else (right, left)
-        listed.append({"drain": drain, "gate": gate_nets[key] if key else rail, "source": own_source})
+        drain, own_source = (left, right) if drain_left[i] else (right, left)
+        listed.append({"drain": drain, "gate": gate_nets[key] if key else rail, "source": own_source, **values})
     return listed
 
 
@@ -98,9 +98,7 @@ def matched_row(kind, width, length, gates, columns, gate_nets):
     if length < r.LICON_1_SIZE + 2 * r.LICON_8A_POLY_ENCLOSURE_ONE_SIDE:
         raise ValueError(f"a matched row needs fingers long enough to hold a poly contact, not {length} nm")
     cell = Cell(f"{kind}_matched_row")
-    pitch = length + INNER_SOURCE_DRAIN
-    fingers = [OUTER_SOURCE_DRAIN + i * pitch for i in range(len(gates))]
-    right = fingers[-1] + length + OUTER_SOURCE_DRAIN
+    fingers, right = gate_positions(length, len(gates))
     x_columns = [r.CONTACT_SIDE_ENCLOSURE] + [x + length + r.GATE_TO_CONTACT for x in fingers]
     centers = [x + r.LICON_1_SIZE // 2 for x in x_columns]
     source = columns[0]

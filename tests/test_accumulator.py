@@ -74,8 +74,7 @@ def test_accumulator_holds_only_library_cells():
 
 
 
-# The schematic holds no junction of a switch, whose leakage the extraction shows at the hot corners
-@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as hoist:miss:schematic_junctions")
+# The schematic gives every switch finger its drawn junctions, whose leakage the extraction shows at the hot corners
 def test_schematic_switch_devices_carry_their_junctions():
     print("accumulator: every device of the schematic tgate_l gives its drain and source areas and perimeters")
     netlist = next(text for cell, text in cells() if cell.name == accumulator.SWITCH)
@@ -235,7 +234,8 @@ def leaks(tmp_path_factory, hot):
                            {"unit.sp": UNIT_DECK, "integrate.sp": deck})
 
 
-# ngspice puts gmin across each junction, and a switch terminal meets one junction of every finger
+# ngspice puts gmin across each junction, and a switch terminal meets one junction of every finger. The network's own
+# leak, its drawn junctions' included, is what it draws with gmin lowered, 0.05 pA at tt, which the last check bounds
 def test_default_gmin_gives_the_droop_at_tt(leaks):
     typical = leaks["integrate", "tt"]
     (switch_n, _), (switch_p, _), _ = tgate.SIZES["l"]
@@ -250,8 +250,8 @@ def test_default_gmin_gives_the_droop_at_tt(leaks):
         assert abs(typical[f"total_{level}_pa"]) < 0.02 * typical["gmin_total_mid_pa"]
 
 
-# Compare the change from the low to the high level, the reset switch's channel, since the schematic holds no
-# junction leak
+# Compare the change from the low to the high level, the reset switch's channel. The junctions on the virtual ground
+# leak at ff_hot too, but they sit at 0.9 V whatever the output level, so their current drops out of the difference
 def test_leak_study_matches_the_settle_bench_droop(leaks, hot):
     feedback = cap_array.count(accumulator.CAPACITORS, "b") * leaks["unit", "ff_hot"]["unit_pf"]
     hold = leaks["integrate", "ff_hot"]

@@ -83,7 +83,7 @@ def test_pair_has_its_fingers_a_side_and_off_dummies(size, fingers):
     assert all(d[1] == "da" and d[3] == "s" for d in sides["ga"])
     assert all(d[1] == "db" and d[3] == "s" for d in sides["gb"])
     assert len(sides["vss"]) == 2 * diffpair.SIZES[size][1]
-    assert all(d[6:] == ["w=5.0", "l=2.0"] for d in devices)
+    assert all(d[6:8] == ["w=5.0", "l=2.0"] for d in devices)
 
 
 def test_diffpair_xl_rows_hold_24_fingers_a_side():

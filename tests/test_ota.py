@@ -75,9 +75,10 @@ def test_nmos_currents_mirror_one_diode():
     lines = {line.split()[0]: line.split() for line in subcircuits(ota.netlist())["ota"]}
     sources = [name for name, words in lines.items() if words[2] == "ibias" and words[1] != "vss"]
     assert sorted(sources) == ["xm5", "xm7", "xmb", "xmq", "xms"]
-    lengths = {lines[name][-2] for name in sources}
-    assert lengths == {f"l={ota.BIAS_LENGTH}"}
-    widths = {name: float(lines[name][-3][2:]) * int(lines[name][-1][2:]) for name in sources}
+    sizes = {name: dict(word.split("=") for word in lines[name] if "=" in word) for name in sources}
+    lengths = {sizes[name]["l"] for name in sources}
+    assert lengths == {f"{ota.BIAS_LENGTH}"}
+    widths = {name: float(sizes[name]["w"]) * int(sizes[name]["m"]) for name in sources}
     assert widths["xm5"] / widths["xmb"] == 3
     assert widths["xm7"] / widths["xmb"] == 12
 

@@ -36,7 +36,8 @@ def test_netlist_lists_every_drawn_dummy():
     dummies = ota.dummies()
     drawn = sum(row.gates.count(None) for rows in ota.ROWS.values() for row in rows)
     assert len(dummies) == drawn
-    open_ends = [dummy for dummy in dummies if dummy["drain"] != dummy["source"]]
+    open_ends = [{key: dummy[key] for key in ("drain", "gate", "source", "body", "model", "w", "l")}
+                 for dummy in dummies if dummy["drain"] != dummy["source"]]
     assert open_ends == [{"drain": "replica", "gate": "vss", "source": "vss", "body": "vss",
                           "model": "nfet_01v8", "w": 2.0, "l": 2.0}]
     netlist = ota.netlist()

@@ -3,7 +3,7 @@
 from hoist import rules as r
 from hoist.blocks.rows import Row, gate_capacitor, stack
 from hoist.cell import Box, Cell
-from hoist.devices import PAD, ring, via1
+from hoist.devices import PAD, ring, row_junctions, via1
 from hoist.matched import M3_PAD, VIA2_DRAWN, via2
 from hoist.netlist import render
 from hoist.primitives import cap_array, diffpair, mirror
@@ -48,7 +48,9 @@ def netlist():
         render("mirror.spice.j2", name=mirror.name(*LOAD), **mirror.devices(*LOAD)),
     ]
     side = r.MIM_UNIT / 1000
-    sizes = {key: {"w": width, "l": DEVICES[key][1], "m": count} for key, (width, count) in fingers().items()}
+    drawn = junctions()
+    sizes = {key: {"w": width, "l": DEVICES[key][1], "m": count, **drawn[key]}
+             for key, (width, count) in fingers().items()}
     parts.append(render("ota.spice.j2", name=NAME, ports=" ".join(PORTS), pair=f"diffpair_{PAIR}",
                         load=mirror.name(*LOAD), size=sizes, cc_units=CC_UNITS, unit_side=side,
                         dummies=dummies()))
@@ -121,6 +123,26 @@ def fingers():
     return found
 
 
+def junctions():
+    """Drain and source areas and perimeters of each plain device for one of its m fingers
+
+    ngspice multiplies them by m, so each is the device's drawn total over its
+    fingers. A finger of a matched row lies between two gates, and the gate
+    capacitor's row ends in a source and a drain of its own.
+    """
+    totals = {}
+    for name, rows in ROWS.items():
+        rail = RAILS[STACK_KINDS[name]][0]
+        for row in rows:
+            for key, finger in zip(row.gates, row.fingers(rail)):
+                if key is not None:
+                    totals.setdefault(KEYS[name][key], []).append(finger)
+    totals["bias_gate"] = row_junctions(*gate_finger(), GATE_FINGERS)
+    return {device: {name: round(sum(finger[name] for finger in listed) / len(listed), 6)
+                     for name in ("ad", "as", "pd", "ps")}
+            for device, listed in totals.items()}
+
+
 def dummies():
     """Terminals and size of every dummy finger of the drawn rows, for the netlist"""
     found = []
@@ -176,12 +198,16 @@ def miller_cap(units):
     return cell, outline, band, buses
 
 
+def gate_finger():
+    """Finger width and length in nm of the gate capacitor"""
+    width, length = DEVICES["bias_gate"]
+    return round(width * 1000) // GATE_FINGERS, round(length * 1000)
+
+
 def stacks():
     """The drawn rows in their rings, and the gate capacitor on the bias line"""
     found = {name: stack(f"{NAME}_{name}", STACK_KINDS[name], rows) for name, rows in ROWS.items()}
-    width, length = DEVICES["bias_gate"]
-    finger = round(width * 1000) // GATE_FINGERS
-    found["gate"] = gate_capacitor(f"{NAME}_gate", finger, round(length * 1000), GATE_FINGERS, "ibias")
+    found["gate"] = gate_capacitor(f"{NAME}_gate", *gate_finger(), GATE_FINGERS, "ibias")
     return found
 
 

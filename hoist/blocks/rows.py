@@ -26,7 +26,8 @@ class Row:
         return column_nets(list(self.gates), self.drains, self.source, self.first)
 
     def fingers(self, rail):
-        return finger_nets(list(self.gates), self.columns(), self.gate_nets, self.source, rail)
+        return finger_nets(list(self.gates), self.columns(), self.gate_nets, self.source, rail, self.width,
+                           self.length)
 
 
 @dataclass

@@ -32,9 +32,10 @@ def rows(size):
 
 
 def fingers(size):
-    """Every finger as drain, gate and source nets, dummies included"""
+    """Every finger as drain, gate and source nets with its junctions, dummies included"""
+    _, _, width, length = SIZES[size]
     return [finger for gates, columns in rows(size)
-            for finger in finger_nets(gates, columns, GATES, "s", "vss")]
+            for finger in finger_nets(gates, columns, GATES, "s", "vss", width, length)]
 
 
 def devices(size):

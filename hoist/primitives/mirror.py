@@ -28,9 +28,10 @@ def row(kind, size):
 
 
 def fingers(kind, size):
-    """Every finger as drain, gate and source nets, dummies included"""
-    rail = KINDS[kind]["rail"]
-    return finger_nets(*row(kind, size), GATES, rail, rail)
+    """Every finger as drain, gate and source nets with its junctions, dummies included"""
+    values = KINDS[kind]
+    rail = values["rail"]
+    return finger_nets(*row(kind, size), GATES, rail, rail, values["width"], values["length"])
 
 
 def devices(kind, size):

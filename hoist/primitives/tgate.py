@@ -2,7 +2,7 @@
 
 from hoist import rules as r
 from hoist.cell import Box, Cell
-from hoist.devices import PAD, finger_row, lowest_drain_bar, ring, via1
+from hoist.devices import PAD, finger_row, is_source_column, junctions, lowest_drain_bar, ring, via1
 
 # Fingers and finger width in nm, nfet then pfet, and the channel length in nm. At ss_cold near 0.9 V the nfet
 # conducts more per um in wide fingers and the pfet in narrow ones. In the long size the nfet's junctions on a balance
@@ -15,11 +15,22 @@ SIZES = {
 }
 
 
+def fingers(width, length, count):
+    """Drain and source net and junctions of every finger of a row, left to right
+
+    The row's source columns join a and its drain columns b. Each finger is
+    written with its drain on the column to its right.
+    """
+    nets = ["a" if is_source_column(index) else "b" for index in range(count + 1)]
+    return [{"drain": nets[i + 1], "source": nets[i], **values}
+            for i, values in enumerate(junctions(width, length, [False] * count))]
+
+
 def devices(size):
     """Device list for the netlist template"""
     (n_fingers, n_width), (p_fingers, p_width), length = SIZES[size]
-    return {"n_fingers": n_fingers, "n_width": n_width / 1000,
-            "p_fingers": p_fingers, "p_width": p_width / 1000, "length": length / 1000}
+    return {"n_width": n_width / 1000, "p_width": p_width / 1000, "length": length / 1000,
+            "nfets": fingers(n_width, length, n_fingers), "pfets": fingers(p_width, length, p_fingers)}
 
 
 def tgate(size):

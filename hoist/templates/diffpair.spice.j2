@@ -1,6 +1,7 @@
 * {{ name }}: common-centroid differential pair, written by hoist.build from hoist/templates/diffpair.spice.j2
+* ad and as in um2, pd and ps in um, of each finger's drawn diffusion, a region between two gates halved; pd and ps count the gate edge, which the kit's models take off (permod = 1)
 .subckt {{ name }} da db ga gb s vss
 {%- for finger in fingers %}
-x{{ loop.index0 }} {{ finger.drain }} {{ finger.gate }} {{ finger.source }} vss sky130_fd_pr__nfet_01v8 w={{ width }} l={{ length }}
+x{{ loop.index0 }} {{ finger.drain }} {{ finger.gate }} {{ finger.source }} vss sky130_fd_pr__nfet_01v8 w={{ width }} l={{ length }} ad={{ finger.ad }} as={{ finger.as }} pd={{ finger.pd }} ps={{ finger.ps }}
 {%- endfor %}
 .ends

@@ -1,10 +1,11 @@
 * {{ name }}: two-stage Miller OTA with a replica-biased nulling nfet, written by hoist.build from hoist/templates/ota.spice.j2
+* ad and as in um2, pd and ps in um, of each finger's drawn diffusion, a region between two gates halved; pd and ps count the gate edge, which the kit's models take off (permod = 1); a device written with m gives the drawn total of its fingers over m, since ngspice multiplies by m
 .subckt {{ name }} {{ ports }}
 {%- macro nfet(instance, drain, gate, source, key) %}
-{{ instance }} {{ drain }} {{ gate }} {{ source }} vss sky130_fd_pr__nfet_01v8 w={{ size[key].w }} l={{ size[key].l }} m={{ size[key].m }}
+{{ instance }} {{ drain }} {{ gate }} {{ source }} vss sky130_fd_pr__nfet_01v8 w={{ size[key].w }} l={{ size[key].l }} m={{ size[key].m }} ad={{ size[key].ad }} as={{ size[key].as }} pd={{ size[key].pd }} ps={{ size[key].ps }}
 {%- endmacro %}
 {%- macro pfet(instance, drain, gate, source, key) %}
-{{ instance }} {{ drain }} {{ gate }} {{ source }} vdd sky130_fd_pr__pfet_01v8 w={{ size[key].w }} l={{ size[key].l }} m={{ size[key].m }}
+{{ instance }} {{ drain }} {{ gate }} {{ source }} vdd sky130_fd_pr__pfet_01v8 w={{ size[key].w }} l={{ size[key].l }} m={{ size[key].m }} ad={{ size[key].ad }} as={{ size[key].as }} pd={{ size[key].pd }} ps={{ size[key].ps }}
 {%- endmacro %}
 * Bias diode, tail 1:3 and second-stage sink 1:12
 {{- nfet("xmb", "ibias", "ibias", "vss", "diode") }}
@@ -37,6 +38,6 @@ xcc{{ unit }} nz out sky130_fd_pr__cap_mim_m3_1 w={{ unit_side }} l={{ unit_side
 
 * Dummy fingers at the ends of the drawn rows, gates on their rail
 {%- for dummy in dummies %}
-xd{{ loop.index0 }} {{ dummy.drain }} {{ dummy.gate }} {{ dummy.source }} {{ dummy.body }} sky130_fd_pr__{{ dummy.model }} w={{ dummy.w }} l={{ dummy.l }}
+xd{{ loop.index0 }} {{ dummy.drain }} {{ dummy.gate }} {{ dummy.source }} {{ dummy.body }} sky130_fd_pr__{{ dummy.model }} w={{ dummy.w }} l={{ dummy.l }} ad={{ dummy.ad }} as={{ dummy.as }} pd={{ dummy.pd }} ps={{ dummy.ps }}
 {%- endfor %}
 .ends
