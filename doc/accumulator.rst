@@ -348,7 +348,7 @@ The bench's own tests run it on stand-ins of known figures (tests/test_settle_be
 Results
 -------
 
-Each table below gives one corner. The column schematic comes from ``make settle-schematic``, which runs the settle bench with the accumulator and every cell inside it on the schematic, three corners at a time. The column cells extracted comes from one run of ``make study-accumulator-settle``, one corner at a time, with the accumulator on its schematic and the OTA, tgate_l, tgate_long and cap_array_l on the extraction of the sign-off run. The column extraction comes from ``signoff run signoff/accumulator.toml``, whose last line read SIGNOFF PASS, with the accumulator on its own Magic RC extraction and five corners at a time. The shift is the extraction less the schematic, the change that the layout causes. The run time is the transient analysis time that ngspice reports for the 13.63 us of the bench.
+Each table below gives one corner. The column schematic comes from ``make settle-schematic`` on the commit that gave every device of the schematic netlists its drawn drain and source junctions, at the bench's 1 ns maximum step. It runs the settle bench with the accumulator and every cell inside it on the schematic, three corners at a time. The column cells extracted comes from one run of ``make study-accumulator-settle``, one corner at a time, with the accumulator on its schematic and the OTA, tgate_l, tgate_long and cap_array_l on the extraction of the sign-off run. The column extraction comes from ``signoff run signoff/accumulator.toml``, whose last line read SIGNOFF PASS, with the accumulator on its own Magic RC extraction and five corners at a time. The columns cells extracted and extraction are from runs of the bench at its earlier fixed 0.5 ns step. The shift is the extraction less the schematic, the change that the layout causes, and until the sign-off is run again it also holds the change of step. The run time is the transient analysis time that ngspice reports for the 13.63 us of the bench, with the schematic's run held to one core.
 
 The row settling holds settle_ns to at most 400 ns and supply_current holds idd_ua to at most 200 uA. Both are met on the extraction at all five corners, the settling at worst in 317.4 ns at ff_hot, 21 % inside the row, and the supply current at most 98.49 uA at ff_hot.
 
@@ -364,10 +364,10 @@ At tt:
      - extraction
      - shift
    * - settle_ns
-     - 213.6
+     - 213.4
      - 282.5
      - 287.4
-     - +73.8
+     - +74.0
    * - settle_step
      - 5
      - 1
@@ -379,20 +379,20 @@ At tt:
      - 97.80
      - 0.00
    * - droop_low_uv_us
-     - -0.41
+     - +0.07
      - -0.02
      - +0.02
-     - +0.43
+     - -0.05
    * - droop_mid_uv_us
-     - -0.38
+     - +0.03
      - -0.06
      - -0.03
-     - +0.36
+     - -0.06
    * - droop_high_uv_us
-     - -0.41
+     - +0.28
      - -0.04
      - -0.05
-     - +0.36
+     - -0.33
    * - held_low_v
      - 0.2994
      - 0.3045
@@ -414,17 +414,17 @@ At tt:
      - -0.2512
      - -0.2314
    * - inject_uv
-     - 410.9
+     - 417.7
      - 484.1
      - 499.1
-     - +88.2
+     - +81.4
    * - reset_shift_uv
-     - -2118.4
+     - -2099.4
      - -3144.4
      - -3206.3
-     - -1087.9
+     - -1106.9
    * - run time (s)
-     - 32.8
+     - 18.0
      - 268.2
      - 364.1
      -
@@ -441,10 +441,10 @@ At ss_cold:
      - extraction
      - shift
    * - settle_ns
-     - 259.2
+     - 260.3
      - 261.4
      - 268.3
-     - +9.1
+     - +8.0
    * - settle_step
      - 5
      - 3
@@ -456,20 +456,20 @@ At ss_cold:
      - 97.04
      - 0.00
    * - droop_low_uv_us
-     - -0.32
+     - -0.42
      - -0.22
      - -0.06
-     - +0.26
+     - +0.36
    * - droop_mid_uv_us
-     - +0.58
+     - +0.54
      - -0.02
      - -0.02
-     - -0.60
+     - -0.56
    * - droop_high_uv_us
-     - -0.46
+     - -0.02
      - -0.03
      - -0.03
-     - +0.42
+     - -0.01
    * - held_low_v
      - 0.3021
      - 0.3064
@@ -486,22 +486,22 @@ At ss_cold:
      - 1.4967
      -
    * - a1_err_pct
-     - -0.0209
+     - -0.0211
      - -0.2381
      - -0.2265
-     - -0.2056
+     - -0.2054
    * - inject_uv
-     - 329.0
+     - 333.2
      - 390.8
      - 404.3
-     - +75.3
+     - +71.1
    * - reset_shift_uv
-     - +610.0
+     - +641.4
      - -492.3
      - -549.8
-     - -1159.8
+     - -1191.2
    * - run time (s)
-     - 30.0
+     - 17.1
      - 239.0
      - 377.0
      -
@@ -518,10 +518,10 @@ At ss_hot:
      - extraction
      - shift
    * - settle_ns
-     - 325.6
+     - 325.8
      - 305.1
      - 299.1
-     - -26.5
+     - -26.7
    * - settle_step
      - 5
      - 5
@@ -533,52 +533,52 @@ At ss_hot:
      - 97.99
      - 0.00
    * - droop_low_uv_us
-     - -0.05
+     - +61.10
      - +60.25
      - +60.31
-     - +60.36
+     - -0.79
    * - droop_mid_uv_us
-     - +0.91
+     - +67.94
      - +59.75
      - +59.89
-     - +58.97
+     - -8.05
    * - droop_high_uv_us
-     - -2.23
+     - +59.00
      - +57.75
      - +57.69
-     - +59.93
+     - -1.31
    * - held_low_v
-     - 0.3002
+     - 0.3006
      - 0.3052
      - 0.3054
      -
    * - held_mid_v
-     - 0.8993
+     - 0.8996
      - 0.8991
      - 0.8993
      -
    * - held_high_v
-     - 1.4992
+     - 1.4995
      - 1.4947
      - 1.4949
      -
    * - a1_err_pct
-     - -0.0222
+     - -0.0225
      - -0.2334
      - -0.2223
-     - -0.2001
+     - -0.1998
    * - inject_uv
-     - 557.8
+     - 608.4
      - 663.9
      - 656.9
-     - +99.1
+     - +48.5
    * - reset_shift_uv
-     - -4012.0
+     - -3988.7
      - -4919.6
      - -5071.2
-     - -1059.2
+     - -1082.5
    * - run time (s)
-     - 32.7
+     - 17.9
      - 245.1
      - 371.9
      -
@@ -595,10 +595,10 @@ At ff_cold:
      - extraction
      - shift
    * - settle_ns
-     - 195.9
+     - 197.7
      - 238.4
      - 241.4
-     - +45.5
+     - +43.7
    * - settle_step
      - 2
      - 1
@@ -610,20 +610,20 @@ At ff_cold:
      - 97.70
      - 0.00
    * - droop_low_uv_us
-     - +0.90
+     - -5.36
      - -0.40
      - -0.04
-     - -0.94
+     - +5.32
    * - droop_mid_uv_us
-     - +2.97
+     - +9.49
      - -0.04
      - -0.04
-     - -3.01
+     - -9.53
    * - droop_high_uv_us
-     - -0.44
+     - +0.21
      - -0.05
      - -0.05
-     - +0.40
+     - -0.26
    * - held_low_v
      - 0.2977
      - 0.3032
@@ -640,22 +640,22 @@ At ff_cold:
      - 1.4913
      -
    * - a1_err_pct
-     - -0.0263
+     - -0.0255
      - -0.3028
      - -0.2874
-     - -0.2611
+     - -0.2619
    * - inject_uv
-     - 285.1
+     - 295.0
      - 361.1
      - 484.1
-     - +199.0
+     - +189.1
    * - reset_shift_uv
-     - -1078.9
+     - -1106.4
      - -2772.2
      - -2802.4
-     - -1723.5
+     - -1696.0
    * - run time (s)
-     - 33.1
+     - 18.5
      - 239.2
      - 393.7
      -
@@ -672,10 +672,10 @@ At ff_hot:
      - extraction
      - shift
    * - settle_ns
-     - 255.6
+     - 255.7
      - 307.8
      - 317.4
-     - +61.8
+     - +61.7
    * - settle_step
      - 5
      - 1
@@ -685,59 +685,59 @@ At ff_hot:
      - 98.50
      - 98.58
      - 98.49
-     - 0.00
+     - -0.01
    * - droop_low_uv_us
-     - -0.59
+     - +85.01
      - +78.24
      - +78.33
-     - +78.92
+     - -6.68
    * - droop_mid_uv_us
-     - -0.45
+     - +100.35
      - +78.50
      - +78.15
-     - +78.60
+     - -22.20
    * - droop_high_uv_us
-     - -0.73
+     - +79.90
      - +77.73
      - +77.72
-     - +78.45
+     - -2.18
    * - held_low_v
-     - 0.2992
+     - 0.2997
      - 0.3056
      - 0.3050
      -
    * - held_mid_v
-     - 0.8981
+     - 0.8985
      - 0.8977
      - 0.8973
      -
    * - held_high_v
-     - 1.4981
+     - 1.4984
      - 1.4920
      - 1.4917
      -
    * - a1_err_pct
-     - -0.0161
+     - -0.0164
      - -0.2866
      - -0.2723
-     - -0.2563
+     - -0.2559
    * - inject_uv
-     - 706.9
+     - 775.0
      - 825.3
      - 736.4
-     - +29.5
+     - -38.6
    * - reset_shift_uv
-     - -5411.3
+     - -5380.2
      - -6580.5
      - -6903.7
-     - -1492.4
+     - -1523.5
    * - run time (s)
-     - 32.5
+     - 16.6
      - 203.1
      - 358.6
      -
 
-Against the schematic, the layout moves the worst step by -26.5 ns at ss_hot to +73.8 ns at tt. The column with the cells extracted holds nearly all of it, so it comes from the cells, and the accumulator's own wiring moves settle_ns by -6.0 ns to +9.7 ns. a1_err_pct falls by 0.20 % to 0.26 %, which Gain error traces to the couplings of the array and the reset switch, and the wiring gives back 0.011 % to 0.015 % of it. inject_uv rises by 29.5 uV at ff_hot to 199.0 uV at ff_cold, and the wiring's own share lies between -88.9 uV and +123.0 uV. At tt and the cold corners the droop on the extraction lies within 0.1 uV/us of zero at every level, inside the schematic's own scatter of -0.4 to +3.0 uV/us. At the hot corners the output drifts upward by 57.7 to 60.3 uV/us at ss_hot and 77.7 to 78.3 uV/us at ff_hot, the same within 2.6 uV/us at every level, from the junction leakage that the schematic lacks (hoist:miss:schematic_junctions). The wiring moves the droop by at most 0.34 uV/us. Leakage into the virtual ground tells where that current comes from.
+Against the schematic, the layout moves the worst step by -26.7 ns at ss_hot to +74.0 ns at tt. The column with the cells extracted holds nearly all of it, so it comes from the cells, and the accumulator's own wiring moves settle_ns by -6.0 ns to +9.7 ns. a1_err_pct falls by 0.20 % to 0.26 %, which Gain error traces to the couplings of the array and the reset switch, and the wiring gives back 0.011 % to 0.015 % of it. inject_uv moves by -38.6 uV at ff_hot to +189.1 uV at ff_cold, and the wiring's own share lies between -88.9 uV and +123.0 uV. At tt and the cold corners the droop on the extraction lies within 0.1 uV/us of zero at every level, and on the schematic within 0.6 uV/us of zero at tt and ss_cold and between -5.4 and +9.5 uV/us at ff_cold. At the hot corners both views drift upward from the junction leakage of the switches, which the schematic's netlists now carry too, by 57.7 to 60.3 uV/us at ss_hot and 77.7 to 78.3 uV/us at ff_hot on the extraction, and by 59.0 to 67.9 uV/us and 79.9 to 100.4 uV/us on the schematic. The low and high levels of the two views agree within 6.7 uV/us, and the mid level reads 8.1 uV/us more at ss_hot and 22.2 uV/us more at ff_hot on the schematic. That excess and the scatter at ff_cold come from single held steps at the 1 ns maximum step: the same schematic decks rerun at a 0.5 ns step, runs that are not kept, read 59.0 to 61.1 uV/us at ss_hot, 79.8 to 83.8 uV/us at ff_hot and -0.14 to +1.70 uV/us at ff_cold. The wiring moves the droop by at most 0.34 uV/us. Leakage into the virtual ground tells where that current comes from.
 
 The extraction costs 26 to 29 s of transient time a simulated microsecond with five corners on the machine at once, against 15 to 20 s with only the cells extracted and one corner at a time, and the 20.7 s of CPU a simulated microsecond of the design review's finding R18.
 
@@ -765,8 +765,8 @@ The tests in tests/test_accumulator.py run the settle, ac and loop benches and t
      - -1/(A beta) = -0.0195 %, with A of 79.75 dB from the ac bench and beta of 0.528 from the MiM units and the OTA's input capacitance of 0.789 pF
      - 0.75 to 1.25 times
    * - settle_ns
-     - 213.6 ns
-     - 82.9 ns of slew at 7.24 V/us for 0.6 V, plus 9.2 time constants of 23.9 ns from the integration network's crossover in the loop bench, 303.4 ns
+     - 213.4 ns
+     - 82.9 ns of slew at 7.24 V/us for 0.6 V, plus 9.2 time constants of 24.2 ns from the integration network's crossover in the loop bench, 305.4 ns
      - 0.6 to 1.2 times
 
 The hand figure of settle_ns adds the slew and the linear settling in full, which overlap in the circuit, so the bench reads 70 % of it.
@@ -946,9 +946,57 @@ The hold network, where only the reset switch and the terminal b of xtop_sum mee
      - +45.55
      - +19.74
 
-ngspice's default gmin of 1 pS across every junction was the whole droop at tt and at the cold corners. A switch terminal meets one junction of every finger, so each tgate_l terminal at 0.9 V draws 19 pfet junctions from vdd and feeds 6 nfet junctions to vss, 13 pS times 0.9 V or 11.7 pA at tt. The integration network has three tgate_l terminals and the 32 net junctions of tgate_long on the virtual ground, 63.9 pA by hand against 63.9 pA in the study and -32 uV/us on Cf. With gmin lowered the same network draws 0.05 to 0.08 pA at those corners. The test test_default_gmin_gives_the_droop_at_tt checks the hand figure on the schematic, and test_leak_study_matches_the_settle_bench_droop checks the study's current against the settle bench's droop at ff_hot, with tgate_l as the reset switch, at the levels where the bench held its output.
+ngspice's default gmin of 1 pS across every junction was the whole droop at tt and at the cold corners. A switch terminal meets one junction of every finger, so each tgate_l terminal at 0.9 V draws 19 pfet junctions from vdd and feeds 6 nfet junctions to vss, 13 pS times 0.9 V or 11.7 pA at tt. The integration network has three tgate_l terminals and the 32 net junctions of tgate_long on the virtual ground, 63.9 pA by hand against 63.9 pA in the study and -32 uV/us on Cf. With gmin lowered the same network draws 0.05 to 0.08 pA at those corners. The test test_default_gmin_gives_the_droop_at_tt checks the hand figure on the schematic, whose drawn junctions leave it at 63.88 pA with the default gmin and add to the 0.048 pA that the network draws at tt with gmin lowered. test_leak_study_matches_the_settle_bench_droop checks the study's current against the settle bench's droop at ff_hot, with tgate_l as the reset switch, as the change from the low to the high level where the bench held its output: the junctions on the virtual ground sit at 0.9 V at every level, so their current drops out, and the change is the reset switch's channel, 147.3 pA or -84.9 uV/us against -88.6 uV/us in the bench.
 
 At 125 C the junctions leak for real. An nfet diffusion draws current out of the node, and a pfet diffusion feeds it. The terminal a of tgate_l loses about 88 pA and b 25 pA at both hot corners, which share the kit's junction model. The current that remains on the virtual ground is that of the top-plate switches, -25.1 pA from xtop_vcm through its b and -113 pA from xtop_sum, which has both its terminals there in phi2. Over Cf that is the upward drift of 58 to 78 uV/us in the settle bench on the extraction.
+
+The schematic netlists give every device the drain and source areas and perimeters of its drawn fingers, so the schematic drifts with the extraction at the hot corners. The table sets the droop of ``make settle-schematic`` on the commit that gave the schematic its junctions, at the bench's 1 ns maximum step, beside that of the extraction in ``signoff run signoff/accumulator.toml``, the run of Results, at its 0.5 ns step, both in uV/us. The integration network draws -138.9 pA at ff_hot with the cells on their schematic, in the droop study as test_leak_study_matches_the_settle_bench_droop runs it, and over Cf of 16 units of 0.1084 pF, 1.735 pF, that is +80.0 uV/us by hand. The mid level's excess on the schematic comes from the 1 ns step (see Results).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - droop_low_uv_us, schematic
+     - +0.07
+     - -0.42
+     - +61.10
+     - -5.36
+     - +85.01
+   * - droop_low_uv_us, extraction
+     - +0.02
+     - -0.06
+     - +60.31
+     - -0.04
+     - +78.33
+   * - droop_mid_uv_us, schematic
+     - +0.03
+     - +0.54
+     - +67.94
+     - +9.49
+     - +100.35
+   * - droop_mid_uv_us, extraction
+     - -0.03
+     - -0.02
+     - +59.89
+     - -0.04
+     - +78.15
+   * - droop_high_uv_us, schematic
+     - +0.28
+     - -0.02
+     - +59.00
+     - +0.21
+     - +79.90
+   * - droop_high_uv_us, extraction
+     - -0.05
+     - -0.03
+     - +57.69
+     - -0.05
+     - +77.72
 
 Droop
 -----
@@ -964,7 +1012,7 @@ The reset switch is open for the whole conversion with the output across it, and
    * - the settle bench's gmin lowered to 1e-15 S
      - the level-free droop of -23 to -31 uV/us at tt and the cold corners, which was gmin's, is gone
    * - tgate_long as the reset switch
-     - the reset switch passes -0.87 pA to -0.28 pA over the three levels, against -89.9 pA to +37.2 pA for tgate_l in the same run of ``make study-droop``. On the schematic the droop at 1.5 V falls from -112.8 uV/us with tgate_l, in the sign-off run of the commit that added the accumulator, to -0.73 uV/us, which is within the bench's scatter
+     - the reset switch passes -0.87 pA to -0.28 pA over the three levels, against -89.9 pA to +37.2 pA for tgate_l in the same run of ``make study-droop``. On the schematic before it carried junctions, the droop at 1.5 V fell from -112.8 uV/us with tgate_l, in the sign-off run of the commit that added the accumulator, to -0.73 uV/us in ``make settle-schematic``, which was within the bench's scatter. With the drawn junctions the schematic reads +79.90 uV/us there, the junction leakage of the top-plate switches
    * - xtop_vcm turned to face the top plate with b
      - its current into the virtual ground falls from -88.0 pA, in a run of the study before the turn that is not kept, to -25.1 pA, and the total from -202 pA to -139 pA
 
@@ -973,12 +1021,12 @@ On the extraction the droop at ff_hot and 1.5 V does not fall a hundredfold. It 
 Injection and reset shift
 -------------------------
 
-In the runs of Results, a cycle with vin = vdac moves the output by 285 to 707 uV on the schematic and 404 to 736 uV on the extraction, the charge of the top-plate switches together with 1 us of the droop at 0.9 V. The release of rst moves the output by -5411 to +610 uV on the schematic and -6904 to -550 uV on the extraction. tgate_long has a larger channel than tgate_l, and its release shift is negative and larger at most corners, where that of tgate_l read +447 to +2831 uV with the cells on their extraction in ``make study-accumulator-settle`` at the commit that added the accumulator.
+In the runs of Results, a cycle with vin = vdac moves the output by 295 to 775 uV on the schematic and 404 to 736 uV on the extraction, the charge of the top-plate switches together with 1 us of the droop at 0.9 V. The release of rst moves the output by -5380 to +641 uV on the schematic and -6904 to -550 uV on the extraction. tgate_long has a larger channel than tgate_l, and its release shift is negative and larger at most corners, where that of tgate_l read +447 to +2831 uV with the cells on their extraction in ``make study-accumulator-settle`` at the commit that added the accumulator.
 
 The converter's offset and nonlinearity
 ---------------------------------------
 
-``make converter`` runs the loop model's target converter, second order with two 3-bit flashes and N = 128, with a first accumulator built from the settle and ac figures of the last accumulator sign-off, which are those of the extraction. ``make converter-schematic`` does the same with the settle figures of ``make settle-schematic``. The guide Loop model of the ramp converters tells how the accumulator is modelled and how offset and INL are defined. The figures are in LSB of 14 bits, 73.24 uV, over 257 inputs from 0.482 V to 1.395 V, from one run of each on the runs of Results.
+``make converter`` runs the loop model's target converter, second order with two 3-bit flashes and N = 128, with a first accumulator built from the settle and ac figures of the last accumulator sign-off, which are those of the extraction. ``make converter-schematic`` does the same with the settle figures of ``make settle-schematic``. The guide Loop model of the ramp converters tells how the accumulator is modelled and how offset and INL are defined. The figures are in LSB of 14 bits, 73.24 uV, over 257 inputs from 0.482 V to 1.395 V, from one run of each. The extraction rows are on the sign-off run of Results. The schematic rows are on the run of ``make settle-schematic`` before the schematic carried junctions, and ``make converter-schematic`` has not been run again on the schematic column of Results, which needs a full accumulator sign-off in build/signoff/accumulator.
 
 .. list-table::
    :header-rows: 1
@@ -1071,4 +1119,4 @@ tail_quarter reads these figures on the extraction.
 Open items
 ----------
 
-The schematic netlists of the library give no junction areas, so the schematic sees no junction leakage (hoist:miss:schematic_junctions). The accumulator has no LEF, no Verilog-A model and no datasheet yet, and each stays in signoff/pending.
+The accumulator has no LEF, no Verilog-A model and no datasheet yet, and each stays in signoff/pending.

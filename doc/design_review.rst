@@ -19,7 +19,7 @@ Findings of the first review
      - A 2/4 um switch passing 0.9 V at ss_cold is about 120 kOhm, and a mid-scale integration step then misses 400 ns.
      - high
      - Switches that can sit between 0.7 V and 1.1 V are sized at ss_cold. tgate_l has 6 nfet fingers of 4 um and 19 pfet fingers of 2 um.
-     - Row tgate_ron, met at all five corners after extraction, worst 14565 ohm at ss_cold in ``signoff run signoff/primitives.toml``. Steps 6 and 7 of the settle bench pass vin and vdac at 0.9 V and 1.0 V. Its slowest step settles in 317.4 ns at ff_hot on the accumulator's RC extraction in ``signoff run signoff/accumulator.toml``, and in 325.6 ns at ss_hot on the schematic (``make settle-schematic``).
+     - Row tgate_ron, met at all five corners after extraction, worst 14565 ohm at ss_cold in ``signoff run signoff/primitives.toml``. Steps 6 and 7 of the settle bench pass vin and vdac at 0.9 V and 1.0 V. Its slowest step settles in 317.4 ns at ff_hot on the accumulator's RC extraction in ``signoff run signoff/accumulator.toml``, and in 325.8 ns at ss_hot on the schematic (``make settle-schematic``, at the bench's 1 ns maximum step).
    * - R2
      - A bench that clocks at a fixed 1.8 V while vdd is 1.71 V hides the weak switch by a factor of about 7.
      - high
@@ -64,7 +64,7 @@ Findings of the first review
      - Reset through a 120 kOhm switch leaves 145 uV of the last conversion.
      - low
      - The rst switch is sized with the others, and the settle bench prints the residue.
-     - The reset switch is tgate_long, whose largest on-resistance of 29.6 kOhm at ss_cold gives 9.2 Ron Cf = 545 ns, inside the 990 ns that rst is high (``signoff sim signoff/primitives.toml tgate_long``). The settle bench prints reset_shift_uv, the shift at the release of rst, -5411 to +610 uV on the schematic in ``signoff run signoff/accumulator.toml``, and ``make converter`` counts it in the converter's offset. The bench starts from its operating point, so the residue of an earlier conversion is not measured.
+     - The reset switch is tgate_long, whose largest on-resistance of 29.6 kOhm at ss_cold gives 9.2 Ron Cf = 545 ns, inside the 990 ns that rst is high (``signoff sim signoff/primitives.toml tgate_long``). The settle bench prints reset_shift_uv, the shift at the release of rst, -5380 to +641 uV on the schematic in ``make settle-schematic`` and -6904 to -550 uV on the extraction in ``signoff run signoff/accumulator.toml``, and ``make converter`` counts it in the converter's offset. The bench starts from its operating point, so the residue of an earlier conversion is not measured.
 
 Cases of the second review
 --------------------------
@@ -144,17 +144,17 @@ After the OTA was laid out, the accumulator sections went to one more reader, wh
      - With tgate_l as the reset switch, the hold network at ff_hot drew 1.3 nA into the virtual ground with the output at 1.585 V (740 uV/us on Cf). The pfet's gate at vdd leaves it only 0.3 V of off drive when the output is high.
      - high
      - A low-leakage reset switch as a library cell, the settle band centred on a line fitted to the end of each held phase, and the loop model's cost of the remaining droop at N = 128.
-     - The reset switch is tgate_long, whose open current at ff_hot is -0.87 pA to -0.28 pA over the output levels against -89.9 pA to +37.2 pA for tgate_l, on the extraction in ``make study-droop``. The stretch row tgate_long_leak reads at most 3.34 pA at ss_hot in ``signoff run signoff/primitives.toml``. The droop at 1.5 V and ff_hot on the schematic falls from -112.8 uV/us to -0.73 uV/us (``make settle-schematic``). On the accumulator's extraction the junctions of the tgate_l top-plate switches still lift the output by 77.7 to 78.3 uV/us at ff_hot at every level (``signoff run signoff/accumulator.toml``), and the guide Accumulator records the attempts. ``make converter`` gives an INL of at most 0.162 LSB of 14 bits at N = 128 on the extraction, and ``make converter-schematic`` at most 0.157 LSB on the schematic, within half an LSB at every corner. The reset network's least margin is 59.01 deg at ff_cold. The missing junctions of the schematic stay listed as hoist:miss:schematic_junctions.
+     - The reset switch is tgate_long, whose open current at ff_hot is -0.87 pA to -0.28 pA over the output levels against -89.9 pA to +37.2 pA for tgate_l, on the extraction in ``make study-droop``. The stretch row tgate_long_leak reads at most 3.34 pA at ss_hot in ``signoff run signoff/primitives.toml``. The droop at 1.5 V and ff_hot on the schematic fell from -112.8 uV/us to -0.73 uV/us (``make settle-schematic``, before the schematic carried junctions). On the accumulator's extraction the junctions of the tgate_l top-plate switches still lift the output by 77.7 to 78.3 uV/us at ff_hot at every level (``signoff run signoff/accumulator.toml``), and on the schematic, whose netlists now give every device its drawn junctions, by 79.9 to 100.4 uV/us in ``make settle-schematic`` at the bench's 1 ns maximum step, and by 79.8 to 83.8 uV/us when its ff_hot deck is rerun at a 0.5 ns step, a run that is not kept. The guide Accumulator records the attempts. ``make converter`` gives an INL of at most 0.162 LSB of 14 bits at N = 128 on the extraction, and ``make converter-schematic`` at most 0.157 LSB on the schematic settle figures from before the schematic carried junctions, within half an LSB at every corner. The reset network's least margin is 59.01 deg at ff_cold.
    * - R18
      - A transient of the integration stage on the extracted cells used 20.7 s of CPU a simulated microsecond at tt, and the planned benches would have added 30 to 43 min to CI on two cores.
      - high
      - Each measured phase is held 1 us with its line fitted to the last 0.4 us, the droop comes from the held phases of the settle bench, and each bench prints its run time.
-     - The settle bench simulates 13.63 us and took 30.0 to 33.1 s of transient time a corner on the schematic in ``make settle-schematic``, and 358.6 to 393.7 s on the accumulator's RC extraction in ``signoff run signoff/accumulator.toml``, with five corners on the machine at once. The two-core CI time is in the README.
+     - The settle bench simulates 13.63 us and took 16.6 to 18.5 s of transient time a corner on the schematic in ``make settle-schematic`` at the bench's 1 ns maximum step, held to one core, and 358.6 to 393.7 s on the accumulator's RC extraction in ``signoff run signoff/accumulator.toml``, with five corners on the machine at once. The two-core CI time is in the README.
    * - R19
      - With vin = vdac = 0.9 V at tt the output moved 450 uV every cycle and a further 1.55 mV at the release of rst, so a single-step a1_err_pct read +0.095 % or -0.055 % by the step's sign.
      - medium
      - a1_err_pct from the difference of a +1.2 V and a -1.2 V step, and the bench prints inject_uv and reset_shift_uv for the loop model's offset.
-     - The stand-in test test_constant_injection_cancels_in_the_gain_error. At tt on the schematic a1_err_pct reads -0.0198 % against -1/(A beta) = -0.0195 % (test_gain_error_is_one_over_a_beta). On the accumulator's extraction at tt, inject_uv reads 499.1 uV and reset_shift_uv -3206.3 uV (``signoff run signoff/accumulator.toml``). ``make converter`` turns the injection, the reset shift, the droop and the gain into the converter's offset, 10.8 to 17.2 LSB of 14 bits on the extraction, and ``make converter-schematic`` gives 7.3 to 17.0 LSB on the schematic. No row of the specification limits the offset.
+     - The stand-in test test_constant_injection_cancels_in_the_gain_error. At tt on the schematic a1_err_pct reads -0.0198 % against -1/(A beta) = -0.0195 % (test_gain_error_is_one_over_a_beta). On the accumulator's extraction at tt, inject_uv reads 499.1 uV and reset_shift_uv -3206.3 uV (``signoff run signoff/accumulator.toml``). ``make converter`` turns the injection, the reset shift, the droop and the gain into the converter's offset, 10.8 to 17.2 LSB of 14 bits on the extraction, and ``make converter-schematic`` gave 7.3 to 17.0 LSB on the schematic settle figures from before the schematic carried junctions. No row of the specification limits the offset.
    * - R20
      - A band of 0.01 % of a 50 mV mid-scale step is 5 uV, while the output moved 3.9 uV after four cycles between reltol 1e-3 and 1e-4.
      - medium

@@ -31,7 +31,7 @@ Ports
 Circuit
 -------
 
-The input pair is the library cell diffpair_xl, 24 fingers of 5/2 um a side in three rows. Its load is the library cell mirror_p_s, four fingers of 5/2 um a side. Every other device is drawn as fingers of matched rows (see Layout), and the netlist writes it as one kit device at its drawn finger width with m for its finger count. The kit's models are binned by width, so a single device of the whole width would simulate in another bin than the fingers that the layout draws. The sizes in the table are the whole widths. The currents of the pair, the load, the tail, the second stage and the sink are from the operating point at tt (see Operating point), and those of the bias and replica branches are their design values, which the run reads only within the supply current.
+The input pair is the library cell diffpair_xl, 24 fingers of 5/2 um a side in three rows. Its load is the library cell mirror_p_s, four fingers of 5/2 um a side. Every other device is drawn as fingers of matched rows (see Layout), and the netlist writes it as one kit device at its drawn finger width with m for its finger count. Its ad, as, pd and ps are those of one finger, the drawn total of its fingers over m, since ngspice multiplies them by m. A finger of a matched row lies between two gates and takes half of the diffusion on each side, and the dummies at the row ends carry the end diffusions. The three fingers of the gate capacitor have no dummies, so its two end diffusions are shared out over its m = 3. The kit's models are binned by width, so a single device of the whole width would simulate in another bin than the fingers that the layout draws. The sizes in the table are the whole widths. The currents of the pair, the load, the tail, the second stage and the sink are from the operating point at tt (see Operating point), and those of the bias and replica branches are their design values, which the run reads only within the supply current.
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,6 @@
 # HOIST
 
-HOIST, the High-Order Incremental Stage Toolkit, is a library of layout primitives for the SKY130 1.8 V devices (nfet_01v8, pfet_01v8 and cap_mim_m3_1). The library is the ground for the first accumulator of a second-order ramp converter for a 12 to 14 bit bridge-sensor readout. Each primitive is a Python generator that draws its devices from the kit's rules, writes a Magic Tcl script, and lets Magic save the cell as .mag and GDS. A Jinja2 template writes the matching SPICE netlist. No kit cell or kit device generator is used.
+HOIST, the High-Order Incremental Stage Toolkit, is a library of layout primitives for the SKY130 1.8 V devices (nfet_01v8, pfet_01v8 and cap_mim_m3_1). The library is the ground for the first accumulator of a second-order ramp converter for a 12 to 14 bit bridge-sensor readout. Each primitive is a Python generator that draws its devices from the kit's rules, writes a Magic Tcl script, and lets Magic save the cell as .mag and GDS. A Jinja2 template writes the matching SPICE netlist, where every transistor carries the drain and source areas and perimeters (ad, as, pd, ps) of its own drawn fingers, computed from the finger geometry that draws it: a diffusion between two gates gives each finger half, an end diffusion goes whole to its finger, and each perimeter counts the gate edge, which the kit's models take off (permod = 1). No kit cell or kit device generator is used.
 
 ## Primitives
 
