@@ -60,8 +60,10 @@ converter-schematic:
 settle-schematic: layout
 	signoff sim signoff/accumulator.toml settle --schematic --out build/signoff/settle_schematic
 
+# Tests over every core this run may use, one worker each; the tests that share a module fixture go to one worker
+# together, and the costliest go out first (tests/conftest.py)
 test:
-	$(PYTHON) -m pytest -v tests
+	$(PYTHON) -m pytest -v -n auto --dist loadgroup --no-loadscope-reorder tests
 
 clean:
 	rm -rf build
