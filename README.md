@@ -102,7 +102,7 @@ make test
 
 Continuous integration runs `.ci/run`, which installs the system and Python packages it uses, runs `make test`, the loop model, `make rings centroids`, the study runs and both sign-offs, runs the leak study on the cells' extraction of the accumulator sign-off, prints the converter's offset and INL and the resolution, and ends with signoff/pending. It must end within 60 minutes on two cores. On a clean clone of the commit that laid out the accumulator and signed its rows off on its extraction, `taskset -c 0,1 .ci/run` with an empty HOME took 50 min 13 s and passed, and on the last commit of that work it took 57 min 49 s and passed, so the time moves by several minutes from run to run on the same machine and little of the 60 minutes is left. The accumulator's sign-off takes most of it, since its settle bench and the fault tail_quarter each simulate the whole extraction at five corners.
 
-`make` builds every layout, netlist and bench from source into build/, runs the project's ring check on every GDS and its centroid check on every matched cell and on the OTA and the accumulator, runs `signoff run signoff/primitives.toml` and `signoff run signoff/accumulator.toml` whole, and prints the converter's resolution from the measured OTA noise. `make test` runs the tests with pytest. Nothing under build/ is committed.
+`make` builds every layout, netlist and bench from source into build/, runs the project's ring check on every GDS and its centroid check on every matched cell and on the OTA and the accumulator, runs `signoff run signoff/primitives.toml` and `signoff run signoff/accumulator.toml` whole, and prints the converter's resolution from the measured OTA noise. `make test` runs the tests with pytest, spread by pytest-xdist over one worker for each core the run may use, with the tests that share a module fixture kept on one worker (tests/conftest.py). On two cores `taskset -c 0,1 make test` took 2 min 26 s, against 4 min 57 s for the same commit's tests run serially with `taskset -c 0,1 python3 -m pytest -v tests`. Nothing under build/ is committed.
 
 | command | what it does |
 |---|---|
@@ -112,7 +112,7 @@ Continuous integration runs `.ci/run`, which installs the system and Python pack
 | `make signoff` | builds, then runs the sign-off of the primitive library and of the first accumulator |
 | `make ota-schematic` | runs the OTA's benches with the OTA on its schematic into build/signoff/ota_schematic |
 | `make resolution` | prints the converter's resolution from the noise bench of the last accumulator sign-off |
-| `make test` | runs the tests |
+| `make test` | runs the tests over every core |
 | `make loop` | prints the tables of the loop model |
 | `make study-review` | runs the stand-in decks behind the design review table |
 | `make study-switch` | prints the conductance of one switch finger at ss_cold for several widths |
