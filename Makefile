@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all layout rings centroids signoff ota-schematic resolution converter converter-schematic settle-schematic test clean loop study-review study-switch study-ota study-ota-point study-ota-settle study-accumulator-settle study-reset-switch study-droop study-settle-step study-noise-points
+.PHONY: all layout rings centroids signoff ota-schematic resolution converter converter-schematic settle-schematic test clean loop study-review study-switch study-ota study-ota-point study-ota-settle study-accumulator-settle study-reset-switch study-droop study-settle-step study-settle-step-schematic study-noise-cost
 
 all: layout rings centroids signoff resolution
 
@@ -103,6 +103,11 @@ study-droop:
 study-settle-step: layout
 	studies/run.sh settle_step
 
-# Noise bench at 50, 25 and 10 points a decade on the last sign-off's extraction of the OTA and its networks
-study-noise-points: layout
-	studies/run.sh noise_points
+# Noise bench as built, at 50 points a decade as it was, and at 25 points with the default path to each operating point,
+# on the last sign-off's extraction of the OTA and its networks
+study-noise-cost: layout
+	studies/run.sh noise_cost
+
+# Settle bench at 0.5 and 1 ns maximum steps on the accumulator's schematic
+study-settle-step-schematic: layout
+	studies/run.sh settle_step_schematic

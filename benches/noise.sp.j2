@@ -3,7 +3,6 @@
 
 vsupply vdd 0 {vdd}
 vcommon vcm 0 {{ common_mode }}
-btemperature celsius 0 v=temper
 
 * Unity-gain follower with the {{ load }} load
 ibias_follow vdd bias_follow {{ bias }}
@@ -40,11 +39,13 @@ let vn_4k_uv = 0
 let vn_8k_uv = 0
 let vn_sampled_uv = 0
 
-* Operating point and Cs
+* Cs, and the temperature of a resistor in the deck
+{%- if separate_operating_point %}
 op
-let {$results}.temperature_c = v(celsius)
+{%- endif %}
 alter vdrive_cs acmag=1
 ac lin 1 1meg 1meg
+let {$results}.temperature_c = @rfree_top[temp]
 let {$results}.cs_pf = imag(i(vsense_cs)) / (2 * pi * 1e6) * 1e12
 alter vdrive_cs acmag=0
 
@@ -89,6 +90,9 @@ let {$results}.vn_8k_uv = bands[2]
 * Noise across Cs with the switches closed, less that of the 10 GOhm path
 noise v(xintegrate.top, xintegrate.bottom) vdac_integrate dec {{ points }} {{ sampled_start }} {{ sampled_stop }} 1
 let {$results}.vn_sampled_uv = sqrt(onoise_total ^ 2 - onoise_total_rdc_integrate ^ 2) * 1e6
+
+* Print the run time of the analyses
+rusage time
 
 * Figures
 setplot $results

@@ -37,7 +37,7 @@ SWING = {"low": 0.3, "high": 1.5, "step": 0.1}
 SWING["shifts"] = [round(SWING["low"] + index * SWING["step"] - OTA["common_mode"], 1)
                    for index in range(round((SWING["high"] - SWING["low"]) / SWING["step"]) + 1)]
 NOISE = {"band_stop": "500e3", "band_128": "4e3", "band_64": "8e3", "spectrum_stop": "1meg",
-         "sampled_start": "10k", "sampled_stop": "2g", "points": 25}
+         "sampled_start": "10k", "sampled_stop": "2g", "points": 25, "separate_operating_point": False}
 BENCHES.update({
     "ac": ("ac.sp.j2", OTA),
     "swing": ("swing.sp.j2", {**OTA, **SWING}),
@@ -48,10 +48,11 @@ BENCHES.update({
     "settle": ("settle.sp.j2", {**OTA, "cell": accumulator.NAME, **settle.values()}),
 })
 
-# The noise bench at other densities of its sweeps, for the noise points study
-NOISE_STUDY_POINTS = (50, 10)
-BENCHES.update({f"noise_{points}": ("noise.sp.j2", {**OTA, **NETWORK, **NOISE, "points": points})
-                for points in NOISE_STUDY_POINTS})
+# The noise bench as it was, with 50 points a decade and an operating point of its own before the analyses, and
+# with only its points lowered, for the noise cost study
+BENCHES.update({f"noise_{points}": ("noise.sp.j2", {**OTA, **NETWORK, **NOISE, "points": points,
+                                                     "separate_operating_point": True})
+                for points in (50, NOISE["points"])})
 
 # The settle bench at other maximum steps, for the step study
 BENCHES.update({
