@@ -772,10 +772,253 @@ At ff_hot:
      - 182
      - 168
 
+The same step holds less well on the schematic, where every device now carries its drawn junctions but no wire carries resistance. ``make study-settle-step-schematic`` runs the bench at 0.5 ns and 1 ns with the accumulator and every cell inside it on the schematic, and the table gives one such run on this commit's netlists, one corner after another. At 1 ns droop_mid_uv_us moves by up to +16.52 uV/us at ff_hot and settle_ns by +3.39 ns at ff_cold, past the tolerances that the extraction holds. The schematic scatters at 0.5 ns too, by up to 1.6 uV/us about zero at the cold corners and tt. The figures of the schematic in Results and Leakage into the virtual ground come from the bench at 1 ns and carry this scatter, which stays listed as hoist:miss:schematic_step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 18 18 18
+
+   * - corner
+     - figure
+     - 0.5 ns
+     - 1 ns
+     - change
+   * - tt
+     - settle_ns
+     - 213.42
+     - 213.41
+     - -0.01
+   * - tt
+     - droop_low_uv_us
+     - -0.04
+     - +0.07
+     - +0.11
+   * - tt
+     - droop_mid_uv_us
+     - -0.79
+     - +0.03
+     - +0.83
+   * - tt
+     - droop_high_uv_us
+     - -0.16
+     - +0.28
+     - +0.44
+   * - tt
+     - a1_err_pct
+     - -0.0200
+     - -0.0198
+     - +0.0001
+   * - tt
+     - inject_uv
+     - 417.6
+     - 417.7
+     - +0.1
+   * - tt
+     - reset_shift_uv
+     - -2098.5
+     - -2099.4
+     - -0.9
+   * - tt
+     - run time (s)
+     - 61
+     - 43
+     - -18
+   * - ss_cold
+     - settle_ns
+     - 260.27
+     - 260.27
+     - +0.00
+   * - ss_cold
+     - droop_low_uv_us
+     - +0.02
+     - -0.42
+     - -0.45
+   * - ss_cold
+     - droop_mid_uv_us
+     - +1.61
+     - +0.54
+     - -1.07
+   * - ss_cold
+     - droop_high_uv_us
+     - -0.16
+     - -0.02
+     - +0.13
+   * - ss_cold
+     - a1_err_pct
+     - -0.0211
+     - -0.0211
+     - +0.0000
+   * - ss_cold
+     - inject_uv
+     - 334.4
+     - 333.2
+     - -1.2
+   * - ss_cold
+     - reset_shift_uv
+     - 640.8
+     - 641.4
+     - +0.6
+   * - ss_cold
+     - run time (s)
+     - 46
+     - 20
+     - -26
+   * - ss_hot
+     - settle_ns
+     - 325.82
+     - 325.81
+     - -0.02
+   * - ss_hot
+     - droop_low_uv_us
+     - +61.11
+     - +61.10
+     - -0.01
+   * - ss_hot
+     - droop_mid_uv_us
+     - +59.94
+     - +67.94
+     - +8.00
+   * - ss_hot
+     - droop_high_uv_us
+     - +59.00
+     - +59.00
+     - -0.00
+   * - ss_hot
+     - a1_err_pct
+     - -0.0228
+     - -0.0225
+     - +0.0003
+   * - ss_hot
+     - inject_uv
+     - 602.5
+     - 608.4
+     - +5.9
+   * - ss_hot
+     - reset_shift_uv
+     - -3987.4
+     - -3988.7
+     - -1.3
+   * - ss_hot
+     - run time (s)
+     - 41
+     - 21
+     - -20
+   * - ff_cold
+     - settle_ns
+     - 194.35
+     - 197.74
+     - +3.39
+   * - ff_cold
+     - droop_low_uv_us
+     - +0.28
+     - -5.36
+     - -5.64
+   * - ff_cold
+     - droop_mid_uv_us
+     - +1.70
+     - +9.49
+     - +7.79
+   * - ff_cold
+     - droop_high_uv_us
+     - -0.14
+     - +0.21
+     - +0.34
+   * - ff_cold
+     - a1_err_pct
+     - -0.0259
+     - -0.0255
+     - +0.0004
+   * - ff_cold
+     - inject_uv
+     - 292.7
+     - 295.0
+     - +2.3
+   * - ff_cold
+     - reset_shift_uv
+     - -1104.3
+     - -1106.4
+     - -2.1
+   * - ff_cold
+     - run time (s)
+     - 33
+     - 18
+     - -15
+   * - ff_hot
+     - settle_ns
+     - 255.73
+     - 255.73
+     - -0.00
+   * - ff_hot
+     - droop_low_uv_us
+     - +80.41
+     - +85.01
+     - +4.60
+   * - ff_hot
+     - droop_mid_uv_us
+     - +83.83
+     - +100.35
+     - +16.52
+   * - ff_hot
+     - droop_high_uv_us
+     - +79.79
+     - +79.90
+     - +0.11
+   * - ff_hot
+     - a1_err_pct
+     - -0.0162
+     - -0.0164
+     - -0.0002
+   * - ff_hot
+     - inject_uv
+     - 759.0
+     - 775.0
+     - +16.0
+   * - ff_hot
+     - reset_shift_uv
+     - -5381.9
+     - -5380.2
+     - +1.7
+   * - ff_hot
+     - run time (s)
+     - 38
+     - 17
+     - -21
+
+The tests that run the bench on the schematic were run once at each step on the schematic before it carried junctions (``python -m pytest -s tests/test_accumulator.py tests/test_settle_bench.py``, one run on each step's commit). Every figure that they print stayed the same but one, the droop of the settle bench at ff_hot with tgate_l as the reset switch, which test_leak_study_matches_the_settle_bench_droop holds to 5 % of the droop study's figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - printed figure
+     - 0.5 ns
+     - 1 ns
+     - hand or study
+   * - idd_ua at tt
+     - 97.80 uA
+     - 97.80 uA
+     - 97.81 uA
+   * - a1_err_pct at tt
+     - -0.0198 %
+     - -0.0197 %
+     - -0.0195 %
+   * - settle_ns at tt
+     - 213.6 ns
+     - 213.6 ns
+     - 303.4 ns
+   * - droop_high_uv_us less droop_low_uv_us at ff_hot, tgate_l resetting
+     - -82.73 uV/us
+     - -84.88 uV/us
+     - -83.20 uV/us
+   * - settle_ns of the one-pole stand-in
+     - 257.7 ns
+     - 257.7 ns
+     - 230.3 ns
+
 Results
 -------
 
-Each table below gives one corner. The column schematic comes from ``make settle-schematic`` on the commit that gave every device of the schematic netlists its drawn drain and source junctions, at the bench's 1 ns maximum step. It runs the settle bench with the accumulator and every cell inside it on the schematic, three corners at a time. The column cells extracted comes from one run of ``make study-accumulator-settle``, one corner at a time, with the accumulator on its schematic and the OTA, tgate_l, tgate_long and cap_array_l on the extraction of the sign-off run. The column extraction comes from ``signoff run signoff/accumulator.toml``, whose last line read SIGNOFF PASS, with the accumulator on its own Magic RC extraction and five corners at a time. The columns cells extracted and extraction are from runs of the bench at its earlier fixed 0.5 ns step. The shift is the extraction less the schematic, the change that the layout causes, and until the sign-off is run again it also holds the change of step. The run time is the transient analysis time that ngspice reports for the 13.63 us of the bench, with the schematic's run held to one core.
+Each table below gives one corner. The column schematic comes from ``make settle-schematic``, which runs the settle bench with the accumulator and every cell inside it on the schematic, three corners at a time. The column cells extracted comes from one run of ``make study-accumulator-settle``, with the accumulator on its schematic and the OTA, tgate_l, tgate_long and cap_array_l on the extraction of the sign-off run, its corners split over two processes. The column extraction comes from ``signoff run signoff/accumulator.toml``, whose last line read SIGNOFF PASS, with the accumulator on its own Magic RC extraction and five corners at a time. All three ran on the same commit with the bench at its 1 ns maximum step. The shift is the extraction less the schematic, the change that the layout causes together with the schematic's own scatter at 1 ns (see Maximum time step). The run time is the transient analysis time that ngspice reports for the 13.63 us of the bench.
 
 The row settling holds settle_ns to at most 400 ns and supply_current holds idd_ua to at most 200 uA. Both are met on the extraction at all five corners, the settling at worst in 317.4 ns at ff_hot, 21 % inside the row, and the supply current at most 98.49 uA at ff_hot.
 
@@ -792,7 +1035,7 @@ At tt:
      - shift
    * - settle_ns
      - 213.4
-     - 282.5
+     - 282.4
      - 287.4
      - +74.0
    * - settle_step
@@ -804,20 +1047,20 @@ At tt:
      - 97.80
      - 97.90
      - 97.80
-     - 0.00
+     - -0.00
    * - droop_low_uv_us
      - +0.07
-     - -0.02
-     - +0.02
-     - -0.05
+     - +0.30
+     - +0.01
+     - -0.06
    * - droop_mid_uv_us
      - +0.03
-     - -0.06
-     - -0.03
+     - -0.02
+     - -0.02
      - -0.06
    * - droop_high_uv_us
      - +0.28
-     - -0.04
+     - -0.05
      - -0.05
      - -0.33
    * - held_low_v
@@ -842,18 +1085,18 @@ At tt:
      - -0.2314
    * - inject_uv
      - 417.7
-     - 484.1
+     - 484.2
      - 499.1
      - +81.4
    * - reset_shift_uv
      - -2099.4
-     - -3144.4
-     - -3206.3
-     - -1106.9
+     - -3143.2
+     - -3204.9
+     - -1105.5
    * - run time (s)
-     - 18.0
-     - 268.2
-     - 364.1
+     - 18.9
+     - 147.6
+     - 166.2
      -
 
 At ss_cold:
@@ -869,7 +1112,7 @@ At ss_cold:
      - shift
    * - settle_ns
      - 260.3
-     - 261.4
+     - 261.5
      - 268.3
      - +8.0
    * - settle_step
@@ -881,20 +1124,20 @@ At ss_cold:
      - 97.04
      - 97.15
      - 97.04
-     - 0.00
+     - -0.00
    * - droop_low_uv_us
      - -0.42
-     - -0.22
-     - -0.06
-     - +0.36
+     - -0.01
+     - -0.01
+     - +0.41
    * - droop_mid_uv_us
      - +0.54
      - -0.02
      - -0.02
-     - -0.56
+     - -0.57
    * - droop_high_uv_us
      - -0.02
-     - -0.03
+     - -0.04
      - -0.03
      - -0.01
    * - held_low_v
@@ -914,23 +1157,23 @@ At ss_cold:
      -
    * - a1_err_pct
      - -0.0211
-     - -0.2381
-     - -0.2265
-     - -0.2054
+     - -0.2379
+     - -0.2264
+     - -0.2052
    * - inject_uv
      - 333.2
-     - 390.8
-     - 404.3
-     - +71.1
+     - 390.9
+     - 404.2
+     - +71.0
    * - reset_shift_uv
-     - +641.4
-     - -492.3
-     - -549.8
-     - -1191.2
+     - 641.4
+     - -493.3
+     - -548.1
+     - -1189.5
    * - run time (s)
-     - 17.1
-     - 239.0
-     - 377.0
+     - 29.3
+     - 129.1
+     - 158.9
      -
 
 At ss_hot:
@@ -958,17 +1201,17 @@ At ss_hot:
      - 97.99
      - 98.07
      - 97.99
-     - 0.00
+     - -0.00
    * - droop_low_uv_us
      - +61.10
-     - +60.25
-     - +60.31
+     - +60.41
+     - +60.30
      - -0.79
    * - droop_mid_uv_us
      - +67.94
      - +59.75
-     - +59.89
-     - -8.05
+     - +59.75
+     - -8.19
    * - droop_high_uv_us
      - +59.00
      - +57.75
@@ -992,22 +1235,22 @@ At ss_hot:
    * - a1_err_pct
      - -0.0225
      - -0.2334
-     - -0.2223
-     - -0.1998
+     - -0.2222
+     - -0.1997
    * - inject_uv
      - 608.4
-     - 663.9
+     - 663.7
      - 656.9
      - +48.5
    * - reset_shift_uv
      - -3988.7
-     - -4919.6
-     - -5071.2
-     - -1082.5
+     - -4918.6
+     - -5071.0
+     - -1082.3
    * - run time (s)
-     - 17.9
-     - 245.1
-     - 371.9
+     - 46.0
+     - 130.6
+     - 155.7
      -
 
 At ff_cold:
@@ -1023,7 +1266,7 @@ At ff_cold:
      - shift
    * - settle_ns
      - 197.7
-     - 238.4
+     - 238.3
      - 241.4
      - +43.7
    * - settle_step
@@ -1035,22 +1278,22 @@ At ff_cold:
      - 97.70
      - 97.81
      - 97.70
-     - 0.00
+     - -0.00
    * - droop_low_uv_us
      - -5.36
-     - -0.40
+     - -0.01
      - -0.04
-     - +5.32
+     - +5.31
    * - droop_mid_uv_us
      - +9.49
      - -0.04
      - -0.04
-     - -9.53
+     - -9.52
    * - droop_high_uv_us
      - +0.21
-     - -0.05
-     - -0.05
-     - -0.26
+     - -0.04
+     - -0.03
+     - -0.24
    * - held_low_v
      - 0.2977
      - 0.3032
@@ -1068,23 +1311,23 @@ At ff_cold:
      -
    * - a1_err_pct
      - -0.0255
-     - -0.3028
-     - -0.2874
-     - -0.2619
+     - -0.3027
+     - -0.2872
+     - -0.2617
    * - inject_uv
      - 295.0
-     - 361.1
-     - 484.1
-     - +189.1
+     - 365.0
+     - 482.8
+     - +187.8
    * - reset_shift_uv
      - -1106.4
-     - -2772.2
-     - -2802.4
-     - -1696.0
+     - -2771.0
+     - -2802.2
+     - -1695.8
    * - run time (s)
-     - 18.5
-     - 239.2
-     - 393.7
+     - 34.0
+     - 135.8
+     - 177.0
      -
 
 At ff_hot:
@@ -1100,7 +1343,7 @@ At ff_hot:
      - shift
    * - settle_ns
      - 255.7
-     - 307.8
+     - 307.7
      - 317.4
      - +61.7
    * - settle_step
@@ -1115,17 +1358,17 @@ At ff_hot:
      - -0.01
    * - droop_low_uv_us
      - +85.01
-     - +78.24
-     - +78.33
-     - -6.68
+     - +78.53
+     - +78.29
+     - -6.72
    * - droop_mid_uv_us
      - +100.35
-     - +78.50
-     - +78.15
-     - -22.20
+     - +79.25
+     - +77.81
+     - -22.54
    * - droop_high_uv_us
      - +79.90
-     - +77.73
+     - +77.74
      - +77.72
      - -2.18
    * - held_low_v
@@ -1145,28 +1388,30 @@ At ff_hot:
      -
    * - a1_err_pct
      - -0.0164
-     - -0.2866
-     - -0.2723
-     - -0.2559
+     - -0.2863
+     - -0.2721
+     - -0.2557
    * - inject_uv
      - 775.0
-     - 825.3
-     - 736.4
-     - -38.6
+     - 825.2
+     - 735.4
+     - -39.6
    * - reset_shift_uv
      - -5380.2
-     - -6580.5
-     - -6903.7
-     - -1523.5
+     - -6579.0
+     - -6903.8
+     - -1523.6
    * - run time (s)
-     - 16.6
-     - 203.1
-     - 358.6
+     - 20.0
+     - 118.1
+     - 143.9
      -
 
-Against the schematic, the layout moves the worst step by -26.7 ns at ss_hot to +74.0 ns at tt. The column with the cells extracted holds nearly all of it, so it comes from the cells, and the accumulator's own wiring moves settle_ns by -6.0 ns to +9.7 ns. a1_err_pct falls by 0.20 % to 0.26 %, which Gain error traces to the couplings of the array and the reset switch, and the wiring gives back 0.011 % to 0.015 % of it. inject_uv moves by -38.6 uV at ff_hot to +189.1 uV at ff_cold, and the wiring's own share lies between -88.9 uV and +123.0 uV. At tt and the cold corners the droop on the extraction lies within 0.1 uV/us of zero at every level, and on the schematic within 0.6 uV/us of zero at tt and ss_cold and between -5.4 and +9.5 uV/us at ff_cold. At the hot corners both views drift upward from the junction leakage of the switches, which the schematic's netlists now carry too, by 57.7 to 60.3 uV/us at ss_hot and 77.7 to 78.3 uV/us at ff_hot on the extraction, and by 59.0 to 67.9 uV/us and 79.9 to 100.4 uV/us on the schematic. The low and high levels of the two views agree within 6.7 uV/us, and the mid level reads 8.1 uV/us more at ss_hot and 22.2 uV/us more at ff_hot on the schematic. That excess and the scatter at ff_cold come from single held steps at the 1 ns maximum step: the same schematic decks rerun at a 0.5 ns step, runs that are not kept, read 59.0 to 61.1 uV/us at ss_hot, 79.8 to 83.8 uV/us at ff_hot and -0.14 to +1.70 uV/us at ff_cold. The wiring moves the droop by at most 0.34 uV/us. Leakage into the virtual ground tells where that current comes from.
+Against the schematic, the layout moves the worst step by -26.7 ns at ss_hot to +74.0 ns at tt. The column with the cells extracted holds nearly all of it, so it comes from the cells, and the accumulator's own wiring moves settle_ns by -6.0 ns to +9.8 ns. a1_err_pct falls by 0.20 % to 0.26 %, which Gain error traces to the couplings of the array and the reset switch, and the wiring gives back 0.011 % to 0.016 % of it. inject_uv moves by -39.6 uV at ff_hot to +187.8 uV at ff_cold, and the wiring's own share lies between -89.8 uV and +117.8 uV.
 
-The extraction costs 26 to 29 s of transient time a simulated microsecond with five corners on the machine at once, against 15 to 20 s with only the cells extracted and one corner at a time, and the 20.7 s of CPU a simulated microsecond of the design review's finding R18.
+At tt and the cold corners the droop on the extraction lies within 0.05 uV/us of zero at every level. On the schematic it lies within 0.6 uV/us of zero at tt and ss_cold, and between -5.36 and +9.49 uV/us at ff_cold, which is the schematic's scatter at 1 ns. At the hot corners both views drift upward from the junction leakage of the switches, which the schematic's netlists carry too. The extraction reads 57.69 to 60.30 uV/us at ss_hot and 77.72 to 78.29 uV/us at ff_hot, and the schematic 59.00 to 67.94 uV/us and 79.90 to 100.35 uV/us. With the schematic at 0.5 ns in the run of Maximum time step, its droop lies within 1.31 uV/us of the extraction's at ss_hot and 2.1 to 6.0 uV/us above it at ff_hot. The wiring moves the droop by at most 1.44 uV/us. Leakage into the virtual ground tells where that current comes from.
+
+The extraction costs 10.6 to 13.0 s of transient time a simulated microsecond with five corners on the machine at once, against 8.7 to 10.8 s with only the cells extracted, two corners at a time, and the 20.7 s of CPU a simulated microsecond of the design review's finding R18, which was measured at the earlier 0.5 ns step.
 
 The same sign-off run measured the loop bench's reset network with tgate_long as the reset switch, on the OTA's extraction. Its least margin is 59.01 deg at ff_cold, against the 55 deg of phase_margin.
 
@@ -1377,7 +1622,7 @@ ngspice's default gmin of 1 pS across every junction was the whole droop at tt a
 
 At 125 C the junctions leak for real. An nfet diffusion draws current out of the node, and a pfet diffusion feeds it. The terminal a of tgate_l loses about 88 pA and b 25 pA at both hot corners, which share the kit's junction model. The current that remains on the virtual ground is that of the top-plate switches, -25.1 pA from xtop_vcm through its b and -113 pA from xtop_sum, which has both its terminals there in phi2. Over Cf that is the upward drift of 58 to 78 uV/us in the settle bench on the extraction.
 
-The schematic netlists give every device the drain and source areas and perimeters of its drawn fingers, so the schematic drifts with the extraction at the hot corners. The table sets the droop of ``make settle-schematic`` on the commit that gave the schematic its junctions, at the bench's 1 ns maximum step, beside that of the extraction in ``signoff run signoff/accumulator.toml``, the run of Results, at its 0.5 ns step, both in uV/us. The integration network draws -138.9 pA at ff_hot with the cells on their schematic, in the droop study as test_leak_study_matches_the_settle_bench_droop runs it, and over Cf of 16 units of 0.1084 pF, 1.735 pF, that is +80.0 uV/us by hand. The mid level's excess on the schematic comes from the 1 ns step (see Results).
+The schematic netlists give every device the drain and source areas and perimeters of its drawn fingers, so the schematic drifts with the extraction at the hot corners. The table sets the droop of ``make settle-schematic`` and that of the extraction in ``signoff run signoff/accumulator.toml``, the runs of Results at the bench's 1 ns step, beside the schematic at 0.5 ns from the run of ``make study-settle-step-schematic`` in Maximum time step, all in uV/us. The integration network draws -138.9 pA at ff_hot with the cells on their schematic, in the droop study as test_leak_study_matches_the_settle_bench_droop runs it, and over Cf of 16 units of 0.1084 pF, 1.735 pF, that is +80.0 uV/us by hand. The schematic at 1 ns reads up to 100.35 uV/us at 0.9 V there, and at 0.5 ns 79.79 to 83.83 uV/us, near the hand figure and 2.1 to 6.0 uV/us above the extraction.
 
 .. list-table::
    :header-rows: 1
@@ -1394,35 +1639,53 @@ The schematic netlists give every device the drain and source areas and perimete
      - +61.10
      - -5.36
      - +85.01
-   * - droop_low_uv_us, extraction
-     - +0.02
-     - -0.06
-     - +60.31
+   * - droop_low_uv_us, schematic at 0.5 ns
      - -0.04
-     - +78.33
+     - +0.02
+     - +61.11
+     - +0.28
+     - +80.41
+   * - droop_low_uv_us, extraction
+     - +0.01
+     - -0.01
+     - +60.30
+     - -0.04
+     - +78.29
    * - droop_mid_uv_us, schematic
      - +0.03
      - +0.54
      - +67.94
      - +9.49
      - +100.35
+   * - droop_mid_uv_us, schematic at 0.5 ns
+     - -0.79
+     - +1.61
+     - +59.94
+     - +1.70
+     - +83.83
    * - droop_mid_uv_us, extraction
-     - -0.03
      - -0.02
-     - +59.89
+     - -0.02
+     - +59.75
      - -0.04
-     - +78.15
+     - +77.81
    * - droop_high_uv_us, schematic
      - +0.28
      - -0.02
      - +59.00
      - +0.21
      - +79.90
+   * - droop_high_uv_us, schematic at 0.5 ns
+     - -0.16
+     - -0.16
+     - +59.00
+     - -0.14
+     - +79.79
    * - droop_high_uv_us, extraction
      - -0.05
      - -0.03
      - +57.69
-     - -0.05
+     - -0.03
      - +77.72
 
 Droop
@@ -1448,12 +1711,12 @@ On the extraction the droop at ff_hot and 1.5 V does not fall a hundredfold. It 
 Injection and reset shift
 -------------------------
 
-In the runs of Results, a cycle with vin = vdac moves the output by 295 to 775 uV on the schematic and 404 to 736 uV on the extraction, the charge of the top-plate switches together with 1 us of the droop at 0.9 V. The release of rst moves the output by -5380 to +641 uV on the schematic and -6904 to -550 uV on the extraction. tgate_long has a larger channel than tgate_l, and its release shift is negative and larger at most corners, where that of tgate_l read +447 to +2831 uV with the cells on their extraction in ``make study-accumulator-settle`` at the commit that added the accumulator.
+In the runs of Results, a cycle with vin = vdac moves the output by 295 to 775 uV on the schematic and 404 to 735 uV on the extraction, the charge of the top-plate switches together with 1 us of the droop at 0.9 V. The release of rst moves the output by -5380 to +641 uV on the schematic and -6904 to -548 uV on the extraction. tgate_long has a larger channel than tgate_l, and its release shift is negative and larger at most corners, where that of tgate_l read +447 to +2831 uV with the cells on their extraction in ``make study-accumulator-settle`` at the commit that added the accumulator.
 
 The converter's offset and nonlinearity
 ---------------------------------------
 
-``make converter`` runs the loop model's target converter, second order with two 3-bit flashes and N = 128, with a first accumulator built from the settle and ac figures of the last accumulator sign-off, which are those of the extraction. ``make converter-schematic`` does the same with the settle figures of ``make settle-schematic``. The guide Loop model of the ramp converters tells how the accumulator is modelled and how offset and INL are defined. The figures are in LSB of 14 bits, 73.24 uV, over 257 inputs from 0.482 V to 1.395 V, from one run of each. The extraction rows are on the sign-off run of Results. The schematic rows are on the run of ``make settle-schematic`` before the schematic carried junctions, and ``make converter-schematic`` has not been run again on the schematic column of Results, which needs a full accumulator sign-off in build/signoff/accumulator.
+``make converter`` runs the loop model's target converter, second order with two 3-bit flashes and N = 128, with a first accumulator built from the settle and ac figures of the last accumulator sign-off, which are those of the extraction. ``make converter-schematic`` does the same with the settle figures of ``make settle-schematic``. The guide Loop model of the ramp converters tells how the accumulator is modelled and how offset and INL are defined. The figures are in LSB of 14 bits, 73.24 uV, over 257 inputs from 0.482 V to 1.395 V, from one run of each on the runs of Results.
 
 .. list-table::
    :header-rows: 1
@@ -1465,31 +1728,31 @@ The converter's offset and nonlinearity
      - ff_cold
      - ff_hot
    * - offset, schematic
-     - 10.319
-     - 9.240
-     - 13.521
-     - 7.318
-     - 16.999
+     - 10.512
+     - 9.371
+     - 14.909
+     - 7.566
+     - 18.846
    * - INL, schematic
-     - 0.157
-     - 0.148
-     - 0.148
+     - 0.154
+     - 0.151
+     - 0.144
      - 0.150
-     - 0.145
+     - 0.151
    * - offset, extraction
-     - 12.259
+     - 12.262
      - 10.803
      - 15.797
-     - 12.031
-     - 17.176
+     - 11.992
+     - 17.148
    * - INL, extraction
-     - 0.158
-     - 0.142
-     - 0.162
+     - 0.155
+     - 0.143
+     - 0.161
      - 0.140
-     - 0.154
+     - 0.148
 
-The INL is within half an LSB at every corner on both views, at most 0.162 LSB at ss_hot on the extraction. Magic names the pieces of the RC extraction differently from one run to the next, so a second sign-off run of the same layout, the one of CI on a clean clone, read the settle figures up to 0.67 uV/us of droop, 1.2 uV of injection and 0.03 ns of settling away from these, and its ``make converter`` gave an INL of at most 0.169 LSB at ss_hot. An ideal first accumulator reads 0.168 LSB of INL on the same grid, the decoder's own quantization, so the accumulator adds no INL that this model resolves. The offset comes mostly from the injection of each cycle and the reset shift, and no row of the specification limits it.
+The INL is within half an LSB at every corner on both views, at most 0.161 LSB at ss_hot on the extraction. Magic names the pieces of the RC extraction differently from one run to the next, so a second sign-off run of the same layout can read the settle figures a little away from these. In the CI run of the commit that laid out the accumulator, at the earlier 0.5 ns step, that was up to 0.67 uV/us of droop, 1.2 uV of injection and 0.03 ns of settling, and its ``make converter`` gave an INL of at most 0.169 LSB at ss_hot. An ideal first accumulator reads 0.168 LSB of INL on the same grid, the decoder's own quantization, so the accumulator adds no INL that this model resolves. The offset comes mostly from the injection of each cycle and the reset shift, and no row of the specification limits it.
 
 Planted faults
 --------------

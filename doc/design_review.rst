@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows each finding of the design review of the first accumulator, each case of the second review that held and each finding of the reviews of the OTA section and of the accumulator sections, to the fix that the design carries and the test or run that covers it. A row whose test is not written yet says so and names its row in signoff/pending.
+This table follows each finding of the design review of the first accumulator, each case of the second review that held and each finding of the reviews of the OTA section, of the accumulator sections and of the budgets, to the fix that the design carries and the test or run that covers it. A row whose test is not written yet says so and names its row in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -144,19 +144,44 @@ After the OTA was laid out, the accumulator sections went to one more reader, wh
      - With tgate_l as the reset switch, the hold network at ff_hot drew 1.3 nA into the virtual ground with the output at 1.585 V (740 uV/us on Cf). The pfet's gate at vdd leaves it only 0.3 V of off drive when the output is high.
      - high
      - A low-leakage reset switch as a library cell, the settle band centred on a line fitted to the end of each held phase, and the loop model's cost of the remaining droop at N = 128.
-     - The reset switch is tgate_long, whose open current at ff_hot is -0.87 pA to -0.28 pA over the output levels against -89.9 pA to +37.2 pA for tgate_l, on the extraction in ``make study-droop``. The stretch row tgate_long_leak reads at most 3.34 pA at ss_hot in ``signoff run signoff/primitives.toml``. The droop at 1.5 V and ff_hot on the schematic fell from -112.8 uV/us to -0.73 uV/us (``make settle-schematic``, before the schematic carried junctions). On the accumulator's extraction the junctions of the tgate_l top-plate switches still lift the output by 77.7 to 78.3 uV/us at ff_hot at every level (``signoff run signoff/accumulator.toml``), and on the schematic, whose netlists now give every device its drawn junctions, by 79.9 to 100.4 uV/us in ``make settle-schematic`` at the bench's 1 ns maximum step, and by 79.8 to 83.8 uV/us when its ff_hot deck is rerun at a 0.5 ns step, a run that is not kept. The guide Accumulator records the attempts. ``make converter`` gives an INL of at most 0.162 LSB of 14 bits at N = 128 on the extraction, and ``make converter-schematic`` at most 0.157 LSB on the schematic settle figures from before the schematic carried junctions, within half an LSB at every corner. The reset network's least margin is 59.01 deg at ff_cold.
+     - The reset switch is tgate_long, whose open current at ff_hot is -0.87 pA to -0.28 pA over the output levels against -89.9 pA to +37.2 pA for tgate_l, on the extraction in ``make study-droop``. The stretch row tgate_long_leak reads at most 3.34 pA at ss_hot in ``signoff run signoff/primitives.toml``. The droop at 1.5 V and ff_hot on the schematic fell from -112.8 uV/us to -0.73 uV/us (``make settle-schematic``, before the schematic carried junctions). On the accumulator's extraction the junctions of the tgate_l top-plate switches still lift the output by 77.7 to 78.3 uV/us at ff_hot at every level (``signoff run signoff/accumulator.toml``), and on the schematic, whose netlists now give every device its drawn junctions, by 79.9 to 100.4 uV/us in ``make settle-schematic`` at the bench's 1 ns maximum step, and by 79.8 to 83.8 uV/us at 0.5 ns in ``make study-settle-step-schematic``. The guide Accumulator records the attempts. ``make converter`` gives an INL of at most 0.161 LSB of 14 bits at N = 128 on the extraction, and ``make converter-schematic`` at most 0.154 LSB on the schematic, within half an LSB at every corner. The reset network's least margin is 59.01 deg at ff_cold.
    * - R18
      - A transient of the integration stage on the extracted cells used 20.7 s of CPU a simulated microsecond at tt, and the planned benches would have added 30 to 43 min to CI on two cores.
      - high
      - Each measured phase is held 1 us with its line fitted to the last 0.4 us, the droop comes from the held phases of the settle bench, and each bench prints its run time.
-     - The settle bench simulates 13.63 us and took 16.6 to 18.5 s of transient time a corner on the schematic in ``make settle-schematic`` at the bench's 1 ns maximum step, held to one core, and 358.6 to 393.7 s on the accumulator's RC extraction in ``signoff run signoff/accumulator.toml``, with five corners on the machine at once. The two-core CI time is in the README.
+     - The settle bench simulates 13.63 us and, at its 1 ns maximum step, took 18.9 to 46.0 s of transient time a corner on the schematic in ``make settle-schematic``, three corners at a time, and 143.9 to 177.0 s on the accumulator's RC extraction in ``signoff run signoff/accumulator.toml``, with five corners on the machine at once (R21). The two-core CI time is in the README.
    * - R19
      - With vin = vdac = 0.9 V at tt the output moved 450 uV every cycle and a further 1.55 mV at the release of rst, so a single-step a1_err_pct read +0.095 % or -0.055 % by the step's sign.
      - medium
      - a1_err_pct from the difference of a +1.2 V and a -1.2 V step, and the bench prints inject_uv and reset_shift_uv for the loop model's offset.
-     - The stand-in test test_constant_injection_cancels_in_the_gain_error. At tt on the schematic a1_err_pct reads -0.0198 % against -1/(A beta) = -0.0195 % (test_gain_error_is_one_over_a_beta). On the accumulator's extraction at tt, inject_uv reads 499.1 uV and reset_shift_uv -3206.3 uV (``signoff run signoff/accumulator.toml``). ``make converter`` turns the injection, the reset shift, the droop and the gain into the converter's offset, 10.8 to 17.2 LSB of 14 bits on the extraction, and ``make converter-schematic`` gave 7.3 to 17.0 LSB on the schematic settle figures from before the schematic carried junctions. No row of the specification limits the offset.
+     - The stand-in test test_constant_injection_cancels_in_the_gain_error. At tt on the schematic a1_err_pct reads -0.0198 % against -1/(A beta) = -0.0195 % (test_gain_error_is_one_over_a_beta). On the accumulator's extraction at tt, inject_uv reads 499.1 uV and reset_shift_uv -3204.9 uV (``signoff run signoff/accumulator.toml``). ``make converter`` turns the injection, the reset shift, the droop and the gain into the converter's offset, 10.8 to 17.1 LSB of 14 bits on the extraction, and ``make converter-schematic`` gives 7.6 to 18.8 LSB on the schematic. No row of the specification limits the offset.
    * - R20
      - A band of 0.01 % of a 50 mV mid-scale step is 5 uV, while the output moved 3.9 uV after four cycles between reltol 1e-3 and 1e-4.
      - medium
      - A band of 60 uV for every step, and tolerances stated in the deck.
      - The settle bench holds every step to 60 uV and states reltol = 1e-4 and its other tolerances (test_deck_states_its_tolerances_and_takes_no_fixed_level). Its stand-ins settle just inside and just past 400 ns (test_settling_either_side_of_the_row).
+
+Findings of the review of the budgets
+-------------------------------------
+
+After the accumulator was signed off on its extraction, one more reader went through the budgets and ran the settle bench at other time steps. The rows below answer the findings on the settle bench's step. The findings of the same review on the hand-over and the crossings are answered with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - On the accumulator's extraction the settle bench took 268 to 290 s a corner at a 0.5 ns maximum step, and CI took 50 to 58 minutes on two cores, since tail_quarter repeats the bench.
+     - high
+     - The settle bench runs at the longest maximum step that holds its figures at all five corners against those at 0.5 ns, which is 1 ns.
+     - The comparison of every settle figure at 0.5, 1, 1.5 and 2 ns at the five corners in the guide Accumulator, section Maximum time step (``make study-settle-step``). At 1 ns settle_ns moves by at most 0.05 ns, the droop by at most 0.34 uV/us and inject_uv by at most 0.27 %, and a corner takes 159 to 179 s of transient time against 261 to 314 s at 0.5 ns. The two-core CI time, with the time of each stage, is in the README.
+   * - R25
+     - The first comparison of steps showed only droop_high, while droop_mid moved at every corner at 2 ns, by up to 1.89 uV/us at tt.
+     - medium
+     - A step is taken only where it holds settle_ns within 2 ns, every droop within 0.5 uV/us and inject_uv within 2 % of the figures at 0.5 ns at every corner.
+     - The same comparison, which gives every figure of the bench. 1.5 ns moves droop_mid_uv_us by +0.77 uV/us at ff_cold and 2 ns by +1.47 uV/us at tt, so neither is taken. On the schematic the 1 ns step moves droop_mid_uv_us by up to +16.52 uV/us at ff_hot (``make study-settle-step-schematic``), which stays listed as hoist:miss:schematic_step.

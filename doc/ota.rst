@@ -415,6 +415,173 @@ Six benches measure the OTA. ``python -m hoist.build`` renders them from benches
 
 The noise bench integrates one noise sweep to the exact end of each band, because an ngspice noise sweep stops at the last point of its grid below the stop frequency, which was 478.6 kHz for 500 kHz. vn_sampled_uv keeps the noise of the switches, less only the 10 GOhm path, since the extracted switches of a sign-off run have no fixed device names. The switches' share counts a second time what the kT/C term of the converter already holds, so the resolution below is conservative. In the OTA topology study the switches gave 33 to 44 uV across Cs with topology A and Cs of 1.0 pF.
 
+The noise bench sweeps 25 points a decade and solves no operating point of its own. ngspice solves the operating point again before each analysis, and on the extracted networks each solution runs through failed Newton iterations and failed dynamic gmin stepping before true gmin stepping finds it, which costs most of the bench's time. The bench before this one swept 50 points a decade and solved a fourth operating point only to read the temperature, which the bench now reads from a resistor of the deck after the AC analysis of Cs. ``make study-noise-cost`` runs that former bench, the former bench at 25 points and the bench as built, one after another, on the extraction of the OTA and the networks from the last sign-off run. The table gives one such run on the extraction that ``signoff run signoff/accumulator.toml --only drc,lvs,pex`` wrote of this layout, with its five corners split over five processes and other runs on the machine at the same time. The change is the bench as built against the former bench. The run time is the total analysis time that ngspice reports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 16 16 16 14
+
+   * - corner
+     - figure
+     - 50 points with its own operating point
+     - 25 points with its own operating point
+     - as built
+     - change
+   * - tt
+     - vn_in_uv
+     - 18.346
+     - 18.350
+     - 18.350
+     - +0.02 %
+   * - tt
+     - vn_4k_uv
+     - 8.097
+     - 8.100
+     - 8.100
+     - +0.04 %
+   * - tt
+     - vn_8k_uv
+     - 8.703
+     - 8.707
+     - 8.707
+     - +0.04 %
+   * - tt
+     - vn_sampled_uv
+     - 103.62
+     - 103.49
+     - 103.49
+     - -0.12 %
+   * - tt
+     - run time (s)
+     - 138
+     - 141
+     - 91
+     - -34.49 %
+   * - ss_cold
+     - vn_in_uv
+     - 15.483
+     - 15.486
+     - 15.486
+     - +0.02 %
+   * - ss_cold
+     - vn_4k_uv
+     - 7.347
+     - 7.350
+     - 7.350
+     - +0.04 %
+   * - ss_cold
+     - vn_8k_uv
+     - 7.886
+     - 7.889
+     - 7.889
+     - +0.04 %
+   * - ss_cold
+     - vn_sampled_uv
+     - 61.62
+     - 61.53
+     - 61.53
+     - -0.15 %
+   * - ss_cold
+     - run time (s)
+     - 128
+     - 116
+     - 89
+     - -30.26 %
+   * - ss_hot
+     - vn_in_uv
+     - 22.917
+     - 22.921
+     - 22.921
+     - +0.02 %
+   * - ss_hot
+     - vn_4k_uv
+     - 9.354
+     - 9.359
+     - 9.359
+     - +0.04 %
+   * - ss_hot
+     - vn_8k_uv
+     - 10.073
+     - 10.078
+     - 10.078
+     - +0.04 %
+   * - ss_hot
+     - vn_sampled_uv
+     - 108.38
+     - 108.25
+     - 108.25
+     - -0.12 %
+   * - ss_hot
+     - run time (s)
+     - 60
+     - 47
+     - 37
+     - -38.61 %
+   * - ff_cold
+     - vn_in_uv
+     - 15.480
+     - 15.484
+     - 15.484
+     - +0.02 %
+   * - ff_cold
+     - vn_4k_uv
+     - 7.356
+     - 7.360
+     - 7.360
+     - +0.04 %
+   * - ff_cold
+     - vn_8k_uv
+     - 7.895
+     - 7.899
+     - 7.899
+     - +0.04 %
+   * - ff_cold
+     - vn_sampled_uv
+     - 92.11
+     - 91.93
+     - 91.93
+     - -0.19 %
+   * - ff_cold
+     - run time (s)
+     - 152
+     - 138
+     - 108
+     - -28.66 %
+   * - ff_hot
+     - vn_in_uv
+     - 22.866
+     - 22.869
+     - 22.869
+     - +0.02 %
+   * - ff_hot
+     - vn_4k_uv
+     - 9.350
+     - 9.354
+     - 9.354
+     - +0.04 %
+   * - ff_hot
+     - vn_8k_uv
+     - 10.068
+     - 10.072
+     - 10.072
+     - +0.04 %
+   * - ff_hot
+     - vn_sampled_uv
+     - 129.98
+     - 129.76
+     - 129.76
+     - -0.17 %
+   * - ff_hot
+     - run time (s)
+     - 100
+     - 82
+     - 70
+     - -29.89 %
+
+Every noise figure moves by less than 0.19 % at every corner, and Cs and the temperature do not move. The fewer points alone save at most 22 % of the time, and at tt none, since the operating points dominate. Without the fourth operating point the bench takes 29 % to 39 % less time than before, short of half. A third way was tried and not taken. In a run of an earlier form of this study, which is not kept, going straight to source stepping cut each operating point to about a quarter of its time but moved vn_sampled_uv from 103.5 uV to 50.4 uV at tt and from 108.2 uV to 77.7 uV at ss_hot. In operating points of the same runs, the integration network's output sat at 0.263 V at tt and 1.552 V at ss_hot on either path, within 1.3 mV of each other, at or past the ends of the output range, where the 10 GOhm path that alone sets its level lets a few tens of pA into the virtual ground move it by about 0.6 V. The sampled noise there depends on where the solver stops (hoist:miss:noise_network_level in signoff/pending).
+
+The loop bench's integration network sits the same way, with its output at 0.263 V at tt and 1.550 V to 1.552 V at the hot corners on the schematic, so its margin is read with the output at or past the ends of the range, and its hold network at 0.50 V to 0.81 V (tests/test_network_level.py, hoist:miss:loop_network_level). Neither bench lowers gmin, and neither level has been traced to its sources yet.
+
 The benches' own tests run them against stand-ins of known figures (tests/test_ota_benches.py). They hold the gain of a transconductor into a resistor to 0.05 dB, find the least gain at either end of the range, find the reset and then the integration network as the least margin, read an offset of either sign, read 40 dB and 39.8 dB of supply rejection, and read a resistor's noise within 2 %. A missing or unreadable OTA makes the loop bench print no margin.
 
 Results

@@ -228,7 +228,7 @@ The cell accumulator is the first accumulator, a switched-capacitor integrator w
 
 signoff/accumulator.toml holds its rows settling and supply_current with the settle bench, benches/settle.sp.j2, whose schedule hoist/settle.py writes. The bench resets the accumulator, runs two cycles with vin = vdac and seven integration steps on the 1 MHz phases, holds each measured phase for 1 us and fits a line to its last 0.4 us. It prints the worst settling time into a 60 uV band about that line, the supply current, the droop of the held output at 0.3 V, 0.9 V and 1.5 V, the gain error, the injection of one cycle and the shift at the release of rst.
 
-In `signoff run signoff/accumulator.toml` the accumulator is clean in both DRC decks, matches its netlist in LVS with its 310 devices and 17 ports, and meets settling, supply_current and area on its Magic RC extraction at all five corners. The settling reads at worst 317.4 ns at ff_hot against 400 ns, the supply current at most 98.49 uA against 200 uA, and the area 16799 um2 against 30000 um2, near the plan's expected 16000 um2. The last line of that run read SIGNOFF PASS. The planted fault out_bias_short now joins the accumulator's output to its ibias line with one metal 2 shape in the accumulator's generator and is caught by lvs of the accumulator. `make settle-schematic` runs the settle bench on the schematic for comparison, and `make study-accumulator-settle` with only the cells on their extraction. `make study-droop` prints the current into the virtual ground from each element of the accumulator, and `make converter` and `make converter-schematic` turn the measured droop, injection, reset shift and gain into the converter's offset and INL at N = 128. The INL stays within half an LSB of 14 bits at every corner on both views, at most 0.162 LSB on the extraction in that run and 0.169 LSB in the run of CI. The guide Accumulator in doc/ gives the circuit, the phases, the floorplan, the bench and every figure at each corner.
+In `signoff run signoff/accumulator.toml` the accumulator is clean in both DRC decks, matches its netlist in LVS with its 310 devices and 17 ports, and meets settling, supply_current and area on its Magic RC extraction at all five corners. The settling reads at worst 317.4 ns at ff_hot against 400 ns, the supply current at most 98.49 uA against 200 uA, and the area 16799 um2 against 30000 um2, near the plan's expected 16000 um2. The last line of that run read SIGNOFF PASS. The planted fault out_bias_short now joins the accumulator's output to its ibias line with one metal 2 shape in the accumulator's generator and is caught by lvs of the accumulator. `make settle-schematic` runs the settle bench on the schematic for comparison, and `make study-accumulator-settle` with only the cells on their extraction. `make study-droop` prints the current into the virtual ground from each element of the accumulator, and `make converter` and `make converter-schematic` turn the measured droop, injection, reset shift and gain into the converter's offset and INL at N = 128. The INL stays within half an LSB of 14 bits at every corner on both views, at most 0.161 LSB on the extraction in that run. The settle bench runs at a 1 ns maximum step, which holds every settle figure of the 0.5 ns step on the extraction within the plan's tolerances at all five corners (`make study-settle-step`), and the noise bench sweeps 25 points a decade (`make study-noise-cost`). The guide Accumulator in doc/ gives the circuit, the phases, the floorplan, the bench and every figure at each corner.
 
 ## Loop model
 
