@@ -1809,4 +1809,4 @@ tail_quarter reads these figures on the extraction.
 Open items
 ----------
 
-The accumulator has no LEF, no Verilog-A model and no datasheet yet, and each stays in signoff/pending.
+The accumulator has no LEF, no Verilog-A model and no datasheet yet, and each stays in signoff/pending. At the settle bench's 1 ns maximum step the schematic's droop scatters past the tolerances that the extraction holds, by up to 16.52 uV/us at ff_hot (see Maximum time step), and stays listed as hoist:miss:schematic_step.

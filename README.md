@@ -100,7 +100,7 @@ make
 make test
 ```
 
-Continuous integration runs `.ci/run`, which installs the system and Python packages it uses, runs `make test`, the loop model, `make rings centroids`, the study runs and both sign-offs, runs the leak study on the cells' extraction of the accumulator sign-off, prints the converter's offset and INL and the resolution, and ends with signoff/pending. It must end within 60 minutes on two cores. On a clean clone of the commit that laid out the accumulator and signed its rows off on its extraction, `taskset -c 0,1 .ci/run` with an empty HOME took 50 min 13 s and passed, and on the last commit of that work it took 57 min 49 s and passed, so the time moves by several minutes from run to run on the same machine and little of the 60 minutes is left. The accumulator's sign-off takes most of it, since its settle bench and the fault tail_quarter each simulate the whole extraction at five corners.
+Continuous integration runs `.ci/run`, which installs the system and Python packages it uses, runs `make test`, the loop model, `make rings centroids`, the study runs and both sign-offs, runs the leak study on the cells' extraction of the accumulator sign-off, prints the converter's offset and INL and the resolution, and ends with signoff/pending. It prints the time of each stage as it ends, and the time of each check of the accumulator's sign-off. It must end within 60 minutes on two cores. On a clean clone of commit 3ea463f, `env HOME= taskset -c 0,1 .ci/run` took 27 min 14 s and passed. The tests took 158 s, the primitive library's sign-off 83 s, the accumulator's sign-off 1293 s, of which its benches took 689 s and its planted faults 604 s, and the droop study 61 s. The accumulator's sign-off takes most of the time, since its settle bench and the fault tail_quarter each simulate the whole extraction at five corners. With the settle bench at its earlier 0.5 ns step and the tests run one after another, CI took 50 min 13 s and 57 min 49 s on two commits of the accumulator's layout.
 
 `make` builds every layout, netlist and bench from source into build/, runs the project's ring check on every GDS and its centroid check on every matched cell and on the OTA and the accumulator, runs `signoff run signoff/primitives.toml` and `signoff run signoff/accumulator.toml` whole, and prints the converter's resolution from the measured OTA noise. `make test` runs the tests with pytest, spread by pytest-xdist over one worker for each core the run may use, with the tests that share a module fixture kept on one worker (tests/conftest.py). On two cores `taskset -c 0,1 make test` took 2 min 26 s, against 4 min 57 s for the same commit's tests run serially with `taskset -c 0,1 python3 -m pytest -v tests`. Nothing under build/ is committed.
 
@@ -123,6 +123,9 @@ Continuous integration runs `.ci/run`, which installs the system and Python pack
 | `make settle-schematic` | runs the settle bench with the accumulator and every cell inside it on the schematic into build/signoff/settle_schematic |
 | `make study-accumulator-settle` | runs the settle bench with the accumulator on its schematic and its cells on the extraction of the last accumulator sign-off, and fails past the settling or supply-current limit |
 | `make study-droop` | prints the current into the virtual ground from each element of the accumulator at three output levels and the five corners, on the same extraction |
+| `make study-settle-step` | runs the settle bench at 0.5, 1, 1.5 and 2 ns maximum steps on the accumulator's extraction from the last accumulator sign-off |
+| `make study-settle-step-schematic` | runs the settle bench at 0.5 and 1 ns maximum steps with the accumulator and every cell inside it on the schematic |
+| `make study-noise-cost` | runs the noise bench as built and as it was before, at 50 and 25 points a decade with an operating point of its own, on the extraction from the last accumulator sign-off |
 | `make converter` | prints the converter's offset and INL at N = 128 from the settle and ac benches of the last accumulator sign-off |
 | `make converter-schematic` | prints the same with the settle figures of `make settle-schematic` |
 
@@ -228,7 +231,7 @@ The cell accumulator is the first accumulator, a switched-capacitor integrator w
 
 signoff/accumulator.toml holds its rows settling and supply_current with the settle bench, benches/settle.sp.j2, whose schedule hoist/settle.py writes. The bench resets the accumulator, runs two cycles with vin = vdac and seven integration steps on the 1 MHz phases, holds each measured phase for 1 us and fits a line to its last 0.4 us. It prints the worst settling time into a 60 uV band about that line, the supply current, the droop of the held output at 0.3 V, 0.9 V and 1.5 V, the gain error, the injection of one cycle and the shift at the release of rst.
 
-In `signoff run signoff/accumulator.toml` the accumulator is clean in both DRC decks, matches its netlist in LVS with its 310 devices and 17 ports, and meets settling, supply_current and area on its Magic RC extraction at all five corners. The settling reads at worst 317.4 ns at ff_hot against 400 ns, the supply current at most 98.49 uA against 200 uA, and the area 16799 um2 against 30000 um2, near the plan's expected 16000 um2. The last line of that run read SIGNOFF PASS. The planted fault out_bias_short now joins the accumulator's output to its ibias line with one metal 2 shape in the accumulator's generator and is caught by lvs of the accumulator. `make settle-schematic` runs the settle bench on the schematic for comparison, and `make study-accumulator-settle` with only the cells on their extraction. `make study-droop` prints the current into the virtual ground from each element of the accumulator, and `make converter` and `make converter-schematic` turn the measured droop, injection, reset shift and gain into the converter's offset and INL at N = 128. The INL stays within half an LSB of 14 bits at every corner on both views, at most 0.161 LSB on the extraction in that run. The settle bench runs at a 1 ns maximum step, which holds every settle figure of the 0.5 ns step on the extraction within the plan's tolerances at all five corners (`make study-settle-step`), and the noise bench sweeps 25 points a decade (`make study-noise-cost`). The guide Accumulator in doc/ gives the circuit, the phases, the floorplan, the bench and every figure at each corner.
+In `signoff run signoff/accumulator.toml` the accumulator is clean in both DRC decks, matches its netlist in LVS with its 310 devices and 17 ports, and meets settling, supply_current and area on its Magic RC extraction at all five corners. The settling reads at worst 317.4 ns at ff_hot against 400 ns, the supply current at most 98.49 uA against 200 uA, and the area 16799 um2 against 30000 um2, near the plan's expected 16000 um2. The last line of that run read SIGNOFF PASS. The planted fault out_bias_short now joins the accumulator's output to its ibias line with one metal 2 shape in the accumulator's generator and is caught by lvs of the accumulator. `make settle-schematic` runs the settle bench on the schematic for comparison, and `make study-accumulator-settle` with only the cells on their extraction. `make study-droop` prints the current into the virtual ground from each element of the accumulator, and `make converter` and `make converter-schematic` turn the measured droop, injection, reset shift and gain into the converter's offset and INL at N = 128. The INL stays within half an LSB of 14 bits at every corner on both views, at most 0.161 LSB on the extraction in that run. The settle bench runs at a 1 ns maximum step, which holds every settle figure of the 0.5 ns step on the extraction within 2 ns of settling, 0.5 uV/us of droop and 2 % of injection at all five corners (`make study-settle-step`), and the noise bench sweeps 25 points a decade (`make study-noise-cost`). The guide Accumulator in doc/ gives the circuit, the phases, the floorplan, the bench and every figure at each corner.
 
 ## Loop model
 
