@@ -1018,7 +1018,7 @@ The tests that run the bench on the schematic were run once at each step on the 
 Results
 -------
 
-Each table below gives one corner. The column schematic comes from ``make settle-schematic``, which runs the settle bench with the accumulator and every cell inside it on the schematic, three corners at a time. The column cells extracted comes from one run of ``make study-accumulator-settle``, with the accumulator on its schematic and the OTA, tgate_l, tgate_long and cap_array_l on the extraction of the sign-off run, its corners split over two processes. The column extraction comes from ``signoff run signoff/accumulator.toml``, whose last line read SIGNOFF PASS, with the accumulator on its own Magic RC extraction and five corners at a time. All three ran on the same commit with the bench at its 1 ns maximum step. The shift is the extraction less the schematic, the change that the layout causes together with the schematic's own scatter at 1 ns (see Maximum time step). The run time is the transient analysis time that ngspice reports for the 13.63 us of the bench.
+Each table below gives one corner. The column schematic comes from ``make settle-schematic``, which runs the settle bench with the accumulator and every cell inside it on the schematic, here held to three cores. The column cells extracted comes from one run of ``make study-accumulator-settle``, with the accumulator on its schematic and the OTA, tgate_l, tgate_long and cap_array_l on the extraction of the sign-off run, its corners split over two processes. The column extraction comes from ``signoff run signoff/accumulator.toml``, whose last line read SIGNOFF PASS, with the accumulator on its own Magic RC extraction and five corners at a time. All three ran on the same commit with the bench at its 1 ns maximum step. The shift is the extraction less the schematic, the change that the layout causes together with the schematic's own scatter at 1 ns (see Maximum time step). The run time is the transient analysis time that ngspice reports for the 13.63 us of the bench.
 
 The row settling holds settle_ns to at most 400 ns and supply_current holds idd_ua to at most 200 uA. Both are met on the extraction at all five corners, the settling at worst in 317.4 ns at ff_hot, 21 % inside the row, and the supply current at most 98.49 uA at ff_hot.
 

@@ -149,7 +149,7 @@ After the OTA was laid out, the accumulator sections went to one more reader, wh
      - A transient of the integration stage on the extracted cells used 20.7 s of CPU a simulated microsecond at tt, and the planned benches would have added 30 to 43 min to CI on two cores.
      - high
      - Each measured phase is held 1 us with its line fitted to the last 0.4 us, the droop comes from the held phases of the settle bench, and each bench prints its run time.
-     - The settle bench simulates 13.63 us and, at its 1 ns maximum step, took 18.9 to 46.0 s of transient time a corner on the schematic in ``make settle-schematic``, three corners at a time, and 143.9 to 177.0 s on the accumulator's RC extraction in ``signoff run signoff/accumulator.toml``, with five corners on the machine at once (R21). The two-core CI time is in the README.
+     - The settle bench simulates 13.63 us and, at its 1 ns maximum step, took 18.9 to 46.0 s of transient time a corner on the schematic in ``make settle-schematic`` held to three cores, and 143.9 to 177.0 s on the accumulator's RC extraction in ``signoff run signoff/accumulator.toml``, with five corners on the machine at once (R21). The two-core CI time is in the README.
    * - R19
      - With vin = vdac = 0.9 V at tt the output moved 450 uV every cycle and a further 1.55 mV at the release of rst, so a single-step a1_err_pct read +0.095 % or -0.055 % by the step's sign.
      - medium
