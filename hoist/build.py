@@ -13,6 +13,9 @@ from hoist.primitives import cap_array, diffpair, mirror, rings, tgate
 
 SIZES = ("s", "m", "l")
 
+# Blocks whose LEF abstract the build writes, and which lef/ holds as committed
+LEF_CELLS = (accumulator.NAME,)
+
 # Switch sweep in volts, and the bench decks with their templates and values
 SWITCH_SWEEP = {"low": 0.3, "high": 1.5, "increment": 0.01, "step": 0.01}
 LEAK_LEVELS = {"level": 0.9, "high": 1.5, "low": 0.3}
@@ -131,6 +134,10 @@ def main(argv=None):
         gds = magic.write(cell, out)
         (spice / f"{cell.name}.spice").write_text(netlist)
         print(f"build: {cell.name}: {gds} and {spice / cell.name}.spice")
+
+    # LEF abstracts of the blocks handed over
+    for name in LEF_CELLS:
+        print(f"build: {name}: {magic.write_lef(name, out)}")
 
     benches(args.benches, out / "benches")
     return 0

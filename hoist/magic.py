@@ -108,3 +108,40 @@ def write(cell, build):
             raise RuntimeError(f"magic reported a problem for {cell.name}:\n{output[-2000:]}")
     return written
 
+
+
+# First line of every LEF that the build writes, as it is committed under lef/
+LEF_HEADER = "# Written by python -m hoist.build through Magic's lef write; do not edit"
+
+
+def lef_script(name, lef_folder="../lef"):
+    """Tcl that writes the LEF abstract of a saved cell: each pin where the layout labels it, the rest of the
+    metal as obstructions"""
+    return "\n".join([f"load {name}", f"lef write {lef_folder}/{name}.lef -pinonly", "quit -noprompt"]) + "\n"
+
+
+def with_header(text):
+    """The LEF text with the generator line first"""
+    return f"{LEF_HEADER}\n{text}"
+
+
+def write_lef(name, build):
+    """Write build/lef/NAME.lef from build/mag/NAME.mag, headed by the generator line"""
+    mag = pathlib.Path(build) / "mag"
+    lef = pathlib.Path(build) / "lef"
+    tcl = pathlib.Path(build) / "tcl"
+    for folder in (lef, tcl):
+        folder.mkdir(parents=True, exist_ok=True)
+    written = lef / f"{name}.lef"
+    written.unlink(missing_ok=True)
+
+    tcl_path = (tcl / f"{name}_lef.tcl").resolve()
+    tcl_path.write_text(lef_script(name))
+    output = run(tcl_path, mag)
+    if not written.is_file() or written.stat().st_size == 0:
+        raise RuntimeError(f"magic wrote no LEF for {name}:\n{output[-2000:]}")
+    for word in PROBLEMS:
+        if word in output:
+            raise RuntimeError(f"magic reported a problem in the LEF of {name}:\n{output[-2000:]}")
+    written.write_text(with_header(written.read_text()))
+    return written
