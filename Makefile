@@ -1,13 +1,23 @@
 # HOIST build and sign-off
 
-PYTHON ?= python3
+# Python packages in a virtual environment of the build, installed once
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python
+INSTALLED := $(VENV)/installed
+export PYTHON
 
 .PHONY: all layout rings centroids signoff ota-schematic resolution converter converter-schematic settle-schematic test clean loop study-review study-switch study-ota study-ota-point study-ota-settle study-accumulator-settle study-reset-switch study-droop study-settle-step study-settle-step-schematic study-noise-cost
 
 all: layout rings centroids signoff resolution
 
+# Take the system's python3 only to make the environment, since a Debian Python refuses a plain pip install
+$(INSTALLED): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # Layouts, netlists and benches
-layout:
+layout: $(INSTALLED)
 	$(PYTHON) -m hoist.build
 
 # Own guard ring check on every built cell
@@ -45,15 +55,15 @@ ota-schematic: layout
 	signoff sim signoff/accumulator.toml ac swing loop offset psrr noise -D ota_layout= --out build/signoff/ota_schematic
 
 # Converter resolution from the noise bench of the last accumulator sign-off
-resolution:
+resolution: $(INSTALLED)
 	$(PYTHON) -m hoist.loop.measured build/signoff/accumulator
 
 # Converter offset and INL from the settle and ac benches of the last accumulator sign-off
-converter:
+converter: $(INSTALLED)
 	$(PYTHON) -m hoist.loop.converter build/signoff/accumulator
 
 # The same with the settle figures of the accumulator on its schematic, from make settle-schematic
-converter-schematic:
+converter-schematic: $(INSTALLED)
 	$(PYTHON) -m hoist.loop.converter build/signoff/accumulator build/signoff/settle_schematic
 
 # Settle bench with the accumulator and every cell inside it on the schematic
@@ -62,33 +72,33 @@ settle-schematic: layout
 
 # Tests over every core this run may use, one worker each; the tests that share a module fixture go to one worker
 # together, and the costliest go out first (tests/conftest.py)
-test:
+test: $(INSTALLED)
 	$(PYTHON) -m pytest -v -n auto --dist loadgroup --no-loadscope-reorder tests
 
 clean:
 	rm -rf build
 
 # Loop model tables
-loop:
+loop: $(INSTALLED)
 	$(PYTHON) -m hoist.loop
 
 # Study runs behind the design review table, the switch sizes, the OTA topology, the OTA's design and the reset switch
-study-review:
+study-review: $(INSTALLED)
 	studies/run.sh review
 
-study-switch:
+study-switch: $(INSTALLED)
 	studies/run.sh switch_sizing
 
-study-ota:
+study-ota: $(INSTALLED)
 	studies/run.sh ota_topology
 
-study-ota-point:
+study-ota-point: $(INSTALLED)
 	studies/run.sh ota_point
 
-study-ota-settle:
+study-ota-settle: $(INSTALLED)
 	studies/run.sh ota_settle
 
-study-reset-switch:
+study-reset-switch: $(INSTALLED)
 	studies/run.sh reset_switch
 
 # Settle bench with the accumulator on its schematic and its cells on the last sign-off's extraction
@@ -96,7 +106,7 @@ study-accumulator-settle: layout
 	studies/run.sh accumulator_settle
 
 # Current into the virtual ground from each element of the accumulator on the last sign-off's extraction
-study-droop:
+study-droop: $(INSTALLED)
 	studies/run.sh droop
 
 # Settle bench at 0.5, 1, 1.5 and 2 ns maximum steps on the last sign-off's extraction of the accumulator

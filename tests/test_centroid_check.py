@@ -483,9 +483,10 @@ def test_cli_mim_fail(tmp_path, case):
     assert res.stdout.splitlines()[-1] == "centroid check: FAIL"
 
 
+# Match the unknown choice up to its list, which newer Pythons print without quotes
 @pytest.mark.parametrize("args, usage, error", [
     (["x.gds", "ta/ba", "tb/bb", "--kind", "nokind"], "GATE/DRAIN",
-     "argument --kind: invalid choice: 'nokind' (choose from 'mos', 'mim')"),
+     "argument --kind: invalid choice: 'nokind' (choose from"),
     (["x.gds", "ta/ba", "tb/bb", "--kind"], "GATE/DRAIN",
      "argument --kind: expected one argument"),
     (["x.gds", "ta", "tb/bb", "--kind", "mim"], "TOP/BOTTOM",
