@@ -161,10 +161,10 @@ After the OTA was laid out, the accumulator sections went to one more reader, wh
      - A band of 60 uV for every step, and tolerances stated in the deck.
      - The settle bench holds every step to 60 uV and states reltol = 1e-4 and its other tolerances (test_deck_states_its_tolerances_and_takes_no_fixed_level). Its stand-ins settle just inside and just past 400 ns (test_settling_either_side_of_the_row).
 
-Findings of the review of the budgets
--------------------------------------
+Findings of the review of the hand-over and the budgets
+-------------------------------------------------------
 
-After the accumulator was signed off on its extraction, one more reader went through the budgets and ran the settle bench at other time steps. The rows below answer the findings on the settle bench's step. The findings of the same review on the hand-over and the crossings are answered with those parts.
+After the accumulator was signed off on its extraction, one more reader went through the hand-over, the crossings and the budgets, and ran the settle bench at other time steps. The rows below answer the findings on the settle bench's step, the datasheet and the set-up. The findings of the same review on the crossings and the Verilog-A model are answered with those parts.
 
 .. list-table::
    :header-rows: 1
@@ -185,3 +185,8 @@ After the accumulator was signed off on its extraction, one more reader went thr
      - medium
      - A step is taken only where it holds settle_ns within 2 ns, every droop within 0.5 uV/us and inject_uv within 2 % of the figures at 0.5 ns at every corner.
      - The same comparison, which gives every figure of the bench. 1.5 ns moves droop_mid_uv_us by +0.77 uV/us at ff_cold and 2 ns by +1.47 uV/us at tt, so neither is taken. On the schematic the 1 ns step moves droop_mid_uv_us by up to +16.52 uV/us at ff_hot (``make study-settle-step-schematic``), which stays listed as hoist:miss:schematic_step.
+   * - R27
+     - A plain ``python3 -m pip install -r requirements.txt`` with this machine's Debian Python prints externally-managed-environment, so the planned setup fails for a user whose python3 is the system's.
+     - medium
+     - ``make`` and ``make test`` create a virtual environment in build/venv with the python3 on PATH, install requirements.txt into it once and run every Python step from it.
+     - ``env HOME= make test`` on a clean clone passed with the python3 that comes first on this machine's PATH, a Python 3.11 of its own build, and CI runs through the same environment. With /usr/bin first on PATH, whose python3 is Debian's 3.13, every test but one passed. That one matched an argparse message that 3.13 prints without quotes, and it now matches the message up to the list of choices and passes on 3.13 alone. The README gives the two commands.
