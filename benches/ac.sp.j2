@@ -20,5 +20,13 @@ op
 ac lin 1 1 1
 let gain_db = db(v(out))
 print gain_db
+
+* Write the open-loop gain and phase over frequency into the run folder
+ac dec {{ sweep_points }} {{ sweep_start }} {{ sweep_stop }}
+let open_gain_db = db(v(out))
+let open_phase_deg = cph(v(out)) * 180 / pi
+set wr_singlescale
+set wr_vecnames
+wrdata ac_sweep.txt open_gain_db open_phase_deg
 .endc
 .end

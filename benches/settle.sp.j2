@@ -39,6 +39,7 @@ let settle = vector({{ steps | length }})
 let moved = vector({{ steps | length }})
 let slopes = vector({{ steps | length }})
 let levels = vector({{ steps | length }})
+let means = vector({{ steps | length }})
 let idd_ua = 0
 let reset_shift_uv = 0
 let inject_uv = 0
@@ -74,6 +75,7 @@ let {$results}.settle[{{ loop.index0 }}] = (last - {{ step.start }}e-9) * 1e9
 let {$results}.moved[{{ loop.index0 }}] = mean + slope * {{ fit / 2 }}e-9 - before
 let {$results}.slopes[{{ loop.index0 }}] = slope
 let {$results}.levels[{{ loop.index0 }}] = reference
+let {$results}.means[{{ loop.index0 }}] = mean
 let {$results}.measured = {$results}.measured + (reference * 0 + before * 0 + shift * 0 + moment * 0 + spread * 0 + last * 0 + 1)
 {% endfor %}
 * Supply current over a normal period, and the held output around the release of rst and the quiet cycle
@@ -117,6 +119,35 @@ if measured = {{ steps | length + 1 }}
     print a1_err_pct
     print inject_uv
     print reset_shift_uv
+
+* Write the fitted line of every held step, and the output over the worst one, into the run folder
+    setplot new
+    compose held values {% for step in steps %}{{ loop.index }} {% endfor %}
+    compose start_ns values {% for step in steps %}{{ step.start }} {% endfor %}
+    compose fit_ns values {% for step in steps %}{{ step.fit }} {% endfor %}
+    compose stop_ns values {% for step in steps %}{{ step.stop }} {% endfor %}
+    let centre_ns = (fit_ns + stop_ns) / 2
+    let settle_each_ns = {$results}.settle
+    let mean_v = {$results}.means
+    let slope_v_s = {$results}.slopes
+    let worst_start = start_ns[{$results}.settle_step - 1] * 1e-9
+    let worst_stop = stop_ns[{$results}.settle_step - 1] * 1e-9
+    setscale held
+    set wr_singlescale
+    set wr_vecnames
+    wrdata settle_fit.txt start_ns fit_ns stop_ns centre_ns settle_each_ns mean_v slope_v_s
+    set window = $curplot
+    setplot $simulation
+    let index = vector(length(time))
+    let window_first = vecmin(index + (time lt {$window}.worst_start) * length(time))
+    let window_last = vecmax(index - (time gt {$window}.worst_stop) * length(time))
+    let worst_time = time[window_first, window_last]
+    let worst_out = v(out)[window_first, window_last]
+    setplot $window
+    let time_s = {$simulation}.worst_time
+    let out_v = {$simulation}.worst_out
+    setscale time_s
+    wrdata settle_worst.txt out_v
   end
 end
 .endc

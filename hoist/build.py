@@ -36,10 +36,11 @@ NETWORK = {"switch": accumulator.SWITCH, "reset": accumulator.RESET, "capacitors
 SWING = {"low": 0.3, "high": 1.5, "step": 0.1}
 SWING["shifts"] = [round(SWING["low"] + index * SWING["step"] - OTA["common_mode"], 1)
                    for index in range(round((SWING["high"] - SWING["low"]) / SWING["step"]) + 1)]
+SWEEP = {"sweep_start": 1, "sweep_stop": "1g", "sweep_points": 20}
 NOISE = {"band_stop": "500e3", "band_128": "4e3", "band_64": "8e3", "spectrum_stop": "1meg",
          "sampled_start": "10k", "sampled_stop": "2g", "points": 25, "separate_operating_point": False}
 BENCHES.update({
-    "ac": ("ac.sp.j2", OTA),
+    "ac": ("ac.sp.j2", {**OTA, **SWEEP}),
     "swing": ("swing.sp.j2", {**OTA, **SWING}),
     "loop": ("loop.sp.j2", {**OTA, **NETWORK, "start": "1k", "stop": "1g"}),
     "offset": ("offset.sp.j2", OTA),
