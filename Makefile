@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all layout rings centroids signoff ota-schematic resolution converter converter-schematic settle-schematic test clean loop study-review study-switch study-ota study-ota-point study-ota-settle study-accumulator-settle study-reset-switch study-droop study-settle-step study-settle-step-schematic study-noise-cost
+.PHONY: all layout rings centroids signoff ota-schematic resolution converter converter-schematic settle-schematic test clean loop study-review study-switch study-ota study-ota-point study-ota-settle study-accumulator-settle study-reset-switch study-droop study-settle-step study-settle-step-schematic study-noise-cost datasheet
 
 all: layout rings centroids signoff resolution
 
@@ -55,6 +55,11 @@ converter:
 # The same with the settle figures of the accumulator on its schematic, from make settle-schematic
 converter-schematic:
 	$(PYTHON) -m hoist.loop.converter build/signoff/accumulator build/signoff/settle_schematic
+
+# Accumulator datasheet from the last accumulator sign-off and the layout it judged, into doc/datasheet or OUT
+OUT ?= doc/datasheet
+datasheet:
+	$(PYTHON) -m hoist.datasheet build/signoff/accumulator $(OUT)
 
 # Settle bench with the accumulator and every cell inside it on the schematic
 settle-schematic: layout
