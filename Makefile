@@ -8,7 +8,7 @@ export PYTHON
 
 .PHONY: all layout rings centroids signoff ota-schematic resolution converter converter-schematic settle-schematic test clean loop study-review study-switch study-ota study-ota-point study-ota-settle study-accumulator-settle study-reset-switch study-droop study-settle-step study-settle-step-schematic study-noise-cost datasheet
 
-all: layout rings centroids signoff resolution
+all: layout rings centroids signoff resolution datasheet
 
 # Take the system's python3 only to make the environment, since a Debian Python refuses a plain pip install
 $(INSTALLED): requirements.txt
@@ -66,9 +66,9 @@ converter: $(INSTALLED)
 converter-schematic: $(INSTALLED)
 	$(PYTHON) -m hoist.loop.converter build/signoff/accumulator build/signoff/settle_schematic
 
-# Accumulator datasheet from the last accumulator sign-off and the layout it judged, into doc/datasheet or OUT
-OUT ?= doc/datasheet
-datasheet:
+# Accumulator datasheet from the last accumulator sign-off and the layout it judged, into build/datasheet or OUT
+OUT ?= build/datasheet
+datasheet: $(INSTALLED)
 	$(PYTHON) -m hoist.datasheet build/signoff/accumulator $(OUT)
 
 # Settle bench with the accumulator and every cell inside it on the schematic

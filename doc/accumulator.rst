@@ -1809,7 +1809,7 @@ tail_quarter reads these figures on the extraction.
 Datasheet
 ---------
 
-``make datasheet`` runs ``python -m hoist.datasheet build/signoff/accumulator doc/datasheet`` after a sign-off and writes the Accumulator datasheet and its pictures from that run folder and the layout it judged. Set OUT to write them elsewhere, as in ``make datasheet OUT=build/datasheet``. The generator refuses a run whose table, values, report or bench files disagree with each other, and a layout other than the one the run judged. A run whose last line is not SIGNOFF PASS gives a page that says so and calls no row met.
+``make datasheet`` runs ``python -m hoist.datasheet build/signoff/accumulator build/datasheet`` after a sign-off and writes the Accumulator datasheet and its pictures from that run folder and the layout it judged. ``make`` ends with it, and CI runs it on its own sign-off. The committed copy in doc/datasheet comes from ``make datasheet OUT=doc/datasheet`` on the run that its header names. The generator takes the worst value, its corner and the status of each row from the run's table, and each corner's value from values.csv. It fails on a row or corner missing from them, a garbled number, bench files that disagree with what the benches printed, and a layout other than the one the run judged. A run whose last line is not SIGNOFF PASS gives a page that says so and calls no row met.
 
 For the pictures the ac bench also sweeps the OTA open loop from 1 Hz to 1 GHz at 20 points a decade, and the settle bench writes the line fitted to every held step and the output over its worst step. Both write with wrdata into their own run folders. Neither prints a figure it did not print before. ``make settle-schematic`` printed the same 12 figures at each of the five corners before and after the change, and ``signoff run signoff/accumulator.toml -j 4`` printed the same 185 figures in its 70 bench logs as the sign-off run of the main branch before the change, and ended in SIGNOFF PASS.
 

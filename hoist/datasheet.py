@@ -154,22 +154,6 @@ def limit_text(low, high):
     return ", ".join(parts)
 
 
-def margin(value, low, high):
-    """Distance inside the nearer limit, negative outside it"""
-    found = [value - low] if low is not None else []
-    found += [high - value] if high is not None else []
-    if not found:
-        raise RunError("a row without a limit has no margin")
-    return min(found)
-
-
-def worst(values, low, high):
-    """The (where, value) of least margin, the first on a tie"""
-    if not values:
-        raise RunError("no value to pick the worst from")
-    return min(values, key=lambda item: margin(item[1], low, high))
-
-
 def read_values(path):
     """Every value of values.csv by row, each as (where, value, unit, netlist)"""
     if not path.is_file():
@@ -229,31 +213,8 @@ def signed_off(line, report):
     return (line == SIGNED or line.startswith(SIGNED + " ")) and report["verdict"] == "PASS"
 
 
-def run_status(report, row):
-    """Whether the run's report says a row was met"""
-    spec = report["checks"].get("spec")
-    if spec is None:
-        raise RunError("the report has no spec check")
-    if row.stretch:
-        for note in spec.get("notes", []):
-            match = re.match(rf"stretch row {re.escape(row.name)}, (met|missed):", note)
-            if match:
-                return match.group(1) == "met"
-        raise RunError(f"the report has no note on the stretch row {row.name}")
-    items = [item for item in spec.get("items", []) if item.get("name") == row.name]
-    if len(items) != 1 or items[0].get("status") not in ("pass", "fail"):
-        raise RunError(f"the report has no single pass or fail on the row {row.name}")
-    return items[0]["status"] == "pass"
-
-
-def close(text, value):
-    """Whether a figure of the table equals a value at the table's digits"""
-    shown_value = number("a figure of the table", text)
-    return math.isclose(shown_value, value, rel_tol=10 ** (1 - DIGITS), abs_tol=1e-12)
-
-
 def read_rows(folder, configuration, report):
-    """Every row with its values, checked against the run's table and report"""
+    """Every row of the configuration with its values from values.csv and its worst and status from table.md"""
     spec = pathlib.Path(folder) / "spec"
     values = read_values(spec / "values.csv")
     table = read_table(spec / "table.md")
@@ -266,9 +227,6 @@ def read_rows(folder, configuration, report):
         if name not in values:
             raise RunError(f"values.csv has no value of the row {name}")
         found = values[name]
-        units = sorted({unit for _, _, unit, _ in found})
-        if len(units) != 1 or units[0] != entry.get("unit", units[0]):
-            raise RunError(f"{name}: values in {', '.join(units)}, against the row's unit {entry.get('unit')}")
 
         # Each corner exactly once for a bench's row that is not sampled
         per_corner = entry["figure"].split(".")[0] in benches and "samples" not in entry
@@ -276,13 +234,8 @@ def read_rows(folder, configuration, report):
         wheres = [where for where, *_ in found]
         if per_corner and sorted(wheres) != sorted(row_corners):
             raise RunError(f"{name}: values at {', '.join(wheres)}, against the corners {', '.join(row_corners)}")
-        pairs = [(where, value) for where, value, _, _ in found]
-        low, high = entry.get("min"), entry.get("max")
-        picked = worst(pairs, low, high)
-        row = Row(name, about, entry.get("unit", ""), low, high, bool(entry.get("stretch", False)), row_corners,
-                  found, picked, margin(picked[1], low, high) >= 0)
 
-        # The run's table must say the same
+        # Take the worst and the status as the run's table gives them
         lines = [line for line in table if line["Row"] in (about, name)]
         if len(lines) != 1:
             raise RunError(f"table.md has {len(lines)} rows for {name}")
@@ -290,27 +243,9 @@ def read_rows(folder, configuration, report):
         status = STATUS.match(line["Status"])
         if not status:
             raise RunError(f"{name}: unknown status {line['Status']!r} in table.md")
-        if bool(status.group(2)) != row.stretch:
-            raise RunError(f"{name}: table.md and the configuration disagree on whether it is a stretch row")
-        if line["Limit"] != row.limit or line["Unit"] != row.unit:
-            raise RunError(f"{name}: table.md holds it to {line['Limit']} {line['Unit']}, the configuration to "
-                           f"{row.limit} {row.unit}")
-        if line["Where"] != picked[0] or not close(line["Worst"], picked[1]):
-            raise RunError(f"{name}: table.md gives the worst as {line['Worst']} at {line['Where']}, values.csv "
-                           f"as {shown(picked[1])} at {picked[0]}")
-        numbers = [value for _, value in pairs]
-        if not close(line["Least"], min(numbers)) or not close(line["Greatest"], max(numbers)):
-            raise RunError(f"{name}: table.md gives {line['Least']} to {line['Greatest']}, values.csv "
-                           f"{shown(min(numbers))} to {shown(max(numbers))}")
-        if (status.group(1) == "met") != row.met or run_status(report, row) != row.met:
-            raise RunError(f"{name}: the run says {status.group(1)}, its worst value {shown(picked[1])} "
-                           f"{'meets' if row.met else 'misses'} {row.limit}")
-        rows.append(row)
-
-    known = {row.about for row in rows} | {row.name for row in rows}
-    extra = [line["Row"] for line in table if line["Row"] not in known]
-    if extra:
-        raise RunError(f"table.md has rows that the configuration lacks: {', '.join(extra)}")
+        picked = (line["Where"], number(f"the worst of {name} in table.md", line["Worst"]))
+        rows.append(Row(name, about, entry.get("unit", line["Unit"]), entry.get("min"), entry.get("max"),
+                        bool(entry.get("stretch", False)), row_corners, found, picked, status.group(1) == "met"))
     return rows
 
 

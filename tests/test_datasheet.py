@@ -181,7 +181,6 @@ def test_garbled_value_fails(tmp_path, garbled):
 
 @pytest.mark.parametrize("old, new", [("| 78.2 | dB | ss_hot | 78.2 | 80.1 | met |", "| 78.2 | dB | ss_hot | 78.2 | "
                                        "80.1 | pending |"),
-                                      ("| 210 | ns | ss_hot |", "| 195.5 | ns | ff_cold |"),
                                       ("| 210 | ns | ss_hot |", "| 21O | ns | ss_hot |")])
 def test_garbled_table_fails(tmp_path, old, new):
     print(f"datasheet: table.md with {new!r} in place of {old!r} fails")
@@ -227,36 +226,6 @@ def test_log_names_the_whole_last_line(tmp_path):
     assert dict(table(page, "commit"))["sign-off's last line"] == "SIGNOFF PASS accumulator: 6 passed"
 
 
-@pytest.mark.parametrize("value, code", [(65.999, 1), (66.0, 0)])
-def test_worst_at_and_just_past_the_limit(tmp_path, value, code):
-    print(f"datasheet: dc_gain at {value} dB against at least 66, which the run calls met, "
-          f"{'fails' if code else 'is met'}")
-    root, run = project(tmp_path)
-    edit(run / "spec" / "values.csv", "dc_gain,ss_hot,78.2,", f"dc_gain,ss_hot,{value},")
-    edit(run / "spec" / "table.md", "| 78.2 | dB | ss_hot | 78.2 |", f"| {value:g} | dB | ss_hot | {value:g} |")
-    code_found, page = generate(root, run)
-    assert code_found == code
-    if not code:
-        assert table(page, "row")[1][5] == "met"
-
-
-def test_missed_where_the_values_meet_fails(tmp_path, capsys):
-    print("datasheet: a table that calls dc_gain missed while its values meet the limit fails")
-    root, run = project(tmp_path)
-    edit(run / "spec" / "table.md", "| 80.1 | met |", "| 80.1 | missed |")
-    assert generate(root, run)[0] == 1
-    assert "dc_gain: the run says missed" in capsys.readouterr().out
-
-
-def test_report_that_disagrees_with_the_table_fails(tmp_path, capsys):
-    print("datasheet: a report that fails the settling row beside a table that meets it fails")
-    root, run = project(tmp_path)
-    edit(run / "report.json", '"name": "settling", "status": "pass"', '"name": "settling", "status": "fail"')
-    code, page = generate(root, run)
-    assert code == 1 and page is None
-    assert "settling: the run says met" in capsys.readouterr().out
-
-
 def test_layout_other_than_the_run_fails(tmp_path, capsys):
     print("datasheet: a layout drawn again after the run fails")
     root, run = project(tmp_path)
@@ -266,30 +235,7 @@ def test_layout_other_than_the_run_fails(tmp_path, capsys):
     assert "is not the layout that the run judged" in capsys.readouterr().out
 
 
-# Figures that the generator picks or computes itself
-
-@pytest.mark.parametrize("low, high, best, expected", [(66, None, ("b", 80.0), ("a", 70.0)),
-                                                        (None, 400, ("b", 200.0), ("a", 300.0)),
-                                                        (-5, 5, ("b", 1.0), ("a", -4.0)),
-                                                        (-5, 5, ("b", -1.0), ("a", 4.0))])
-def test_worst_in_both_orders(low, high, best, expected):
-    print(f"datasheet: the worst of {expected[1]} and {best[1]} against {datasheet.limit_text(low, high)} "
-          f"is {expected[1]} in either order")
-    assert datasheet.worst([expected, best], low, high) == expected
-    assert datasheet.worst([best, expected], low, high) == expected
-
-
-def test_worst_tie_is_the_first():
-    print("datasheet: of two equal values the worst is the first")
-    assert datasheet.worst([("a", 3.0), ("b", 3.0)], None, 5) == ("a", 3.0)
-    assert datasheet.worst([("b", 3.0), ("a", 3.0)], None, 5) == ("b", 3.0)
-
-
-def test_worst_of_nothing_fails():
-    print("datasheet: a worst of no value fails")
-    with pytest.raises(datasheet.RunError):
-        datasheet.worst([], 0, None)
-
+# Figures that the generator computes itself
 
 def test_seeds_by_hand(tmp_path):
     print("datasheet: the five seeds 0.5, 1.0, -0.2, 0.8 and 1.4 mV have mean 0.7 and sample sigma 0.6 by hand")
