@@ -185,6 +185,11 @@ After the accumulator was signed off on its extraction, one more reader went thr
      - medium
      - A step is taken only where it holds settle_ns within 2 ns, every droop within 0.5 uV/us and inject_uv within 2 % of the figures at 0.5 ns at every corner.
      - The same comparison, which gives every figure of the bench. 1.5 ns moves droop_mid_uv_us by +0.77 uV/us at ff_cold and 2 ns by +1.47 uV/us at tt, so neither is taken. On the schematic the 1 ns step moves droop_mid_uv_us by up to +16.52 uV/us at ff_hot (``make study-settle-step-schematic``), which stays listed as hoist:miss:schematic_step.
+   * - R26
+     - The model's cards and the datasheet need figures that values.csv does not hold. It keeps one value a row and corner for the specification's rows and only the two 3-sigma bounds for offset, while the droop, a1 error, injection, ugf_mhz and the 40 offset seeds are only in the bench logs.
+     - medium
+     - The datasheet generator reads the bench logs of one sign-off run folder beside its table and values, and fails on a missing corner or figure. The Verilog-A model's card generator, which is not written yet, will read them in the same way.
+     - The tests of the datasheet generator (tests/test_datasheet.py) on a small run folder in tests/cases, which fail on a row or corner missing from values.csv, a garbled number, a missing seed, sweep or settle waveform, and a waveform that disagrees with the figure its bench printed. The card generator stays open as hoist:view:verilog_a.
    * - R27
      - A plain ``python3 -m pip install -r requirements.txt`` with this machine's Debian Python prints externally-managed-environment, so the planned setup fails for a user whose python3 is the system's.
      - medium
