@@ -22,6 +22,7 @@ make test
 | the bench decks | build/benches |
 | the sign-off runs, with every bench log at every corner | build/signoff/primitives, build/signoff/accumulator |
 | the accumulator's LEF abstract, written by Magic's lef write in the build and judged by the sign-off's lef check and against the committed copy | lef/accumulator.lef, build/lef |
+| the accumulator's datasheet, generated from one sign-off run with its pictures | doc/datasheet/accumulator.rst, build/datasheet |
 
 ## Guides
 
@@ -33,6 +34,7 @@ make test
 | doc/accumulator.rst, Accumulator | the accumulator's circuit, phases, layout, settle bench, every settle figure at each corner, its droop, injection and the converter's offset and INL |
 | doc/loop_model.rst, Loop model of the ramp converters | the loop model of the paper's converters and its tables |
 | doc/design_review.rst, Design review table | each finding of the design reviews, its fix and the test or run that covers it |
+| doc/datasheet/accumulator.rst, Accumulator datasheet | the accumulator's function, pins, phases, every row of the specification with its worst corner, the figures of every corner and its pictures, from the run that its header names |
 
 ## Commands
 
@@ -60,6 +62,7 @@ make test
 | `make study-noise-cost` | runs the noise bench as built and as it was before, at 50 and 25 points a decade with an operating point of its own, on the extraction from the last accumulator sign-off |
 | `make converter` | prints the converter's offset and INL at N = 128 from the settle and ac benches of the last accumulator sign-off |
 | `make converter-schematic` | prints the same with the settle figures of `make settle-schematic` |
+| `make datasheet` | writes the accumulator's datasheet from the last accumulator sign-off into build/datasheet, or into OUT |
 
 ## Continuous integration
 
