@@ -6,7 +6,7 @@ import sys
 
 import jinja2
 
-from hoist import magic, settle
+from hoist import magic, settle, symbols
 from hoist.blocks import accumulator, ota
 from hoist.netlist import render
 from hoist.primitives import cap_array, diffpair, mirror, rings, tgate
@@ -121,16 +121,23 @@ def main(argv=None):
     spice.mkdir(parents=True, exist_ok=True)
 
     # Layouts and netlists
+    written = {}
     for cell, netlist in cells():
         gds = magic.write(cell, out)
         (spice / f"{cell.name}.spice").write_text(netlist)
+        written[cell.name] = netlist
         print(f"build: {cell.name}: {gds} and {spice / cell.name}.spice")
 
     # Block layouts and netlists
     for cell, netlist in blocks():
         gds = magic.write(cell, out)
         (spice / f"{cell.name}.spice").write_text(netlist)
+        written[cell.name] = netlist
         print(f"build: {cell.name}: {gds} and {spice / cell.name}.spice")
+
+    # xschem symbols and the netlists they include
+    for path in symbols.write(out / "xschem", written):
+        print(f"build: symbol {path} and {path.with_suffix('.spice')}")
 
     benches(args.benches, out / "benches")
     return 0
