@@ -15,6 +15,9 @@ COSTS = {
     "test_studies.py::test_worst_settling_in_either_order": 26,
     "test_accumulator.py::leaks": 23,
     "test_settle_bench.py::test_one_pole_with_the_library_cells": 17,
+    "test_xschem.py::built": 9,
+    "test_xschem.py::bench": 8,
+    "test_xschem.py::swapped": 8,
     "test_studies.py::test_finger_conductance_predicts_the_switch": 9,
     "test_studies.py::worst_stand_in": 8,
 }
