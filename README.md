@@ -23,6 +23,7 @@ make test
 | the sign-off runs, with every bench log at every corner | build/signoff/primitives, build/signoff/accumulator |
 | the accumulator's LEF abstract, written by Magic's lef write in the build and judged by the sign-off's lef check and against the committed copy | lef/accumulator.lef, build/lef |
 | the accumulator's datasheet, generated from one sign-off run with its pictures | doc/datasheet/accumulator.rst, build/datasheet |
+| xschem symbols of the accumulator and the OTA, each including the netlists of its cell, and a testbench schematic of the accumulator | xschem/accumulator.sym, xschem/ota.sym, xschem/accumulator_tb.sch, build/xschem |
 
 ## Guides
 
@@ -34,6 +35,7 @@ make test
 | doc/accumulator.rst, Accumulator | the accumulator's circuit, phases, layout, settle bench, every settle figure at each corner, its droop, injection and the converter's offset and INL |
 | doc/loop_model.rst, Loop model of the ramp converters | the loop model of the paper's converters and its tables |
 | doc/design_review.rst, Design review table | each finding of the design reviews, its fix and the test or run that covers it |
+| doc/xschem.rst, xschem views | the symbols, what they include and how the testbench is netlisted and run |
 | doc/datasheet/accumulator.rst, Accumulator datasheet | the accumulator's function, pins, phases, every row of the specification with its worst corner, the figures of every corner and its pictures, from the run that its header names |
 
 ## Commands
