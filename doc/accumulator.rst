@@ -1813,7 +1813,12 @@ Datasheet
 
 For the pictures the ac bench also sweeps the OTA open loop from 1 Hz to 1 GHz at 20 points a decade, and the settle bench writes the line fitted to every held step and the output over its worst step. Both write with wrdata into their own run folders. Neither prints a figure it did not print before. ``make settle-schematic`` printed the same 12 figures at each of the five corners before and after the change, and ``signoff run signoff/accumulator.toml -j 4`` printed the same 185 figures in its 70 bench logs as the sign-off run of the main branch before the change, and ended in SIGNOFF PASS.
 
+Views
+-----
+
+The build writes the accumulator's LEF abstract into build/lef/accumulator.lef with Magic's ``lef write -pinonly`` on build/mag/accumulator.mag. It holds the cell's outline, 147.875 um by 113.480 um, a pin on each of the 17 ports where the layout labels it, and the rest of the metal as obstructions. Its first line names the generator, and the build writes that line too, so that the committed lef/accumulator.lef and the built one are equal byte for byte. ``signoff run signoff/accumulator.toml`` judges the LEF against the layout with its lef check and the committed copy against the built one with its rebuilt check, and both passed in the run of the datasheet. The guide xschem views gives the symbols of the accumulator and the OTA and the testbench that CI netlists and runs.
+
 Open items
 ----------
 
-The accumulator has no LEF and no Verilog-A model yet, and each stays in signoff/pending. At the settle bench's 1 ns maximum step the schematic's droop scatters past the tolerances that the extraction holds, by up to 16.52 uV/us at ff_hot (see Maximum time step), and stays listed as hoist:miss:schematic_step.
+The accumulator has no Verilog-A model yet, which stays in signoff/pending as hoist:view:verilog_a. At the settle bench's 1 ns maximum step the schematic's droop scatters past the tolerances that the extraction holds, by up to 16.52 uV/us at ff_hot (see Maximum time step), and stays listed as hoist:miss:schematic_step.
