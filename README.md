@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` creates a virtual environment in build/venv and installs the packages of requirements.txt into it once. It then builds every layout, netlist, bench and view into build/, runs the project's ring and centroid checks, runs `signoff run signoff/primitives.toml` and `signoff run signoff/accumulator.toml`, and prints the converter's resolution from the measured noise. `make test` sets up the same environment and runs the tests with pytest, spread by pytest-xdist over one worker for each core that the run may use. The environment avoids a plain pip install, which a Debian system Python refuses as externally managed. Only a sign-off run whose last line is SIGNOFF PASS is signed off. Nothing under build/ is committed.
+`make` creates a virtual environment in build/venv and installs the packages of requirements.txt into it once. It then builds every layout, netlist, bench and view into build/, runs the project's ring and centroid checks, runs `signoff run signoff/primitives.toml` and `signoff run signoff/accumulator.toml`, and prints the converter's resolution from the measured noise. `make test` sets up the same environment and runs the tests with pytest, spread by pytest-xdist over one worker for each core that the run may use. The environment avoids a plain pip install, which a Debian system Python refuses as externally managed. Only a sign-off run whose last line is SIGNOFF PASS is signed off. Nothing under build/ is committed. On clean clones with an empty HOME, `env HOME= make` on commit 29cec83 ended both sign-offs, SIGNOFF OPEN for the library on its pending ring items and SIGNOFF PASS for the accumulator, and wrote the datasheet, and `env HOME= make test` on commit bb499d1 passed 598 tests with 6 expected failures, each listed in signoff/pending.
 
 ## What you get
 
@@ -68,7 +68,7 @@ make test
 
 ## Continuous integration
 
-Continuous integration runs `.ci/run`, which installs the system and Python packages it uses, runs `make test`, the loop model, `make rings centroids`, the study runs and both sign-offs, runs the leak study on the cells' extraction of the accumulator sign-off, prints the converter's offset and INL and the resolution, and ends with signoff/pending. It prints the time of each stage as it ends, and the time of each check of the accumulator's sign-off. It must end within 60 minutes on two cores. On a clean clone of commit 3ea463f, `env HOME= taskset -c 0,1 .ci/run` took 27 min 14 s and passed. The tests took 158 s, the primitive library's sign-off 83 s, the accumulator's sign-off 1293 s, of which its benches took 689 s and its planted faults 604 s, and the droop study 61 s. The accumulator's sign-off takes most of the time, since its settle bench and the fault tail_quarter each simulate the whole extraction at five corners. With the settle bench at its earlier 0.5 ns step and the tests run one after another, CI took 50 min 13 s and 57 min 49 s on two commits of the accumulator's layout.
+Continuous integration runs `.ci/run`, which installs the system packages it uses, runs `make test`, which sets up build/venv, then the loop model, `make rings centroids`, the study runs and both sign-offs. It then runs the leak study on the cells' extraction of the accumulator sign-off, prints the converter's offset and INL and the resolution, regenerates the datasheet into build/datasheet and ends with signoff/pending. It prints the time of each stage as it ends, and the time of each check of the accumulator's sign-off. CI must end within 60 minutes on two cores and is budgeted at 40. On a clean clone of commit bb499d1, `env HOME= taskset -c 0,1 .ci/run` took 27 min 33 s and passed. The tests took 186 s, the primitive library's sign-off 82 s and the accumulator's sign-off 1284 s, of which its benches took 663 s and its planted faults 620 s. The droop study took 68 s and the datasheet 2 s. The accumulator's sign-off takes most of the time, since its settle bench and the fault tail_quarter each simulate the whole extraction at five corners. With the settle bench at its earlier 0.5 ns step and the tests run one after another, CI took 50 min 13 s and 57 min 49 s on two commits of the accumulator's layout.
 
 ## Open items
 
