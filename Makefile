@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 INSTALLED := $(VENV)/installed
 export PYTHON
 
-.PHONY: all layout rings centroids signoff ota-schematic resolution converter converter-schematic settle-schematic test clean loop study-review study-switch study-ota study-ota-point study-ota-settle study-accumulator-settle study-reset-switch study-droop study-settle-step study-settle-step-schematic study-noise-cost datasheet
+.PHONY: all layout rings centroids signoff ota-schematic resolution converter converter-schematic settle-schematic test clean loop study-review study-switch study-ota study-ota-point study-ota-settle study-accumulator-settle study-reset-switch study-droop study-settle-step study-settle-step-schematic study-noise-cost datasheet model model-cards study-model-settle
 
 all: layout rings centroids signoff resolution datasheet
 
@@ -126,3 +126,19 @@ study-noise-cost: layout
 # Settle bench at 0.5 and 1 ns maximum steps on the accumulator's schematic
 study-settle-step-schematic: layout
 	studies/run.sh settle_step_schematic
+
+# Behavioural accumulator compiled by OpenVAF, failing when openvaf is missing or refuses the model
+model: build/model/accumulator.osdi
+
+build/model/accumulator.osdi: models/accumulator.va
+	@command -v openvaf > /dev/null || { echo "model: openvaf is not on PATH"; exit 1; }
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# Model cards of every corner from the last accumulator sign-off
+model-cards: $(INSTALLED)
+	$(PYTHON) -m hoist.model_cards build/signoff/accumulator models
+
+# Settle bench on the behavioural accumulator with the card of each corner
+study-model-settle: layout model
+	studies/run.sh model_settle

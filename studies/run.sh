@@ -39,6 +39,13 @@ if [ -f "$here/benches" ]; then
         cp "$root/build/benches/$bench.sp" "$out/$bench.bench"
     done
 fi
+# Copy the compiled Verilog-A models that the study names
+if [ -f "$here/osdi" ]; then
+    for model in $(cat "$here/osdi"); do
+        [ -f "$root/build/model/$model.osdi" ] || { echo "study: no compiled model $model in build/model"; exit 1; }
+        cp "$root/build/model/$model.osdi" "$out/$model.osdi"
+    done
+fi
 cd "$out"
 
 # Write the models of a corner of the specification, or of a bare process
@@ -67,6 +74,13 @@ while read -r deck corner count; do
     [ -n "$deck" ] || continue
     echo "study: $study: $deck at $corner"
     models "$corner" > models.spice
+
+    # Take the card of the corner, where the study names one for each corner
+    if [ -f "$here/card" ]; then
+        card="$root/$(sed "s/CORNER/$corner/" "$here/card")"
+        [ -f "$card" ] || { echo "study: no card $card"; exit 1; }
+        cp "$card" card.spice
+    fi
     ngspice -b "$deck.sp" > "$deck.$corner.out" 2>&1 || { echo "study: ngspice failed on $deck, see $out/$deck.$corner.out"; exit 1; }
 
     # Refuse a run whose control script met an error, since ngspice goes on and exits 0
