@@ -24,10 +24,12 @@ TEMPERATURE = {"tt": 27, "ss_cold": -40, "ss_hot": 125, "ff_cold": -40, "ff_hot"
 # Drawn capacitors and the model's own constants
 FEEDBACK = 2e-12
 COUPLING_MARGIN = 0.3
-SLOPE_FACTOR = 1.5
+SLOPE_FACTOR = 1.0
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
-WIDEST_LIMIT = 100.0
+WIDEST_SPAN = 100.0
+OUTPUT_MARGIN = 0.1
+INPUT_CAPACITANCE = 0.5e-12
 MODEL = "accumulator_model"
 
 # Times in s of the release of rst and of the reads of the reset shift and the injection
@@ -119,11 +121,11 @@ def parameters(figures, corner, tail=None):
     coupling = ((figures["held_high_v"] - known["high"]) - (figures["held_low_v"] - known["low"])) / spread
     reset_level = figures["held_low_v"] - known["low"] - coupling * terms["low"][1] - reset_shift
 
-    # Output limit from the least gain of the swing
+    # Span of the gain's fall from the least gain of the swing
     gain = 10 ** (figures["gain_db"] / 20)
     drop = 10 ** ((figures["gain_min_db"] - figures["gain_db"]) / 20)
     reach = abs(figures["gain_min_level_v"] - settle.COMMON)
-    limit = WIDEST_LIMIT if drop >= 1 or reach == 0 else min(reach / math.sqrt(1 - drop), WIDEST_LIMIT)
+    span = WIDEST_SPAN if drop >= 1 or reach == 0 else min(reach / math.sqrt(1 / drop - 1), WIDEST_SPAN)
 
     # Second pole from the margin, and the bandwidth that crosses at the measured frequency
     crossover = figures["ugf_mhz"] * 1e6
@@ -132,10 +134,12 @@ def parameters(figures, corner, tail=None):
     pole = crossover * math.tan(math.radians(figures["pm_deg"]))
     bandwidth = crossover * math.sqrt(1 + (crossover / pole) ** 2)
 
+    # Feedback factor of the integration network with the input pair's capacitance
+    feedback_factor = FEEDBACK / (FEEDBACK * (1 + measured_ratio) + INPUT_CAPACITANCE)
+
     # Ratio of Cs to Cf less the coupling and the finite gain's loss over the two full-scale steps
     swing = abs(settle.DROOP_LEVELS["high"] - settle.COMMON)
-    feedback_factor = 1 / (1 + measured_ratio)
-    drive = 2 * limit * math.atanh(min(swing / limit, 0.999999))
+    drive = 2 * swing * (1 + (swing / span) ** 2)
     loss = drive / (gain * feedback_factor * 2 * settle.FULL_SCALE)
     sampling_ratio = measured_ratio + loss - coupling
 
@@ -148,13 +152,16 @@ def parameters(figures, corner, tail=None):
         "sampling_capacitance": sampling_ratio * FEEDBACK,
         "feedback_capacitance": FEEDBACK,
         "bottom_coupling": coupling * FEEDBACK,
+        "input_capacitance": INPUT_CAPACITANCE,
         "transconductance": tail / (2 * SLOPE_FACTOR * thermal),
         "current_limit": tail,
         "dc_gain": gain,
         "bandwidth": bandwidth,
         "second_pole": pole,
         "output_centre": settle.COMMON,
-        "output_limit": limit,
+        "gain_span": span,
+        "output_low": OUTPUT_MARGIN,
+        "output_high": supply - OUTPUT_MARGIN,
         "input_offset": offset,
         "top_coupling": top_injection * FEEDBACK / (supply - COUPLING_MARGIN),
         "reset_coupling": reset_shift * FEEDBACK / (supply - COUPLING_MARGIN),

@@ -22,7 +22,10 @@ parameter real dc_gain = 1e4 from (1:inf);
 parameter real bandwidth = 12e6 from (0:inf);
 parameter real second_pole = 26e6 from (0:inf);
 parameter real output_centre = 0.9;
-parameter real output_limit = 1.0 from (0:inf);
+parameter real gain_span = 100 from (0:inf);
+parameter real output_low = 0.1;
+parameter real output_high = 1.7;
+parameter real output_width = 0.05 from (0:inf);
 parameter real output_resistance = 10 from (0:inf);
 parameter real input_offset = 0;
 
@@ -68,6 +71,13 @@ analog function real past_margin;
     end
 endfunction
 
+// Softplus without overflow
+analog function real softplus;
+    input value, width;
+    real value, width;
+    softplus = width * (max(value / width, 0.0) + ln(1.0 + exp(-abs(value / width))));
+endfunction
+
 // Leakage through the three levels as a parabola
 analog function real leakage;
     input level, low, middle, high, at_low, at_middle, at_high;
@@ -100,8 +110,9 @@ analog begin
     // Leakage into the virtual ground
     I(vss, sum) <+ leakage(V(out, vss), level_low, level_middle, level_high, leakage_low, leakage_middle, leakage_high);
 
-    // Input stage with its slew limit, dominant pole and finite gain
-    stage_resistance = dc_gain / transconductance;
+    // Input stage with its slew limit, dominant pole and finite gain. The gain falls away from the centre
+    // in the stage's resistance, so that the bandwidth stays where the output stage loses gain.
+    stage_resistance = dc_gain / transconductance / (1 + pow((V(out, vss) - output_centre) / gain_span, 2));
     stage_capacitance = transconductance / (2 * `M_PI * bandwidth);
     difference = V(vcm, sum) + input_offset;
     drive = current_limit * tanh(transconductance * difference / current_limit);
@@ -111,7 +122,8 @@ analog begin
     I(delayed) <+ V(delayed, stage) + ddt(V(delayed)) / (2 * `M_PI * second_pole);
 
     // Output with soft limits
-    target = output_centre + output_limit * tanh(V(delayed) / output_limit);
+    target = output_low + softplus(output_centre + V(delayed) - output_low, output_width)
+           - softplus(output_centre + V(delayed) - output_high, output_width);
     I(out, vss) <+ (V(out, vss) - target) / output_resistance;
 
     // Supply and bias
