@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 INSTALLED := $(VENV)/installed
 export PYTHON
 
-.PHONY: all layout rings centroids signoff ota-schematic resolution converter converter-schematic settle-schematic test clean loop study-review study-switch study-ota study-ota-point study-ota-settle study-accumulator-settle study-reset-switch study-droop study-settle-step study-settle-step-schematic study-noise-cost datasheet
+.PHONY: all layout rings centroids signoff ota-schematic resolution converter converter-schematic settle-schematic test clean loop study-review study-switch study-ota study-ota-point study-ota-settle study-accumulator-settle study-reset-switch study-droop study-settle-step study-settle-step-schematic study-noise-cost datasheet model-compare
 
 all: layout rings centroids signoff resolution datasheet
 
@@ -65,6 +65,11 @@ converter: $(INSTALLED)
 # The same with the settle figures of the accumulator on its schematic, from make settle-schematic
 converter-schematic: $(INSTALLED)
 	$(PYTHON) -m hoist.loop.converter build/signoff/accumulator build/signoff/settle_schematic
+
+# Settle figures of the accumulator's behavioural model, from make study-model-settle, against the transistor level
+# of the last accumulator sign-off
+model-compare: $(INSTALLED)
+	$(PYTHON) -m hoist.model_compare build/signoff/accumulator build/study/model_settle
 
 # Accumulator datasheet from the last accumulator sign-off and the layout it judged, into build/datasheet or OUT
 OUT ?= build/datasheet
