@@ -1818,7 +1818,39 @@ Views
 
 The build writes the accumulator's LEF abstract into build/lef/accumulator.lef with Magic's ``lef write -pinonly`` on build/mag/accumulator.mag. It holds the cell's outline, 147.875 um by 113.480 um, a pin on each of the 17 ports where the layout labels it, and the rest of the metal as obstructions. Its first line names the generator, and the build writes that line too, so that the committed lef/accumulator.lef and the built one are equal byte for byte. ``signoff run signoff/accumulator.toml`` judges the LEF against the layout with its lef check and the committed copy against the built one with its rebuilt check, and both passed in the run of the datasheet. The guide xschem views gives the symbols of the accumulator and the OTA and the testbench that CI netlists and runs.
 
+Behavioural model
+-----------------
+
+models/accumulator.va is a behavioural accumulator in Verilog-A with the cell's 17 pins in the order of its subcircuit. Its OTA is a transconductor with a tanh slew limit, a gain that falls away from 0.9 V, a second pole and soft output limits. Its switches are conductances driven by each phase less its complement, Cs and Cf carry the measured ratio error, a current into the virtual ground that follows the output reproduces the droop at the three levels, and coupling from phi1 and rst reproduces the injection and the reset shift. ``make model`` compiles it with OpenVAF into build/model and fails when openvaf is missing or refuses it. OpenVAF refused ``small`` as a module name, ``limexp`` inside an analog function and a function body of several statements without begin and end.
+
+``python -m hoist.model_cards build/signoff/accumulator models`` writes one card a corner, models/accumulator_CORNER.spice, from the settle, ac, loop and swing logs of one sign-off run. Its current limit is the drawn tail current, 15 uA, and its second pole ugf_mhz times the tangent of pm_deg. The committed cards come from the run of commit 41d5c77. ``make study-model-settle`` runs the settle bench unchanged on the model at the five corners, each corner in about 0.15 s of transient time against 144 s to 177 s on the extraction. ``make model-compare`` holds each figure to the sign-off's with the tolerances below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 48
+
+   * - figure
+     - tolerance
+     - in make model-compare on this commit
+   * - settle_ns
+     - 15 %
+     - missed at every corner, from -65.9 ns at tt to +119.5 ns at ss_cold
+   * - each droop
+     - 5 uV/us
+     - held, within 0.12 uV/us
+   * - held_low_v, held_high_v
+     - 2 mV
+     - held, within 0.25 mV
+   * - a1_err_pct
+     - 0.02 points
+     - held, within 0.0005 points
+   * - inject_uv
+     - 20 %
+     - held, within 0.1 %
+
+The model settles too fast at tt and the ff corners and too slowly at the ss corners, so its small-signal structure does not follow the OTA across the corners, and the miss stays listed as hoist:miss:model_settle. The 128-cycle conversion on the model is not written yet, and the model stays in signoff/pending as hoist:view:verilog_a. The model carries no noise and no mismatch.
+
 Open items
 ----------
 
-The accumulator has no Verilog-A model yet, which stays in signoff/pending as hoist:view:verilog_a. At the settle bench's 1 ns maximum step the schematic's droop scatters past the tolerances that the extraction holds, by up to 16.52 uV/us at ff_hot (see Maximum time step), and stays listed as hoist:miss:schematic_step.
+The accumulator's Verilog-A model misses its settling tolerance and has no conversion run yet (see Behavioural model), and stays in signoff/pending as hoist:view:verilog_a. At the settle bench's 1 ns maximum step the schematic's droop scatters past the tolerances that the extraction holds, by up to 16.52 uV/us at ff_hot (see Maximum time step), and stays listed as hoist:miss:schematic_step.

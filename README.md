@@ -64,6 +64,10 @@ make test
 | `make study-noise-cost` | runs the noise bench as built and as it was before, at 50 and 25 points a decade with an operating point of its own, on the extraction from the last accumulator sign-off |
 | `make converter` | prints the converter's offset and INL at N = 128 from the settle and ac benches of the last accumulator sign-off |
 | `make converter-schematic` | prints the same with the settle figures of `make settle-schematic` |
+| `make model` | compiles the accumulator's behavioural Verilog-A model, models/accumulator.va, with OpenVAF into build/model |
+| `make model-cards` | writes the model's corner cards under models/ from the last accumulator sign-off |
+| `make study-model-settle` | runs the settle bench on the model at the five corners with their cards |
+| `make model-compare` | holds the model's settle figures to those of the last accumulator sign-off and fails past a tolerance |
 | `make datasheet` | writes the accumulator's datasheet from the last accumulator sign-off into build/datasheet, or into OUT |
 
 ## Continuous integration
