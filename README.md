@@ -72,7 +72,7 @@ make test
 
 ## Continuous integration
 
-Continuous integration runs `.ci/run`, which installs the system packages it uses, runs `make test`, which sets up build/venv, then the loop model, `make rings centroids`, the study runs and both sign-offs. It then runs the leak study on the cells' extraction of the accumulator sign-off, prints the converter's offset and INL and the resolution, regenerates the datasheet into build/datasheet and ends with signoff/pending. It prints the time of each stage as it ends, and the time of each check of the accumulator's sign-off. CI must end within 60 minutes on two cores and is budgeted at 40. On a clean clone of commit bb499d1, `env HOME= taskset -c 0,1 .ci/run` took 27 min 33 s and passed. The tests took 186 s, the primitive library's sign-off 82 s and the accumulator's sign-off 1284 s, of which its benches took 663 s and its planted faults 620 s. The droop study took 68 s and the datasheet 2 s. The accumulator's sign-off takes most of the time, since its settle bench and the fault tail_quarter each simulate the whole extraction at five corners. With the settle bench at its earlier 0.5 ns step and the tests run one after another, CI took 50 min 13 s and 57 min 49 s on two commits of the accumulator's layout.
+Continuous integration runs `.ci/run`, which installs the system packages it uses, runs `make test`, which sets up build/venv, then the loop model, `make rings centroids`, the study runs and both sign-offs. It then runs the leak study on the cells' extraction of the accumulator sign-off, prints the converter's offset and INL and the resolution, regenerates the datasheet into build/datasheet and ends with signoff/pending. It prints the time of each stage as it ends, and the time of each check of the accumulator's sign-off. CI must end within 60 minutes on two cores and is budgeted at 40. On a clean clone of commit 2785018, `env HOME= taskset -c 0,1 .ci/run` took 26 min 16 s and passed. The tests took 187 s, the primitive library's sign-off 81 s and the accumulator's sign-off 1210 s, of which its benches took 634 s and its planted faults 575 s. The droop study took 63 s and the datasheet 2 s. The accumulator's sign-off takes most of the time, since its settle bench and the fault tail_quarter each simulate the whole extraction at five corners. With the settle bench at its earlier 0.5 ns step and the tests run one after another, CI took 50 min 13 s and 57 min 49 s on two commits of the accumulator's layout.
 
 ## Open items
 
