@@ -285,6 +285,19 @@ def test_sweep_that_disagrees_with_the_bench_fails(tmp_path):
         datasheet.read_sweep(run, "tt")
 
 
+@pytest.mark.parametrize("printed, passes", [("79.509", True), ("79.511", False), ("79.491", True), ("79.489", False)])
+def test_sweep_gain_just_inside_and_past_its_tolerance(tmp_path, printed, passes):
+    print(f"datasheet: a sweep of 79.5 dB at 1 Hz beside a gain_db of {printed} dB "
+          f"{'passes' if passes else 'fails'} against {datasheet.GAIN_TOLERANCE_DB} dB")
+    _, run = project(tmp_path)
+    edit(run / "spec" / "ac" / "tt" / "run.log", "gain_db = 7.9500000000e+01", f"gain_db = {printed}")
+    if passes:
+        assert datasheet.read_sweep(run, "tt").gain_db[0] == pytest.approx(79.5)
+    else:
+        with pytest.raises(datasheet.RunError, match="against the bench's gain_db"):
+            datasheet.read_sweep(run, "tt")
+
+
 def test_missing_sweep_fails(tmp_path, capsys):
     print("datasheet: a missing sweep at the corner of least phase margin fails")
     root, run = project(tmp_path)
@@ -309,6 +322,19 @@ def test_settle_waveform_that_disagrees_with_the_bench_fails(tmp_path):
     edit(run / "spec" / "settle" / "ss_hot" / "settle_worst.txt", "8.99945200e-01", "8.99895200e-01")
     with pytest.raises(datasheet.RunError, match="last leaves the band at 230.000 ns"):
         datasheet.read_step(run, "ss_hot")
+
+
+@pytest.mark.parametrize("printed, passes", [("210.09", True), ("210.11", False), ("209.91", True), ("209.89", False)])
+def test_settle_ns_just_inside_and_past_its_tolerance(tmp_path, printed, passes):
+    print(f"datasheet: a step that leaves the band at 210 ns beside a settle_ns of {printed} ns "
+          f"{'passes' if passes else 'fails'} against {datasheet.SETTLE_TOLERANCE_NS} ns")
+    _, run = project(tmp_path)
+    edit(run / "spec" / "settle" / "ss_hot" / "run.log", "settle_ns = 2.1000000e+02", f"settle_ns = {printed}")
+    if passes:
+        assert datasheet.read_step(run, "ss_hot").exit_ns() == pytest.approx(210.0, abs=1e-6)
+    else:
+        with pytest.raises(datasheet.RunError, match="against the bench's settle_ns"):
+            datasheet.read_step(run, "ss_hot")
 
 
 def test_settle_step_without_its_line_fails(tmp_path):

@@ -125,6 +125,19 @@ def test_broken_study_fails(tmp_path, name):
     assert code != 0 and message in text, text
 
 
+@pytest.mark.parametrize("hook, name, message", [("osdi", "nomodel", "no compiled model nomodel in build/model"),
+                                                  ("card", "models/nocard_CORNER.spice", "no card")])
+def test_study_naming_a_missing_model_or_card_fails(tmp_path, hook, name, message):
+    print(f"studies: a study whose {hook} file names {name}, which does not exist, fails")
+    study = tmp_path / "hooked"
+    study.mkdir()
+    (study / "decks").write_text("one tt 1\n")
+    (study / "one.sp").write_text("* one figure\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = 1\nprint x\n.endc\n.end\n")
+    (study / hook).write_text(name + "\n")
+    code, text = run_study(study, tmp_path / "out")
+    assert code != 0 and message in text, text
+
+
 @pytest.fixture(scope="module")
 def topology(tmp_path_factory):
     print(f"studies: OTA topology, {CHOSEN} and its settling at tt")
