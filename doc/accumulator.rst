@@ -772,7 +772,7 @@ At ff_hot:
      - 182
      - 168
 
-The same step holds less well on the schematic, where every device now carries its drawn junctions but no wire carries resistance. ``make study-settle-step-schematic`` runs the bench at 0.5 ns and 1 ns with the accumulator and every cell inside it on the schematic, and the table gives one such run on this commit's netlists, one corner after another. At 1 ns droop_mid_uv_us moves by up to +16.52 uV/us at ff_hot and settle_ns by +3.39 ns at ff_cold, past the tolerances that the extraction holds. The schematic scatters at 0.5 ns too, by up to 1.6 uV/us about zero at the cold corners and tt. The figures of the schematic in Results and Leakage into the virtual ground come from the bench at 1 ns and carry this scatter, which stays listed as hoist:miss:schematic_step.
+The same step holds less well on the schematic, where every device now carries its drawn junctions but no wire carries resistance. ``make study-settle-step-schematic`` runs the bench at 0.5 ns and 1 ns with the accumulator and every cell inside it on the schematic, and the table gives one such run on the netlists of commit 62959f1, one corner after another. At 1 ns droop_mid_uv_us moves by up to +16.52 uV/us at ff_hot and settle_ns by +3.39 ns at ff_cold, past the tolerances that the extraction holds. The schematic scatters at 0.5 ns too, by up to 1.6 uV/us about zero at the cold corners and tt. The figures of the schematic in Results and Leakage into the virtual ground come from the bench at 1 ns and carry this scatter, which stays listed as hoist:miss:schematic_step.
 
 .. list-table::
    :header-rows: 1
@@ -1018,7 +1018,7 @@ The tests that run the bench on the schematic were run once at each step on the 
 Results
 -------
 
-Each table below gives one corner. The column schematic comes from ``make settle-schematic``, which runs the settle bench with the accumulator and every cell inside it on the schematic, here held to three cores. The column cells extracted comes from one run of ``make study-accumulator-settle``, with the accumulator on its schematic and the OTA, tgate_l, tgate_long and cap_array_l on the extraction of the sign-off run, its corners split over two processes. The column extraction comes from ``signoff run signoff/accumulator.toml``, whose last line read SIGNOFF PASS, with the accumulator on its own Magic RC extraction and five corners at a time. All three ran on the same commit with the bench at its 1 ns maximum step. The shift is the extraction less the schematic, the change that the layout causes together with the schematic's own scatter at 1 ns (see Maximum time step). The run time is the transient analysis time that ngspice reports for the 13.63 us of the bench.
+Each table below gives one corner. The column schematic comes from ``make settle-schematic``, which runs the settle bench with the accumulator and every cell inside it on the schematic, here held to three cores. The column cells extracted comes from one run of ``make study-accumulator-settle``, with the accumulator on its schematic and the OTA, tgate_l, tgate_long and cap_array_l on the extraction of the sign-off run, its corners split over two processes. The column extraction comes from ``signoff run signoff/accumulator.toml``, whose last line read SIGNOFF PASS, with the accumulator on its own Magic RC extraction and five corners at a time. All three ran on commit 62959f1 with the bench at its 1 ns maximum step. The shift is the extraction less the schematic, the change that the layout causes together with the schematic's own scatter at 1 ns (see Maximum time step). The run time is the transient analysis time that ngspice reports for the 13.63 us of the bench.
 
 The row settling holds settle_ns to at most 400 ns and supply_current holds idd_ua to at most 200 uA. Both are met on the extraction at all five corners, the settling at worst in 317.4 ns at ff_hot, 21 % inside the row, and the supply current at most 98.49 uA at ff_hot.
 
@@ -1823,7 +1823,7 @@ Behavioural model
 
 models/accumulator.va is a behavioural accumulator in Verilog-A with the cell's 17 pins in the order of its subcircuit. Its OTA is a transconductor with a tanh slew limit, a gain that falls away from 0.9 V, a second pole and soft output limits. Its switches are conductances driven by each phase less its complement, Cs and Cf carry the measured ratio error, a current into the virtual ground that follows the output reproduces the droop at the three levels, and coupling from phi1 and rst reproduces the injection and the reset shift. ``make model`` compiles it with OpenVAF into build/model and fails when openvaf is missing or refuses it. OpenVAF refused ``small`` as a module name, ``limexp`` inside an analog function and a function body of several statements without begin and end.
 
-``python -m hoist.model_cards build/signoff/accumulator models`` writes one card a corner, models/accumulator_CORNER.spice, from the settle, ac, loop and swing logs of one sign-off run. Its current limit is the drawn tail current, 15 uA, and its second pole ugf_mhz times the tangent of pm_deg. The committed cards come from the run of commit 41d5c77. ``make study-model-settle`` runs the settle bench unchanged on the model at the five corners, each corner in about 0.15 s of transient time against 144 s to 177 s on the extraction. ``make model-compare`` holds each figure to the sign-off's with the tolerances below.
+``python -m hoist.model_cards build/signoff/accumulator models`` writes one card a corner, models/accumulator_CORNER.spice, from the settle, ac, loop and swing logs of one sign-off run. Its current limit is the drawn tail current, 15 uA, and its second pole ugf_mhz times the tangent of pm_deg. The committed cards come from the run of commit 41d5c77. ``make study-model-settle`` runs the settle bench unchanged on the model at the five corners. On commit 2785018 each corner took about 0.15 s of transient time, against 144 s to 177 s on the extraction in the sign-off run of Results. ``make model-compare`` holds each figure to the sign-off's with the tolerances below.
 
 .. list-table::
    :header-rows: 1
@@ -1831,7 +1831,7 @@ models/accumulator.va is a behavioural accumulator in Verilog-A with the cell's 
 
    * - figure
      - tolerance
-     - in make model-compare on this commit
+     - in make model-compare on commit 2785018
    * - settle_ns
      - 15 %
      - missed at every corner, from -65.9 ns at tt to +119.5 ns at ss_cold
