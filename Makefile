@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 INSTALLED := $(VENV)/installed
 export PYTHON
 
-.PHONY: all layout rings centroids signoff ota-schematic resolution converter converter-schematic settle-schematic test clean loop study-review study-switch study-ota study-ota-point study-ota-settle study-accumulator-settle study-reset-switch study-droop study-settle-step study-settle-step-schematic study-noise-cost datasheet model model-cards study-model-settle model-compare
+.PHONY: all layout rings centroids signoff ota-schematic resolution converter converter-schematic settle-schematic test clean loop study-review study-switch study-ota study-ota-point study-ota-settle study-accumulator-settle study-reset-switch study-droop study-settle-step study-settle-step-schematic study-noise-cost datasheet model model-cards study-model-settle model-compare model-conversion
 
 all: layout rings centroids signoff resolution datasheet
 
@@ -147,3 +147,9 @@ model-cards: $(INSTALLED)
 # Settle bench on the behavioural accumulator with the card of each corner
 study-model-settle: layout model
 	studies/run.sh model_settle
+
+# First-order conversion of 128 cycles on the behavioural accumulator at tt and ff_hot, its codes held to the loop
+# model of the last accumulator sign-off
+model-conversion: $(INSTALLED) model
+	studies/run.sh model_conversion
+	$(PYTHON) -m hoist.model_conversion build/signoff/accumulator build/study/model_conversion

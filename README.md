@@ -4,7 +4,7 @@ HOIST, the High-Order Incremental Stage Toolkit, is a library of layout primitiv
 
 ## Getting started
 
-You need the sky130A kit under PDK_ROOT, Magic, Netgen, ngspice, KLayout and xschem on PATH, a python3 that can make a virtual environment, and the sign-off command `signoff`, which judges what the project builds. Then two commands build and check everything.
+You need the sky130A kit under PDK_ROOT, Magic, Netgen, ngspice, OpenVAF, KLayout and xschem on PATH, a python3 that can make a virtual environment, and the sign-off command `signoff`, which judges what the project builds. Then two commands build and check everything.
 
 ```
 make
@@ -68,6 +68,7 @@ make test
 | `make model-cards` | writes the model's corner cards under models/ from the last accumulator sign-off |
 | `make study-model-settle` | runs the settle bench on the model at the five corners with their cards |
 | `make model-compare` | holds the model's settle figures to those of the last accumulator sign-off and fails past a tolerance |
+| `make model-conversion` | runs a first-order conversion of 128 cycles on the model at tt and ff_hot and fails where a code lies more than one from the loop model's code with the figures of the last accumulator sign-off |
 | `make datasheet` | writes the accumulator's datasheet from the last accumulator sign-off into build/datasheet, or into OUT |
 
 ## Continuous integration
