@@ -43,6 +43,11 @@ let means = vector({{ steps | length }})
 let idd_ua = 0
 let reset_shift_uv = 0
 let inject_uv = 0
+let bias_v = 0
+let line_early_uv = 0
+let line_late_uv = 0
+let line_area_uv_us = 0
+let tail_late_uv = 0
 let measured = 0
 let phases_ok = 0
 setplot $simulation
@@ -91,6 +96,26 @@ let {$results}.reset_shift_uv = (reset_after - reset_before) * 1e6
 let {$results}.inject_uv = (inject_after - inject_before) * 1e6
 let {$results}.measured = {$results}.measured + (charge * 0 + reset_before * 0 + reset_after * 0 + inject_before * 0 + inject_after * 0 + 1)
 
+* Bias line after step {{ line.index + 1 }}, read against its level at the step's end, and the output against the
+* step's fitted line at the late read. The step couples charge into the line, and the sinks' current follows it.
+* Read each in uV about its own level, since a measure keeps seven digits of the whole voltage.
+unlet bias_end end_uv early_uv late_uv line_area tail_uv
+meas tran bias_end find v(bias) at={{ line.stop }}n > /dev/null
+let shifted = (v(bias) - bias_end) * 1e6
+meas tran end_uv find shifted at={{ line.stop }}n > /dev/null
+meas tran early_uv find shifted at={{ line.early }}n > /dev/null
+meas tran late_uv find shifted at={{ line.late }}n > /dev/null
+let deviation = shifted - end_uv
+meas tran line_area integ deviation from={{ line.start }}n to={{ line.stop }}n > /dev/null
+let tail = (v(out) - {$results}.means[{{ line.index }}] - {$results}.slopes[{{ line.index }}] * (time - {{ line.centre }}e-9)) * 1e6
+meas tran tail_uv find tail at={{ line.late }}n > /dev/null
+let {$results}.bias_v = bias_end
+let {$results}.line_early_uv = early_uv - end_uv
+let {$results}.line_late_uv = late_uv - end_uv
+let {$results}.line_area_uv_us = line_area * 1e6
+let {$results}.tail_late_uv = tail_uv
+let {$results}.measured = {$results}.measured + (bias_end * 0 + end_uv * 0 + early_uv * 0 + late_uv * 0 + line_area * 0 + tail_uv * 0 + 1)
+
 * Figures
 setplot $results
 let settle_ns = vecmax(settle)
@@ -107,7 +132,7 @@ let held_{{ name }}_v = ({% for index in members %}{{ "" if loop.first else " + 
 {%- endfor %}
 let a1_err_pct = ((moved[{{ pair[0] }}] - moved[{{ pair[1] }}]) / {{ 2 * full_scale }} / {{ gain }} - 1) * 100
 * Print nothing unless every measure was found and every phase swung rail to rail
-if measured = {{ steps | length + 1 }}
+if measured = {{ steps | length + 2 }}
   if phases_ok = {{ names | length }}
     print settle_ns
     print settle_step
@@ -119,6 +144,11 @@ if measured = {{ steps | length + 1 }}
     print a1_err_pct
     print inject_uv
     print reset_shift_uv
+    print bias_v
+    print line_early_uv
+    print line_late_uv
+    print line_area_uv_us
+    print tail_late_uv
 
 * Write the fitted line of every held step, and the output over the worst one, into the run folder
     setplot new

@@ -33,6 +33,10 @@ STUDY_STEPS = (0.5, 1.5, 2)
 # Output levels whose held phases give the droop, in V
 DROOP_LEVELS = {"low": 0.3, "mid": 0.9, "high": 1.5}
 
+# Reads of the bias line after the first -1.2 V step, in ns from the rise of phi2, once the output has settled
+# and the line still recovers from the charge that the step coupled into it
+LINE_READS = (300, 400)
+
 
 @dataclass(frozen=True)
 class Cycle:
@@ -164,6 +168,17 @@ def droop_steps(found):
     return groups
 
 
+def line_window(found):
+    """The step after which the bias line is read, with its window and read times in ns"""
+    index = gain_pair(found)[1]
+    step = found[index]
+    early, late = (step.start + read for read in LINE_READS)
+    if not step.start < early < late < step.fit:
+        raise ValueError("the bias line's reads must fall after the step's start and before its fit")
+    return {"index": index, "start": step.start, "stop": step.stop, "early": early, "late": late,
+            "centre": (step.fit + step.stop) / 2}
+
+
 def values(sequence=SEQUENCE):
     """Values for the settle bench template"""
     begins, _ = starts(sequence)
@@ -197,6 +212,7 @@ def values(sequence=SEQUENCE):
         "gain": accumulator.gain(),
         "full_scale": FULL_SCALE,
         "pair": gain_pair(found),
+        "line": line_window(found),
         "droop": droop_steps(found),
         "supply": (begins[inject], begins[inject] + accumulator.PERIOD),
         "reset": (RESET_OPEN - 1, begins[1] + HELD_READ),

@@ -219,7 +219,7 @@ def schematic_study(tmp_path_factory, name, decks, extra=None, reset=accumulator
 @pytest.fixture(scope="module")
 def hot(tmp_path_factory):
     print("accumulator: the settle bench at ff_hot with tgate_l as the reset switch and the cells on their schematic")
-    return schematic_study(tmp_path_factory, "accumulator_settle", "settle ff_hot 12\n",
+    return schematic_study(tmp_path_factory, "accumulator_settle", "settle ff_hot 17\n",
                            reset="tgate_l")["settle", "ff_hot"]
 
 

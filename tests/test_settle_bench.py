@@ -12,7 +12,8 @@ from hoist.build import benches, cells
 
 COMBINED = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
 FIGURES = ["settle_ns", "settle_step", "idd_ua", "droop_low_uv_us", "droop_mid_uv_us", "droop_high_uv_us",
-           "held_low_v", "held_mid_v", "held_high_v", "a1_err_pct", "inject_uv", "reset_shift_uv"]
+           "held_low_v", "held_mid_v", "held_high_v", "a1_err_pct", "inject_uv", "reset_shift_uv", "bias_v",
+           "line_early_uv", "line_late_uv", "line_area_uv_us", "tail_late_uv"]
 SAMPLE = 1e-12
 FEEDBACK = 2e-12
 LOAD = 1e-12
@@ -93,6 +94,26 @@ def test_known_leak_returns_its_slope(tmp_path, clean, sign):
     for level in settle.DROOP_LEVELS:
         assert found[f"droop_{level}_uv_us"] == pytest.approx(slope, rel=0.02), output
     assert found["settle_ns"] == pytest.approx(clean["settle_ns"], abs=2.0)
+
+
+def test_bias_line_returns_its_time_and_coupling(tmp_path):
+    print("settle bench: a bias line of 20 kOhm and 2 pF, coupled to the output by 20 fF, reads its time constant "
+          "and its area by hand")
+    resistance, capacitance, coupling = 20e3, 2e-12, 20e-15
+    stand_in = (".subckt ota vdd vss ibias inp inn out\n"
+                f"rbias ibias vss {resistance}\ncline ibias vss {capacitance}\nccouple ibias out {coupling}\n"
+                "gstage vss out inp inn 100u\nroutput out vss 1g\n.ends\n")
+    found, output = run_ideal(tmp_path, stand_in)
+    time = resistance * (capacitance + coupling)
+    share = coupling / (capacitance + coupling)
+    step = settle.values()["steps"][settle.values()["line"]["index"]]
+    area = share * time * (step.end - step.begin) * 1e12
+    measured = 100e-9 / math.log(found["line_early_uv"] / found["line_late_uv"])
+    print(f"settle bench: {measured * 1e9:.2f} ns against {time * 1e9:.2f} ns, {found['line_area_uv_us']:.2f} uV us "
+          f"against {area:.2f} uV us by hand")
+    assert measured == pytest.approx(time, rel=0.01), output
+    assert found["line_area_uv_us"] == pytest.approx(area, rel=0.02), output
+    assert found["bias_v"] == pytest.approx(5e-6 * resistance, rel=1e-3), output
 
 
 def test_clean_stand_in_has_no_droop(clean):
