@@ -82,6 +82,7 @@ let pm_hold_deg = margins[1]
 let pm_integrate_deg = margins[2]
 let pm_deg = vecmin(margins)
 let ugf_mhz = crossovers[0] / 1e6
+let crossover_hold_mhz = crossovers[1] / 1e6
 let crossover_integrate_mhz = crossovers[2] / 1e6
 * Print nothing unless all three networks were measured
 if measured = 3
@@ -90,6 +91,7 @@ if measured = 3
   print pm_integrate_deg
   print pm_deg
   print ugf_mhz
+  print crossover_hold_mhz
   print crossover_integrate_mhz
 end
 .endc
