@@ -18,6 +18,8 @@ set num_threads=1
 dc vlevel {{ low }} {{ high }} {{ increment }}
 let ron = {{ step }} / abs(i(vhigh))
 let ron_max_ohm = vecmax(ron)
+let ron_low_ohm = ron[0]
+let ron_high_ohm = ron[length(ron) - 1]
 
 * Find the input level of the largest resistance
 let index = 0
@@ -31,5 +33,7 @@ end
 let vin_worst_v = v(level)[worst]
 print ron_max_ohm
 print vin_worst_v
+print ron_low_ohm
+print ron_high_ohm
 .endc
 .end

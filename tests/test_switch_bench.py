@@ -32,3 +32,19 @@ def test_bench_finds_the_largest_resistance_at_either_end(tmp_path, slope):
     figures = run_switch_bench(tmp_path, 1.8, stand_in(body))
     assert figures["ron_max_ohm"] == pytest.approx(ohms, rel=1e-3)
     assert figures["vin_worst_v"] == pytest.approx(level, abs=1e-6)
+
+
+# Resistances at inputs of 0.3 V and 1.5 V, with a 5 mV above each, by hand
+ENDS = {"rising": (1000 + 10000 * 0.305, 1000 + 10000 * 1.505),
+        "falling": (1000 + 10000 * (1.8 - 0.305), 1000 + 10000 * (1.8 - 1.505))}
+
+
+@pytest.mark.parametrize("slope", SLOPES)
+def test_bench_reads_the_resistance_at_both_ends(tmp_path, slope):
+    print(f"switch bench: a {slope} resistance reads its hand figures at 0.3 V and 1.5 V as ron_low_ohm and "
+          "ron_high_ohm")
+    body = f"bswitch a b i = v(a, b) / ({SLOPES[slope][0]})"
+    figures = run_switch_bench(tmp_path, 1.8, stand_in(body))
+    low, high = ENDS[slope]
+    assert figures["ron_low_ohm"] == pytest.approx(low, rel=1e-3)
+    assert figures["ron_high_ohm"] == pytest.approx(high, rel=1e-3)
