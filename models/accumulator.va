@@ -7,31 +7,52 @@ module accumulator(vdd, vss, ibias, vin, vdac, vcm, out, phi1, phi1_b, phi2, phi
                    phi1d, phi1d_b, phi2d, phi2d_b, rst, rst_b);
 inout vdd, vss, ibias, vin, vdac, vcm, out, phi1, phi1_b, phi2, phi2_b, phi1d, phi1d_b, phi2d, phi2d_b, rst, rst_b;
 electrical vdd, vss, ibias, vin, vdac, vcm, out, phi1, phi1_b, phi2, phi2_b, phi1d, phi1d_b, phi2d, phi2d_b, rst, rst_b;
-electrical sum, top, bottom, stage, delayed;
+electrical sum, top, bottom, stage;
 
 // Capacitors
 parameter real sampling_capacitance = 1e-12 from (0:inf);
 parameter real feedback_capacitance = 2e-12 from (0:inf);
 parameter real bottom_coupling = 0 from [0:inf);
-parameter real input_capacitance = 0 from [0:inf);
+parameter real input_capacitance = 0.3e-12 from [0:inf);
 
-// Amplifier
+// First stage
 parameter real transconductance = 170e-6 from (0:inf);
 parameter real current_limit = 15e-6 from (0:inf);
 parameter real dc_gain = 1e4 from (1:inf);
-parameter real bandwidth = 12e6 from (0:inf);
-parameter real second_pole = 26e6 from (0:inf);
-parameter real output_centre = 0.9;
 parameter real gain_span = 100 from (0:inf);
-parameter real output_low = 0.1;
-parameter real output_high = 1.7;
-parameter real output_width = 0.05 from (0:inf);
-parameter real output_resistance = 10 from (0:inf);
+parameter real stage_capacitance = 0.35e-12 from (0:inf);
+parameter real compensation_capacitance = 2e-12 from (0:inf);
 parameter real input_offset = 0;
 
-// Switches
-parameter real switch_resistance = 2e3 from (0:inf);
-parameter real reset_resistance = 15e3 from (0:inf);
+// Output stage
+parameter real output_transconductance = 800e-6 from (0:inf);
+parameter real output_gain = 78 from (1:inf);
+parameter real output_current = 60e-6 from (0:inf);
+parameter real output_centre = 0.9;
+parameter real output_low = 0.1;
+parameter real output_high = 1.7;
+parameter real output_width = 0.01 from (0:inf);
+parameter real clamp_conductance = 1e-3 from (0:inf);
+
+// Bias line at ibias, the gate line of the sinks, whose diode takes the bias current at its rest level
+parameter real bias_current = 5e-6 from (0:inf);
+parameter real bias_level = 0.7 from (0:inf);
+parameter real line_time = 40e-9 from (0:inf);
+parameter real line_capacitance = 3e-12 from (0:inf);
+parameter real line_coupling = 0 from [0:inf);
+parameter real sink_ratio = 12 from [0:inf);
+
+// Switches, each on-resistance at the low end, at its worst level and at the high end
+parameter real switch_low = 500 from (0:inf);
+parameter real switch_worst = 500 from (0:inf);
+parameter real switch_worst_level = 0.9;
+parameter real switch_high = 500 from (0:inf);
+parameter real reset_low = 900 from (0:inf);
+parameter real reset_worst = 900 from (0:inf);
+parameter real reset_worst_level = 0.9;
+parameter real reset_high = 900 from (0:inf);
+parameter real level_low = 0.3;
+parameter real level_high = 1.5;
 parameter real off_conductance = 1e-15 from [0:inf);
 parameter real switch_width = 0.05 from (0:inf);
 
@@ -45,19 +66,34 @@ parameter real coupling_width = 0.02 from (0:inf);
 parameter real leakage_low = 0;
 parameter real leakage_middle = 0;
 parameter real leakage_high = 0;
-parameter real level_low = 0.3;
-parameter real level_middle = 0.9;
-parameter real level_high = 1.5;
+parameter real droop_low = 0.3;
+parameter real droop_middle = 0.9;
+parameter real droop_high = 1.5;
 
-// Supply and bias
+// Supply
 parameter real supply_current = 90e-6 from [0:inf);
-parameter real bias_resistance = 100e3 from (0:inf);
 
-// Switch conductance from a phase and its complement
-analog function real conductance;
-    input phase, complement, resistance, width, leak;
-    real phase, complement, resistance, width, leak;
-    conductance = leak + 0.5 * (1.0 + tanh(0.5 * (phase - complement) / width)) / resistance;
+// On-conductance at a level, linear in conductance between the three measured levels and flat beyond them
+analog function real on_conductance;
+    input level, low_level, worst_level, high_level, low, worst, high;
+    real level, low_level, worst_level, high_level, low, worst, high;
+    real share;
+    begin
+        if (level < worst_level) begin
+            share = min(max((level - low_level) / (worst_level - low_level), 0.0), 1.0);
+            on_conductance = (1.0 - share) / low + share / worst;
+        end else begin
+            share = min(max((level - worst_level) / (high_level - worst_level), 0.0), 1.0);
+            on_conductance = (1.0 - share) / worst + share / high;
+        end
+    end
+endfunction
+
+// Share of the on-conductance that a phase and its complement turn on
+analog function real turned_on;
+    input phase, complement, width;
+    real phase, complement, width;
+    turned_on = 0.5 * (1.0 + tanh(0.5 * (phase - complement) / width));
 endfunction
 
 // Phase voltage past the margin below zero, smoothly
@@ -87,7 +123,7 @@ analog function real leakage;
             + at_high * (level - low) * (level - middle) / ((high - low) * (high - middle));
 endfunction
 
-real difference, drive, stage_capacitance, stage_resistance, target;
+real drive, first_resistance, signal, reset_signal, line_conductance;
 
 analog begin
     // Capacitors
@@ -96,39 +132,53 @@ analog begin
     I(bottom, sum) <+ bottom_coupling * ddt(V(bottom, sum));
     I(sum, vss) <+ input_capacitance * ddt(V(sum, vss));
 
-    // Switches
-    I(top, vcm) <+ V(top, vcm) * conductance(V(phi1), V(phi1_b), switch_resistance, switch_width, off_conductance);
-    I(top, sum) <+ V(top, sum) * conductance(V(phi2), V(phi2_b), switch_resistance, switch_width, off_conductance);
-    I(bottom, vin) <+ V(bottom, vin) * conductance(V(phi1d), V(phi1d_b), switch_resistance, switch_width, off_conductance);
-    I(bottom, vdac) <+ V(bottom, vdac) * conductance(V(phi2d), V(phi2d_b), switch_resistance, switch_width, off_conductance);
-    I(sum, out) <+ V(sum, out) * conductance(V(rst), V(rst_b), reset_resistance, switch_width, off_conductance);
+    // Switches, each at the mean level of its two terminals
+    signal = on_conductance(0.5 * V(top, vss) + 0.5 * V(vcm, vss), level_low, switch_worst_level, level_high,
+                            switch_low, switch_worst, switch_high);
+    I(top, vcm) <+ V(top, vcm) * (off_conductance + signal * turned_on(V(phi1), V(phi1_b), switch_width));
+    signal = on_conductance(0.5 * V(top, vss) + 0.5 * V(sum, vss), level_low, switch_worst_level, level_high,
+                            switch_low, switch_worst, switch_high);
+    I(top, sum) <+ V(top, sum) * (off_conductance + signal * turned_on(V(phi2), V(phi2_b), switch_width));
+    signal = on_conductance(0.5 * V(bottom, vss) + 0.5 * V(vin, vss), level_low, switch_worst_level, level_high,
+                            switch_low, switch_worst, switch_high);
+    I(bottom, vin) <+ V(bottom, vin) * (off_conductance + signal * turned_on(V(phi1d), V(phi1d_b), switch_width));
+    signal = on_conductance(0.5 * V(bottom, vss) + 0.5 * V(vdac, vss), level_low, switch_worst_level, level_high,
+                            switch_low, switch_worst, switch_high);
+    I(bottom, vdac) <+ V(bottom, vdac) * (off_conductance + signal * turned_on(V(phi2d), V(phi2d_b), switch_width));
+    reset_signal = on_conductance(0.5 * V(sum, vss) + 0.5 * V(out, vss), level_low, reset_worst_level, level_high,
+                                  reset_low, reset_worst, reset_high);
+    I(sum, out) <+ V(sum, out) * (off_conductance + reset_signal * turned_on(V(rst), V(rst_b), switch_width));
 
     // Injection
     I(top) <+ -ddt(top_coupling * past_margin(V(phi1, phi1_b), coupling_margin, coupling_width));
     I(sum) <+ -ddt(reset_coupling * past_margin(V(rst, rst_b), coupling_margin, coupling_width));
 
     // Leakage into the virtual ground
-    I(vss, sum) <+ leakage(V(out, vss), level_low, level_middle, level_high, leakage_low, leakage_middle, leakage_high);
+    I(vss, sum) <+ leakage(V(out, vss), droop_low, droop_middle, droop_high, leakage_low, leakage_middle, leakage_high);
 
-    // Input stage with its slew limit, dominant pole and finite gain. The gain falls away from the centre
-    // in the stage's resistance, so that the bandwidth stays where the output stage loses gain.
-    stage_resistance = dc_gain / transconductance / (1 + pow((V(out, vss) - output_centre) / gain_span, 2));
-    stage_capacitance = transconductance / (2 * `M_PI * bandwidth);
-    difference = V(vcm, sum) + input_offset;
-    drive = current_limit * tanh(transconductance * difference / current_limit);
-    I(stage) <+ V(stage) / stage_resistance + stage_capacitance * ddt(V(stage)) - drive;
+    // First stage with its slew limit. Its gain falls away from the centre in its resistance, as the
+    // output stage loses gain at the ends of the swing.
+    first_resistance = dc_gain / (transconductance * output_gain)
+                     / (1 + pow((V(out, vss) - output_centre) / gain_span, 2));
+    drive = current_limit * tanh(transconductance * (V(vcm, sum) + input_offset) / current_limit);
+    I(stage, vss) <+ V(stage, vss) / first_resistance + stage_capacitance * ddt(V(stage, vss)) + drive;
+    I(stage, out) <+ compensation_capacitance * ddt(V(stage, out));
 
-    // Second pole
-    I(delayed) <+ V(delayed, stage) + ddt(V(delayed)) / (2 * `M_PI * second_pole);
+    // Output stage with its current limit and soft limits
+    I(out, vss) <+ output_current * tanh(output_transconductance * V(stage, vss) / output_current)
+                 + (V(out, vss) - output_centre) * output_transconductance / output_gain
+                 + clamp_conductance * (softplus(V(out, vss) - output_high, output_width)
+                                        - softplus(output_low - V(out, vss), output_width));
 
-    // Output with soft limits
-    target = output_low + softplus(output_centre + V(delayed) - output_low, output_width)
-           - softplus(output_centre + V(delayed) - output_high, output_width);
-    I(out, vss) <+ (V(out, vss) - target) / output_resistance;
+    // Bias line, the output's charge coupled into it, and the change of the sinks' current that it moves
+    line_conductance = line_capacitance / line_time;
+    I(ibias, vss) <+ bias_current + line_conductance * (V(ibias, vss) - bias_level)
+                   + line_capacitance * ddt(V(ibias, vss));
+    I(ibias, out) <+ line_coupling * ddt(V(ibias, out));
+    I(out, vss) <+ sink_ratio * line_conductance * (V(ibias, vss) - bias_level);
 
-    // Supply and bias
+    // Supply
     I(vdd, vss) <+ supply_current;
-    I(ibias, vss) <+ V(ibias, vss) / bias_resistance;
 end
 
 endmodule

@@ -20,6 +20,9 @@ COSTS = {
     "test_xschem.py::swapped": 8,
     "test_studies.py::test_finger_conductance_predicts_the_switch": 9,
     "test_studies.py::worst_stand_in": 8,
+    "test_model_cards.py::cards": 12,
+    "test_model_conversion.py::test_study_on_the_model_at_tt": 5,
+    "test_macromodel.py::test_fit_returns_its_own_figures": 4,
 }
 
 
