@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 INSTALLED := $(VENV)/installed
 export PYTHON
 
-.PHONY: all layout rings centroids signoff ota-schematic resolution converter converter-schematic settle-schematic test clean loop study-review study-switch study-ota study-ota-point study-ota-settle study-accumulator-settle study-reset-switch study-droop study-settle-step study-settle-step-schematic study-noise-cost datasheet model model-cards study-model-settle model-compare model-conversion
+.PHONY: all layout rings centroids signoff ota-schematic resolution converter converter-schematic settle-schematic test clean loop study-review study-switch study-ota study-ota-point study-ota-settle study-accumulator-settle study-reset-switch study-droop study-settle-step study-settle-step-schematic study-noise-cost datasheet model model-cards study-model-settle model-compare model-conversion model-cards-check
 
 all: layout rings centroids signoff resolution datasheet
 
@@ -140,16 +140,23 @@ build/model/accumulator.osdi: models/accumulator.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# Model cards of every corner from the last accumulator sign-off
+# Model cards of every corner from the last accumulator sign-off, into CARDS; the committed cards are those of
+# make model-cards CARDS=models on a run whose commit COMMIT names
+CARDS ?= build/model/cards
+export CARDS
 model-cards: $(INSTALLED)
-	$(PYTHON) -m hoist.model_cards build/signoff/accumulator models
+	$(PYTHON) -m hoist.model_cards build/signoff/accumulator $(CARDS) $(if $(COMMIT),--commit $(COMMIT))
 
-# Settle bench on the behavioural accumulator with the card of each corner
+# Committed cards against those of the last accumulator sign-off
+model-cards-check: $(INSTALLED)
+	$(PYTHON) -m hoist.model_cards --check models $(CARDS)
+
+# Settle bench on the behavioural accumulator with the card of each corner from CARDS
 study-model-settle: layout model
 	studies/run.sh model_settle
 
-# First-order conversion of 128 cycles on the behavioural accumulator at tt and ff_hot, its codes held to the loop
-# model of the last accumulator sign-off
+# First-order conversion of 128 cycles on the behavioural accumulator at tt and ff_hot with the cards from CARDS, its
+# codes held to the loop model of the last accumulator sign-off
 model-conversion: $(INSTALLED) model
 	studies/run.sh model_conversion
 	$(PYTHON) -m hoist.model_conversion build/signoff/accumulator build/study/model_conversion

@@ -75,9 +75,10 @@ while read -r deck corner count; do
     echo "study: $study: $deck at $corner"
     models "$corner" > models.spice
 
-    # Take the card of the corner, where the study names one for each corner
+    # Take the card of the corner, where the study names one for each corner, from CARDS where it is set
     if [ -f "$here/card" ]; then
         card="$root/$(sed "s/CORNER/$corner/" "$here/card")"
+        [ -z "${CARDS:-}" ] || card="$root/$CARDS/$(basename "$card")"
         [ -f "$card" ] || { echo "study: no card $card"; exit 1; }
         cp "$card" card.spice
     fi
