@@ -338,6 +338,16 @@ For each held step the bench fits a line by least squares to the output over the
      - the output shift over the first cycle with vin = vdac, read 479 ns into it and into the next
    * - reset_shift_uv
      - the output shift from 989 ns, before rst opens, to 479 ns into the next cycle
+   * - bias_v
+     - the level of ibias at the end of step 1
+   * - line_early_uv, line_late_uv
+     - ibias against bias_v, 300 ns and 400 ns after step 1 starts
+   * - line_area_uv_us
+     - the area of ibias less bias_v over step 1
+   * - tail_late_uv
+     - the output less the fitted line of step 1, 400 ns after it starts
+
+ibias is the gate line of the OTA's NMOS sinks. A full-scale step couples charge into it, and the line then recovers through the bias diode in about 40 ns and moves the sinks' current as it does. That recovery leaves the output a tail of 30 uV to 320 uV after the main settling, which sets settle_ns at every corner but ss_hot in the sign-off run of commit 46676fe. The last five figures measure the tail for the accumulator's behavioural model (see the guide Behavioural model of the accumulator) and gate nothing.
 
 The bench states its transient tolerances, reltol = 1e-4, vntol = 1 uV, abstol = 1 pA, chgtol = 1 fC, the trapezoidal method and a maximum step of 1 ns (see Maximum time step), and prints the transient's run time. A 60 uV band on a 0.9 V node needs reltol below its default of 1e-3. The bench also sets gmin to 1e-15 S. The default of 1 pS, which ngspice puts across every junction, drives about 12 pA from each switch terminal on the virtual ground at tt and reads as droop (see Leakage into the virtual ground).
 
@@ -1821,36 +1831,9 @@ The build writes the accumulator's LEF abstract into build/lef/accumulator.lef w
 Behavioural model
 -----------------
 
-models/accumulator.va is a behavioural accumulator in Verilog-A with the cell's 17 pins in the order of its subcircuit. Its OTA is a transconductor with a tanh slew limit, a gain that falls away from 0.9 V, a second pole and soft output limits. Its switches are conductances driven by each phase less its complement, Cs and Cf carry the measured ratio error, a current into the virtual ground that follows the output reproduces the droop at the three levels, and coupling from phi1 and rst reproduces the injection and the reset shift. ``make model`` compiles it with OpenVAF into build/model and fails when openvaf is missing or refuses it. OpenVAF refused ``small`` as a module name, ``limexp`` inside an analog function and a function body of several statements without begin and end.
-
-``python -m hoist.model_cards build/signoff/accumulator models`` writes one card a corner, models/accumulator_CORNER.spice, from the settle, ac, loop and swing logs of one sign-off run. Its current limit is the drawn tail current, 15 uA, and its second pole ugf_mhz times the tangent of pm_deg. The committed cards come from the run of commit 41d5c77. ``make study-model-settle`` runs the settle bench unchanged on the model at the five corners. On commit 2785018 each corner took about 0.15 s of transient time, against 144 s to 177 s on the extraction in the sign-off run of Results. ``make model-compare`` holds each figure to the sign-off's with the tolerances below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 22 48
-
-   * - figure
-     - tolerance
-     - in make model-compare on commit 2785018
-   * - settle_ns
-     - 15 %
-     - missed at every corner, from -65.9 ns at tt to +119.5 ns at ss_cold
-   * - each droop
-     - 5 uV/us
-     - held, within 0.12 uV/us
-   * - held_low_v, held_high_v
-     - 2 mV
-     - held, within 0.25 mV
-   * - a1_err_pct
-     - 0.02 points
-     - held, within 0.0005 points
-   * - inject_uv
-     - 20 %
-     - held, within 0.1 %
-
-The model settles too fast at tt and the ff corners and too slowly at the ss corners, so its small-signal structure does not follow the OTA across the corners, and the miss stays listed as hoist:miss:model_settle. The 128-cycle conversion on the model is not written yet, and the model stays in signoff/pending as hoist:view:verilog_a. The model carries no noise and no mismatch.
+models/accumulator.va is a behavioural model of the accumulator in Verilog-A with the cell's pins, and models/ holds its card for each corner. The guide Behavioural model of the accumulator gives its design, its parameters and their sources, and how it compares with the transistor level.
 
 Open items
 ----------
 
-The accumulator's Verilog-A model misses its settling tolerance and has no conversion run yet (see Behavioural model), and stays in signoff/pending as hoist:view:verilog_a. At the settle bench's 1 ns maximum step the schematic's droop scatters past the tolerances that the extraction holds, by up to 16.52 uV/us at ff_hot (see Maximum time step), and stays listed as hoist:miss:schematic_step.
+At the settle bench's 1 ns maximum step the schematic's droop scatters past the tolerances that the extraction holds, by up to 16.52 uV/us at ff_hot (see Maximum time step), and stays listed as hoist:miss:schematic_step.

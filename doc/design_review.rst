@@ -188,10 +188,28 @@ After the accumulator was signed off on its extraction, one more reader went thr
    * - R26
      - The model's cards and the datasheet need figures that values.csv does not hold. It keeps one value a row and corner for the specification's rows and only the two 3-sigma bounds for offset, while the droop, a1 error, injection, ugf_mhz and the 40 offset seeds are only in the bench logs.
      - medium
-     - The datasheet generator reads the bench logs of one sign-off run folder beside its table and values, and fails on a missing corner or figure. The Verilog-A model's card generator, which is not written yet, will read them in the same way.
-     - The tests of the datasheet generator (tests/test_datasheet.py) on a small run folder in tests/cases, which fail on a row or corner missing from values.csv, a garbled number, a missing seed, sweep or settle waveform, and a waveform that disagrees with the figure its bench printed. The card generator stays open as hoist:view:verilog_a.
+     - The datasheet generator and the Verilog-A model's card generator each read the bench logs of one sign-off run folder, and each fails on a missing corner or figure. The card generator reads the settle, ac, loop, swing, noise and switch benches' logs. It takes the current limit from the drawn tail current, and it fits the second stage to the reset and hold networks of the loop bench.
+     - The tests of the datasheet generator (tests/test_datasheet.py) on a small run folder in tests/cases, which fail on a row or corner missing from values.csv, a garbled number, a missing seed, sweep or settle waveform, and a waveform that disagrees with the figure its bench printed. The tests of the card generator (tests/test_model_cards.py) on the figure lines of a sign-off run in tests/cases/model_cards_run. A missing corner, a missing settle or switch figure, a garbled number, a bias line that does not recover and a switch whose end exceeds its worst each fail. The tests also check the currents, capacitors and line time constant by hand and the loop fit against the bench, and hold the card's bias line to a settle run of the model.
    * - R27
      - A plain ``python3 -m pip install -r requirements.txt`` with this machine's Debian Python prints externally-managed-environment, so the planned setup fails for a user whose python3 is the system's.
      - medium
      - ``make`` and ``make test`` create a virtual environment in build/venv with the python3 on PATH, install requirements.txt into it once and run every Python step from it.
      - ``env HOME= make test`` on a clean clone passed with the python3 that comes first on this machine's PATH, a Python 3.11 of its own build, and CI runs through the same environment. With /usr/bin first on PATH, whose python3 is Debian's 3.13, every test but one passed. That one matched an argparse message that 3.13 prints without quotes, and it now matches the message up to the list of choices and passes on 3.13 alone. The README gives the two commands.
+
+Findings of the review of the benches' operating points and the model
+---------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - No bench printed an operating point for the model's output stage. Cc read 1.997 pF at tt, 2.281 pF at ss_cold and 1.735 pF at ff_cold against 2 pF drawn, and a stand-in's settle_ns moved by 13 to 14 % between drawn and measured capacitors. A nulling resistor without the mirror pole made a stand-in 35 % slow.
+     - medium
+     - The model's OTA is a two-stage Miller macromodel without the nulling resistor. The card generator fits gm1, gm2, C1 and the input capacitance to the margins and crossovers of the loop bench's reset and hold networks, and scales Cc, Cs and Cf by the MiM factor of Cs in the noise bench.
+     - tests/test_macromodel.py holds the fit's small-signal networks to ngspice's ac runs of the same networks and to the hand crossover gm1 / 2 pi Cc. tests/test_model_cards.py checks the capacitors by hand and the fit against the bench. ``make model-compare`` holds the model's settle figures to the transistor level's at the five corners, and CI runs it on its own sign-off (see the guide Behavioural model of the accumulator).

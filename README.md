@@ -24,6 +24,7 @@ make test
 | the accumulator's LEF abstract, written by Magic's lef write in the build and judged by the sign-off's lef check and against the committed copy | lef/accumulator.lef, build/lef |
 | the accumulator's datasheet, generated from one sign-off run with its pictures | doc/datasheet/accumulator.rst, build/datasheet |
 | xschem symbols of the accumulator and the OTA, each including the netlists of its cell, and a testbench schematic of the accumulator | xschem/accumulator.sym, xschem/ota.sym, xschem/accumulator_tb.sch, build/xschem |
+| the accumulator's behavioural model in Verilog-A, compiled by OpenVAF, and its card for each corner, generated from a sign-off run | models/accumulator.va, models/accumulator_CORNER.spice, build/model |
 
 ## Guides
 
@@ -36,6 +37,7 @@ make test
 | doc/loop_model.rst, Loop model of the ramp converters | the loop model of the paper's converters and its tables |
 | doc/design_review.rst, Design review table | each finding of the design reviews, its fix and the test or run that covers it |
 | doc/xschem.rst, xschem views | the symbols, what they include and how the testbench is netlisted and run |
+| doc/model.rst, Behavioural model of the accumulator | the Verilog-A model, its cards and the sources of their parameters, and how it compares with the transistor level in settling and in a conversion |
 | doc/datasheet/accumulator.rst, Accumulator datasheet | the accumulator's function, pins, phases, every row of the specification with its worst corner, the figures of every corner and its pictures, from the run that its header names |
 
 ## Commands
@@ -65,15 +67,16 @@ make test
 | `make converter` | prints the converter's offset and INL at N = 128 from the settle and ac benches of the last accumulator sign-off |
 | `make converter-schematic` | prints the same with the settle figures of `make settle-schematic` |
 | `make model` | compiles the accumulator's behavioural Verilog-A model, models/accumulator.va, with OpenVAF into build/model |
-| `make model-cards` | writes the model's corner cards under models/ from the last accumulator sign-off |
-| `make study-model-settle` | runs the settle bench on the model at the five corners with their cards |
+| `make model-cards` | writes the model's corner cards from the last accumulator sign-off into CARDS, build/model/cards unless you set it; `make model-cards CARDS=models COMMIT=HASH` refreshes the committed cards |
+| `make study-model-settle` | runs the settle bench on the model at the five corners with the cards in CARDS |
 | `make model-compare` | holds the model's settle figures to those of the last accumulator sign-off and fails past a tolerance |
-| `make model-conversion` | runs a first-order conversion of 128 cycles on the model at tt and ff_hot and fails where a code lies more than one from the loop model's code with the figures of the last accumulator sign-off |
+| `make model-conversion` | runs a first-order conversion of 128 cycles on the model at tt and ff_hot with the cards in CARDS and fails where a code lies more than one from the loop model's code with the figures of the last accumulator sign-off |
+| `make model-cards-check` | fails where a committed card differs from the one in CARDS by more than 1e-4 of a value |
 | `make datasheet` | writes the accumulator's datasheet from the last accumulator sign-off into build/datasheet, or into OUT |
 
 ## Continuous integration
 
-Continuous integration runs `.ci/run`, which installs the system packages it uses, runs `make test`, which sets up build/venv, then the loop model, `make rings centroids`, the study runs and both sign-offs. It then runs the leak study on the cells' extraction of the accumulator sign-off, prints the converter's offset and INL and the resolution, regenerates the datasheet into build/datasheet and ends with signoff/pending. It prints the time of each stage as it ends, and the time of each check of the accumulator's sign-off. CI must end within 60 minutes on two cores and is budgeted at 40. On a clean clone of commit 2785018, `env HOME= taskset -c 0,1 .ci/run` took 26 min 16 s and passed. The tests took 187 s, the primitive library's sign-off 81 s and the accumulator's sign-off 1210 s, of which its benches took 634 s and its planted faults 575 s. The droop study took 63 s and the datasheet 2 s. The accumulator's sign-off takes most of the time, since its settle bench and the fault tail_quarter each simulate the whole extraction at five corners. With the settle bench at its earlier 0.5 ns step and the tests run one after another, CI took 50 min 13 s and 57 min 49 s on two commits of the accumulator's layout.
+Continuous integration runs `.ci/run`, which installs the system packages it uses, runs `make test`, which sets up build/venv, then the loop model, `make rings centroids`, the study runs and both sign-offs. It then runs the leak study on the cells' extraction of the accumulator sign-off, compiles the behavioural model, writes its cards from that sign-off, runs the settle bench and the conversion on it and holds both to the transistor level and the loop model, checks the committed cards against the ones it wrote, prints the converter's offset and INL and the resolution, regenerates the datasheet into build/datasheet and ends with signoff/pending. It prints the time of each stage as it ends, and the time of each check of the accumulator's sign-off. CI must end within 60 minutes on two cores and is budgeted at 40. On a clean clone of commit 2785018, `env HOME= taskset -c 0,1 .ci/run` took 26 min 16 s and passed. The tests took 187 s, the primitive library's sign-off 81 s and the accumulator's sign-off 1210 s, of which its benches took 634 s and its planted faults 575 s. The droop study took 63 s and the datasheet 2 s. The accumulator's sign-off takes most of the time, since its settle bench and the fault tail_quarter each simulate the whole extraction at five corners. With the settle bench at its earlier 0.5 ns step and the tests run one after another, CI took 50 min 13 s and 57 min 49 s on two commits of the accumulator's layout.
 
 ## Open items
 
