@@ -71,6 +71,20 @@ def test_loop_bench_reads_the_one_pole_crossover(tmp_path):
     assert found["pm_deg"] == pytest.approx(90, abs=1)
 
 
+# With 0.5 pF at the input, hold feeds back beta = Cf / (Cf + Cin) and loads the output with 1 pF plus Cf (1 - beta),
+# and integration adds Cs to the input's side.
+@pytest.mark.parametrize("network_name, input_side", [("hold", 0.5e-12), ("integrate", 1.5e-12)])
+def test_loop_bench_reads_the_crossover_of_each_feedback(tmp_path, network_name, input_side):
+    feedback = 2e-12
+    beta = feedback / (feedback + input_side)
+    crossover = beta * 100e-6 / (2 * math.pi * (1e-12 + feedback * (1 - beta))) / 1e6
+    print(f"loop bench: the {network_name} network of a 100 uS stand-in with 0.5 pF at its input crosses at "
+          f"{crossover:.3f} MHz by hand")
+    found, output = run_bench(tmp_path, "loop", 1.8,
+                              ota("gstage vss out inp inn 100u\nroutput out vss 1g\ncinput inn vss 0.5p") + network())
+    assert found[f"crossover_{network_name}_mhz"] == pytest.approx(crossover, rel=0.03), output
+
+
 # A second pole at 20 MHz hurts the highest crossover, which is reset's once the 0.5 pF
 # input lowers the hold network's feedback. A lag doublet from 1 MHz to 3 MHz hurts the
 # integration network's crossover near 2.9 MHz more than reset's and hold's near 5.9 MHz.
