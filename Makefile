@@ -143,7 +143,6 @@ build/model/accumulator.osdi: models/accumulator.va
 # Model cards of every corner from the last accumulator sign-off, into CARDS; the committed cards are those of
 # make model-cards CARDS=models on a run whose commit COMMIT names
 CARDS ?= build/model/cards
-export CARDS
 model-cards: $(INSTALLED)
 	$(PYTHON) -m hoist.model_cards build/signoff/accumulator $(CARDS) $(if $(COMMIT),--commit $(COMMIT))
 
@@ -153,10 +152,10 @@ model-cards-check: $(INSTALLED)
 
 # Settle bench on the behavioural accumulator with the card of each corner from CARDS
 study-model-settle: layout model
-	studies/run.sh model_settle
+	CARDS=$(CARDS) studies/run.sh model_settle
 
 # First-order conversion of 128 cycles on the behavioural accumulator at tt and ff_hot with the cards from CARDS, its
 # codes held to the loop model of the last accumulator sign-off
 model-conversion: $(INSTALLED) model
-	studies/run.sh model_conversion
+	CARDS=$(CARDS) studies/run.sh model_conversion
 	$(PYTHON) -m hoist.model_conversion build/signoff/accumulator build/study/model_conversion
