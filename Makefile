@@ -150,8 +150,9 @@ model-cards: $(INSTALLED)
 model-cards-check: $(INSTALLED)
 	$(PYTHON) -m hoist.model_cards --check models $(CARDS)
 
-# Settle bench on the behavioural accumulator with the card of each corner from CARDS
-study-model-settle: layout model
+# Settle bench on the behavioural accumulator with the card of each corner from CARDS, on the bench that make layout
+# wrote. It builds no layout, since a layout written after a sign-off is no longer the one that the datasheet names.
+study-model-settle: $(INSTALLED) model
 	CARDS=$(CARDS) studies/run.sh model_settle
 
 # First-order conversion of 128 cycles on the behavioural accumulator at tt and ff_hot with the cards from CARDS, its

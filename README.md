@@ -68,7 +68,7 @@ make test
 | `make converter-schematic` | prints the same with the settle figures of `make settle-schematic` |
 | `make model` | compiles the accumulator's behavioural Verilog-A model, models/accumulator.va, with OpenVAF into build/model |
 | `make model-cards` | writes the model's corner cards from the last accumulator sign-off into CARDS, build/model/cards unless you set it; `make model-cards CARDS=models COMMIT=HASH` refreshes the committed cards |
-| `make study-model-settle` | runs the settle bench on the model at the five corners with the cards in CARDS |
+| `make study-model-settle` | runs the settle bench that `make layout` wrote on the model at the five corners with the cards in CARDS |
 | `make model-compare` | holds the model's settle figures to those of the last accumulator sign-off and fails past a tolerance |
 | `make model-conversion` | runs a first-order conversion of 128 cycles on the model at tt and ff_hot with the cards in CARDS and fails where a code lies more than one from the loop model's code with the figures of the last accumulator sign-off |
 | `make model-cards-check` | fails where a committed card differs from the one in CARDS by more than 1e-4 of a value |
