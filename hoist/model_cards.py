@@ -108,8 +108,6 @@ def read_run(folder, corners=CORNERS):
         figures = {}
         for bench, names in BENCHES.items():
             for name, value in measured.read_figures(spec / bench / corner / "run.log", names).items():
-                if not math.isfinite(value):
-                    raise ValueError(f"{corner}: {bench}.{name} is not a finite number")
                 figures[f"{bench}.{name}" if bench.startswith("tgate") else name] = value
         found[corner] = figures
     return found

@@ -139,9 +139,13 @@ def test_missing_figure_fails(tmp_path):
 
 
 def test_garbled_number_fails(tmp_path):
-    print("model cards: a swing log whose gain_min_db is not a number fails")
+    print("model cards: a swing log whose gain_min_db is not a number, and a settle log with a line read of nan, fail")
     folder = copy_run(tmp_path)
     edit(folder, "swing", "tt", "gain_min_db", "7.56x5e+01")
+    with pytest.raises(ValueError):
+        model_cards.read_run(folder)
+    folder = copy_run(tmp_path / "second")
+    edit(folder, "settle", "ss_hot", "line_late_uv", "nan")
     with pytest.raises(ValueError):
         model_cards.read_run(folder)
 
@@ -152,6 +156,16 @@ def test_line_that_does_not_recover_fails(figures):
         found = dict(figures["tt"], line_late_uv=late)
         with pytest.raises(ValueError, match="does not recover"):
             model_cards.parameters(found, "tt")
+
+
+def test_line_area_and_tail_of_the_wrong_sign_fail(figures):
+    print("model cards: a line area of the output step's own sign, and a tail of the other sign, fail")
+    found = dict(figures["tt"], line_area_uv_us=-figures["tt"]["line_area_uv_us"])
+    with pytest.raises(ValueError, match="coupling a share"):
+        model_cards.parameters(found, "tt")
+    found = dict(figures["tt"], tail_late_uv=-figures["tt"]["tail_late_uv"])
+    with pytest.raises(ValueError, match="transconductance"):
+        model_cards.parameters(found, "tt")
 
 
 def test_switch_past_its_worst_fails(figures):
