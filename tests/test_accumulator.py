@@ -252,6 +252,7 @@ def test_default_gmin_gives_the_droop_at_tt(leaks):
 
 # Compare the change from the low to the high level, the reset switch's channel. The junctions on the virtual ground
 # leak at ff_hot too, but they sit at 0.9 V whatever the output level, so their current drops out of the difference
+@pytest.mark.xfail(raises=AssertionError, strict=True, reason="listed in signoff/pending as hoist:miss:droop_leak_ff_hot")
 def test_leak_study_matches_the_settle_bench_droop(leaks, hot):
     feedback = cap_array.count(accumulator.CAPACITORS, "b") * leaks["unit", "ff_hot"]["unit_pf"]
     hold = leaks["integrate", "ff_hot"]

@@ -14,7 +14,7 @@ from hoist.build import SWING, benches, cells
 
 COMBINED = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
 MODELS = f".lib {COMBINED}/sky130.lib.spice tt\n"
-NETWORKS = {"noise": ("follow", "integrate"), "loop": ("reset", "hold", "integrate")}
+NETWORKS = {"noise": ("follow", "integrate"), "loop": ("reset", "reset_phi2", "hold", "integrate")}
 MISSED = "listed in signoff/pending as hoist:miss:{}"
 
 

@@ -150,10 +150,42 @@ def test_point_gains_match_gm_over_gds(point):
     assert point["gain_db"] == pytest.approx(point["first_stage_db"] + point["second_stage_db"], abs=0.01)
 
 
+def hand_singularities(point):
+    """Hand poles and zeros in Hz above the dominant pole: p2, the nulling pole, the mirror pole, and their zeros"""
+    cc, c1, load = point["cc_pf"] * 1e-12, point["c1_pf"] * 1e-12, 1e-12
+    gm6 = point["output_gm_us"] * 1e-6
+    nulling = point["nulling_kohm"] * 1e3
+    second = gm6 * cc / (2 * math.pi * (c1 * cc + c1 * load + cc * load))
+    zero = 1 / (2 * math.pi * cc * (nulling - 1 / gm6))
+    third = 1 / (2 * math.pi * nulling * c1)
+    mirror = point["load_gm_us"] * 1e-6 / (2 * math.pi * point["mirror_pf"] * 1e-12)
+    return (second, third, mirror), (zero, 2 * mirror)
+
+
+# The nulling zero lies near the unity-gain frequency and lifts the gain there, which the one-pole figure leaves out
+@pytest.mark.xfail(raises=AssertionError, strict=True, reason="listed in signoff/pending as hoist:miss:unity_one_pole")
 def test_point_unity_gain_frequency_is_gm1_over_cc(point):
     print("studies: the open-loop unity-gain frequency is gm1 / 2 pi Cc within 5 %")
     hand = point["pair_gm_us"] * 1e-6 / (2 * math.pi * point["cc_pf"] * 1e-12) / 1e6
+    print(f"studies: hand {hand:.3f} MHz, simulated {point['unity_mhz']:.3f} MHz")
     assert point["unity_mhz"] == pytest.approx(hand, rel=0.05)
+
+
+def test_point_unity_gain_frequency_follows_its_poles_and_zero(point):
+    print("studies: the open-loop gain of gm1 / 2 pi f Cc with p2, the nulling zero and pole and the mirror doublet "
+          "falls to unity at the simulated frequency within 5 %")
+    poles, zeros = hand_singularities(point)
+    transconductance = point["pair_gm_us"] * 1e-6 / (2 * math.pi * point["cc_pf"] * 1e-12)
+
+    # Bisect the hand gain for unity on a log scale
+    low, high = 1e5, 1e9
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        gain = transconductance / middle * math.prod(math.hypot(1, middle / zero) for zero in zeros)
+        gain /= math.prod(math.hypot(1, middle / pole) for pole in poles)
+        low, high = (middle, high) if gain > 1 else (low, middle)
+    print(f"studies: hand {low / 1e6:.3f} MHz, simulated {point['unity_mhz']:.3f} MHz")
+    assert point["unity_mhz"] == pytest.approx(low / 1e6, rel=0.05)
 
 
 def test_point_dominant_pole_is_the_miller_pole(point):
@@ -179,15 +211,8 @@ def test_point_phase_at_unity_gain_follows_its_poles_and_zero(point):
     print("studies: the open-loop phase at unity gain is that of p1, p2, the nulling zero and pole and the mirror "
           "doublet within 8 deg")
     unity = point["unity_mhz"] * 1e6
-    cc, c1, load = point["cc_pf"] * 1e-12, point["c1_pf"] * 1e-12, 1e-12
-    gm6 = point["output_gm_us"] * 1e-6
-    nulling = point["nulling_kohm"] * 1e3
-    second = gm6 * cc / (2 * math.pi * (c1 * cc + c1 * load + cc * load))
-    zero = 1 / (2 * math.pi * cc * (nulling - 1 / gm6))
-    third = 1 / (2 * math.pi * nulling * c1)
-    mirror = point["load_gm_us"] * 1e-6 / (2 * math.pi * point["mirror_pf"] * 1e-12)
-    degrees = [-90, -math.atan(unity / second), math.atan(unity / zero), -math.atan(unity / third),
-               -math.atan(unity / mirror), math.atan(unity / (2 * mirror))]
-    hand = degrees[0] + math.degrees(sum(degrees[1:]))
+    poles, zeros = hand_singularities(point)
+    hand = -90 + math.degrees(sum(math.atan(unity / zero) for zero in zeros) -
+                              sum(math.atan(unity / pole) for pole in poles))
     print(f"studies: hand {hand:.1f} deg, simulated {point['unity_phase_deg']:.1f} deg")
     assert point["unity_phase_deg"] == pytest.approx(hand, abs=8)

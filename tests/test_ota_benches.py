@@ -72,12 +72,16 @@ def test_loop_bench_reads_the_one_pole_crossover(tmp_path):
 
 
 # With 0.5 pF at the input, hold feeds back beta = Cf / (Cf + Cin) and loads the output with 1 pF plus Cf (1 - beta),
-# and integration adds Cs to the input's side.
-@pytest.mark.parametrize("network_name, input_side", [("hold", 0.5e-12), ("integrate", 1.5e-12)])
+# and integration adds Cs to the input's side. Reset with phi2 closed feeds back all of the output and loads it
+# with 1 pF, Cs and Cin through the rst switch.
+@pytest.mark.parametrize("network_name, input_side", [("hold", 0.5e-12), ("integrate", 1.5e-12), ("reset_phi2", None)])
 def test_loop_bench_reads_the_crossover_of_each_feedback(tmp_path, network_name, input_side):
     feedback = 2e-12
-    beta = feedback / (feedback + input_side)
-    crossover = beta * 100e-6 / (2 * math.pi * (1e-12 + feedback * (1 - beta))) / 1e6
+    if input_side is None:
+        crossover = 100e-6 / (2 * math.pi * (1e-12 + 1e-12 + 0.5e-12)) / 1e6
+    else:
+        beta = feedback / (feedback + input_side)
+        crossover = beta * 100e-6 / (2 * math.pi * (1e-12 + feedback * (1 - beta))) / 1e6
     print(f"loop bench: the {network_name} network of a 100 uS stand-in with 0.5 pF at its input crosses at "
           f"{crossover:.3f} MHz by hand")
     found, output = run_bench(tmp_path, "loop", 1.8,
@@ -86,20 +90,25 @@ def test_loop_bench_reads_the_crossover_of_each_feedback(tmp_path, network_name,
 
 
 # A second pole at 20 MHz hurts the highest crossover, which is reset's once the 0.5 pF
-# input lowers the hold network's feedback. A lag doublet from 1 MHz to 3 MHz hurts the
-# integration network's crossover near 2.9 MHz more than reset's and hold's near 5.9 MHz.
+# input lowers the hold network's feedback. A lag doublet from 0.21 MHz to 1.06 MHz hurts
+# the integration network's crossover near 1.5 MHz more than that of reset with phi2 closed
+# near 1.8 MHz and those of reset and hold near 3.3 MHz.
+# An output resistance of 4 kOhm puts a pole at 20 MHz under the 2 pF of reset with phi2
+# closed and at 40 MHz or above under the others, all crossing at 10.6 MHz to 15.9 MHz.
 WORST = {
     "reset": "einput difference vss inp inn 1\nrpole difference pole 1k\ncpole pole vss 8p\n"
              "gstage vss out pole vss 100u\nroutput out vss 1g\ncinput inn vss 0.5p",
-    "integrate": "einput difference vss inp inn 1\nrlag difference lag 2k\nrzero lag zero 1k\nczero zero vss 53p\n"
+    "integrate": "einput difference vss inp inn 1\nrlag difference lag 4k\nrzero lag zero 1k\nczero zero vss 150p\n"
                  "gstage vss out lag vss 100u\nroutput out vss 1g",
+    "reset_phi2": "gstage vss inner inp inn 100u\nrinner inner vss 1g\ncinner inner vss 1p\n"
+                  "ebuffer drive vss inner vss 1\nroutput drive out 4k",
 }
 
 
 @pytest.mark.parametrize("worst", WORST)
-def test_loop_bench_takes_the_least_of_three_margins(tmp_path, worst):
+def test_loop_bench_takes_the_least_of_four_margins(tmp_path, worst):
     found, output = run_bench(tmp_path, "loop", 1.8, ota(WORST[worst]) + network())
-    margins = {network: found.get(f"pm_{network}_deg") for network in ("reset", "hold", "integrate")}
+    margins = {network: found.get(f"pm_{network}_deg") for network in ("reset", "reset_phi2", "hold", "integrate")}
     print(f"loop bench: {worst} should be least, margins {margins}")
     assert None not in margins.values(), output
     assert min(margins, key=margins.get) == worst

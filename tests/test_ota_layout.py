@@ -32,14 +32,17 @@ def test_drawn_fingers_add_up_to_each_device():
 
 
 def test_netlist_lists_every_drawn_dummy():
-    print("ota layout: every dummy finger is in the netlist, one of them on the replica sink's drain")
+    print("ota layout: every dummy finger is in the netlist, one on the replica sink's drain and one across the "
+          "nulling nfet's three fingers")
     dummies = ota.dummies()
     drawn = sum(row.gates.count(None) for rows in ota.ROWS.values() for row in rows)
     assert len(dummies) == drawn
     open_ends = [{key: dummy[key] for key in ("drain", "gate", "source", "body", "model", "w", "l")}
                  for dummy in dummies if dummy["drain"] != dummy["source"]]
     assert open_ends == [{"drain": "replica", "gate": "vss", "source": "vss", "body": "vss",
-                          "model": "nfet_01v8", "w": 2.0, "l": 2.0}]
+                          "model": "nfet_01v8", "w": 2.0, "l": 2.0},
+                         {"drain": "n1", "gate": "vss", "source": "nz", "body": "vss",
+                          "model": "nfet_01v8", "w": 4.0, "l": 1.0}]
     netlist = ota.netlist()
     assert sum(line.startswith("xd") for line in netlist.splitlines()) == drawn
 

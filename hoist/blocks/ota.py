@@ -29,7 +29,7 @@ DEVICES = {
     "level_sink": (4, BIAS_LENGTH),
     "level_diode": (8, 1),
     "level_source": (8, 1),
-    "nulling": (16, 1),
+    "nulling": (12, 1),
 }
 
 # Miller capacitor of whole MiM units
@@ -58,8 +58,9 @@ def netlist():
 
 
 # Finger rows, each finger a device key or None for a dummy. The replica
-# sink has an odd number of fingers, so the dummy at its end of the row has
-# the replica drain on one side, and the netlist lists every dummy.
+# sink and the nulling nfet have odd numbers of fingers, so the dummy at the
+# end of each of their rows has a drain on one side, and the netlist lists
+# every dummy.
 BIAS_FINGER = 2000
 ROWS = {
     "bias": [
@@ -76,7 +77,7 @@ ROWS = {
     ],
     "nulling": [
         Row(2000, 1000, (None, "r", "r", None), "source", {"r": "gate"}, {"r": "gate"}, "replica"),
-        Row(4000, 1000, (None, *"zzzz", None), "source", {"z": "gate"}, {"z": "n1"}, "nz"),
+        Row(4000, 1000, (None, *"zzz", None), "source", {"z": "gate"}, {"z": "n1"}, "nz"),
     ],
 }
 STACK_KINDS = {"bias": "n", "output": "p", "nulling": "n"}
