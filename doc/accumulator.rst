@@ -185,7 +185,7 @@ Each phase has a metal 3 riser that drops from a via on its switch's en or en_b 
 
 The p-tap rings of the upper row join the array's ring on metal 1 and those of the lower row join the vss rail, which joins the array's ring up the left edge. The n-well rings of both rows join the vdd rail between them. The array's ring joins the ring of the OTA's Cc across the channel. vdd reaches the rail from the top band of the OTA's load ring, through a metal 2 line over the OTA and a metal 1 line down the channel.
 
-The sign-off measures the accumulator at 16799 um2, against the plan's expected 16000 um2 and the area row's 30000 um2. Its cells cover 13898 um2 of it, 7022.5 um2 in the OTA, 6194 um2 in cap_array_l, 4 x 122.42 um2 in tgate_l and 191.91 um2 in tgate_long. The rest is the channel and the routing, and mostly the space that the OTA, 21.3 um taller than the array, leaves below the lower row.
+The sign-off measures the accumulator at 16651 um2, against the plan's expected 16000 um2 and the area row's 30000 um2. Its cells cover 13761 um2 of it, 6885.6 um2 in the OTA, 6194 um2 in cap_array_l, 4 x 122.42 um2 in tgate_l and 191.91 um2 in tgate_long. The rest is the channel and the routing, and mostly the space that the OTA, 21.3 um taller than the array, leaves below the lower row.
 
 The wiring of the whole cell adds 72.4 fF to the 998.3 fF that Magic extracts in its cells, 1070.7 fF in all (accumulator.wiring_fF of the same run).
 
@@ -358,7 +358,7 @@ The bench's own tests run it on stand-ins of known figures (tests/test_settle_be
 Maximum time step
 -----------------
 
-The bench runs its transient at a maximum step of 1 ns. That is the longest step tried that holds settle_ns within 2 ns, every droop within 0.5 uV/us and inject_uv within 2 % of the figures at 0.5 ns, the step that the bench used before, at all five corners. ``make study-settle-step`` runs the bench at 0.5 ns, 1 ns, 1.5 ns and 2 ns on the accumulator's RC extraction from the last sign-off run, with nothing else of the bench changed. The figures below come from one such run on the extraction that ``signoff run signoff/accumulator.toml --only drc,lvs,pex`` wrote of this layout, with its five corners split over five processes and other runs on the machine at the same time. Its figures at 0.5 ns equal, to the digits that the guide gave them, those of the full sign-off run at 0.5 ns that the guide recorded before the step changed.
+The bench runs its transient at a maximum step of 1 ns. That is the longest step tried that holds settle_ns within 2 ns, every droop within 0.5 uV/us and inject_uv within 2 % of the figures at 0.5 ns, the step that the bench used before, at all five corners. ``make study-settle-step`` runs the bench at 0.5 ns, 1 ns, 1.5 ns and 2 ns on the accumulator's RC extraction from the last sign-off run, with nothing else of the bench changed. The figures below come from one such run on the extraction that ``signoff run signoff/accumulator.toml --only drc,lvs,pex`` wrote of the layout with the OTA's nulling nfet at its earlier 16/1, which was not run again at 12/1, with its five corners split over five processes and other runs on the machine at the same time. Its figures at 0.5 ns equal, to the digits that the guide gave them, those of the full sign-off run at 0.5 ns that the guide recorded before the step changed.
 
 .. list-table::
    :header-rows: 1
@@ -1028,9 +1028,9 @@ The tests that run the bench on the schematic were run once at each step on the 
 Results
 -------
 
-Each table below gives one corner. The column schematic comes from ``make settle-schematic``, which runs the settle bench with the accumulator and every cell inside it on the schematic, here held to three cores. The column cells extracted comes from one run of ``make study-accumulator-settle``, with the accumulator on its schematic and the OTA, tgate_l, tgate_long and cap_array_l on the extraction of the sign-off run, its corners split over two processes. The column extraction comes from ``signoff run signoff/accumulator.toml``, whose last line read SIGNOFF PASS, with the accumulator on its own Magic RC extraction and five corners at a time. All three ran on commit 62959f1 with the bench at its 1 ns maximum step. The shift is the extraction less the schematic, the change that the layout causes together with the schematic's own scatter at 1 ns (see Maximum time step). The run time is the transient analysis time that ngspice reports for the 13.63 us of the bench.
+Each table below gives one corner. The column schematic comes from ``make settle-schematic``, which runs the settle bench with the accumulator and every cell inside it on the schematic, here held to three cores. The column cells extracted comes from one run of ``make study-accumulator-settle``, with the accumulator on its schematic and the OTA, tgate_l, tgate_long and cap_array_l on the extraction of the sign-off run, its corners split over two processes. The column extraction comes from ``signoff run signoff/accumulator.toml``, whose last line read SIGNOFF PASS, with the accumulator on its own Magic RC extraction and five corners at a time. All three ran on commit 2d58c53 with the bench at its 1 ns maximum step. The shift is the extraction less the schematic, the change that the layout causes together with the schematic's own scatter at 1 ns (see Maximum time step). The run time is the transient analysis time that ngspice reports for the 13.63 us of the bench.
 
-The row settling holds settle_ns to at most 400 ns and supply_current holds idd_ua to at most 200 uA. Both are met on the extraction at all five corners, the settling at worst in 317.4 ns at ff_hot, 21 % inside the row, and the supply current at most 98.49 uA at ff_hot.
+The row settling holds settle_ns to at most 400 ns and supply_current holds idd_ua to at most 200 uA. Both are met on the extraction at all five corners, the settling at worst in 347.5 ns at ss_hot, 13 % inside the row, and the supply current at most 98.50 uA at ff_hot.
 
 At tt:
 
@@ -1044,69 +1044,69 @@ At tt:
      - extraction
      - shift
    * - settle_ns
-     - 213.4
-     - 282.4
-     - 287.4
-     - +74.0
+     - 240.9
+     - 273.9
+     - 279.6
+     - +38.7
    * - settle_step
      - 5
-     - 1
-     - 1
+     - 3
+     - 3
      -
    * - idd_ua
      - 97.80
      - 97.90
      - 97.80
-     - -0.00
+     - +0.00
    * - droop_low_uv_us
-     - +0.07
-     - +0.30
+     - +0.08
+     - +0.48
      - +0.01
-     - -0.06
+     - -0.08
    * - droop_mid_uv_us
-     - +0.03
+     - +0.33
      - -0.02
      - -0.02
-     - -0.06
+     - -0.35
    * - droop_high_uv_us
-     - +0.28
+     - +0.37
+     - -0.06
      - -0.05
-     - -0.05
-     - -0.33
+     - -0.42
    * - held_low_v
-     - 0.2994
+     - 0.2993
      - 0.3045
-     - 0.3049
+     - 0.3048
      -
    * - held_mid_v
-     - 0.8987
+     - 0.8986
      - 0.8980
-     - 0.8984
+     - 0.8983
      -
    * - held_high_v
-     - 1.4986
-     - 1.4931
+     - 1.4985
+     - 1.4930
      - 1.4934
      -
    * - a1_err_pct
-     - -0.0198
-     - -0.2645
-     - -0.2512
-     - -0.2314
+     - -0.0199
+     - -0.2605
+     - -0.2472
+     - -0.2273
    * - inject_uv
-     - 417.7
+     - 417.8
      - 484.2
-     - 499.1
+     - 499.2
      - +81.4
    * - reset_shift_uv
-     - -2099.4
-     - -3143.2
-     - -3204.9
-     - -1105.5
+     - -2458.1
+     - -3392.2
+     - -3449.0
+     - -990.9
    * - run time (s)
-     - 18.9
-     - 147.6
-     - 166.2
+     - 36.7
+     - 309.5
+     - 303.8
      -
 
 At ss_cold:
@@ -1121,14 +1121,14 @@ At ss_cold:
      - extraction
      - shift
    * - settle_ns
-     - 260.3
-     - 261.5
-     - 268.3
-     - +8.0
+     - 277.2
+     - 269.9
+     - 266.4
+     - -10.8
    * - settle_step
      - 5
-     - 3
-     - 3
+     - 5
+     - 1
      -
    * - idd_ua
      - 97.04
@@ -1136,23 +1136,23 @@ At ss_cold:
      - 97.04
      - -0.00
    * - droop_low_uv_us
-     - -0.42
+     - -0.48
      - -0.01
      - -0.01
-     - +0.41
+     - +0.47
    * - droop_mid_uv_us
-     - +0.54
+     - +0.78
      - -0.02
      - -0.02
-     - -0.57
+     - -0.80
    * - droop_high_uv_us
-     - -0.02
+     - -0.03
      - -0.04
      - -0.03
      - -0.01
    * - held_low_v
      - 0.3021
-     - 0.3064
+     - 0.3063
      - 0.3067
      -
    * - held_mid_v
@@ -1167,23 +1167,23 @@ At ss_cold:
      -
    * - a1_err_pct
      - -0.0211
-     - -0.2379
-     - -0.2264
-     - -0.2052
+     - -0.2367
+     - -0.2247
+     - -0.2037
    * - inject_uv
-     - 333.2
-     - 390.9
+     - 332.7
+     - 390.8
      - 404.2
-     - +71.0
+     - +71.5
    * - reset_shift_uv
-     - 641.4
-     - -493.3
-     - -548.1
-     - -1189.5
+     - 364.6
+     - -731.4
+     - -785.7
+     - -1150.3
    * - run time (s)
-     - 29.3
-     - 129.1
-     - 158.9
+     - 34.6
+     - 267.5
+     - 300.4
      -
 
 At ss_hot:
@@ -1198,10 +1198,10 @@ At ss_hot:
      - extraction
      - shift
    * - settle_ns
-     - 325.8
-     - 305.1
-     - 299.1
-     - -26.7
+     - 366.9
+     - 353.3
+     - 347.5
+     - -19.3
    * - settle_step
      - 5
      - 5
@@ -1213,20 +1213,20 @@ At ss_hot:
      - 97.99
      - -0.00
    * - droop_low_uv_us
-     - +61.10
-     - +60.41
-     - +60.30
-     - -0.79
+     - +61.08
+     - +60.60
+     - +60.53
+     - -0.55
    * - droop_mid_uv_us
-     - +67.94
-     - +59.75
-     - +59.75
-     - -8.19
+     - +65.92
+     - +59.74
+     - +59.73
+     - -6.19
    * - droop_high_uv_us
-     - +59.00
-     - +57.75
-     - +57.69
-     - -1.31
+     - +59.02
+     - +57.58
+     - +57.50
+     - -1.52
    * - held_low_v
      - 0.3006
      - 0.3052
@@ -1243,24 +1243,24 @@ At ss_hot:
      - 1.4949
      -
    * - a1_err_pct
-     - -0.0225
-     - -0.2334
-     - -0.2222
-     - -0.1997
+     - -0.0226
+     - -0.2226
+     - -0.2117
+     - -0.1891
    * - inject_uv
-     - 608.4
-     - 663.7
-     - 656.9
-     - +48.5
+     - 602.8
+     - 664.5
+     - 657.0
+     - +54.2
    * - reset_shift_uv
-     - -3988.7
-     - -4918.6
-     - -5071.0
-     - -1082.3
+     - -4102.2
+     - -4930.9
+     - -5083.2
+     - -981.0
    * - run time (s)
-     - 46.0
-     - 130.6
-     - 155.7
+     - 36.9
+     - 289.8
+     - 307.2
      -
 
 At ff_cold:
@@ -1275,12 +1275,12 @@ At ff_cold:
      - extraction
      - shift
    * - settle_ns
-     - 197.7
+     - 177.7
      - 238.3
-     - 241.4
-     - +43.7
+     - 242.5
+     - +64.8
    * - settle_step
-     - 2
+     - 5
      - 1
      - 1
      -
@@ -1290,54 +1290,54 @@ At ff_cold:
      - 97.70
      - -0.00
    * - droop_low_uv_us
-     - -5.36
-     - -0.01
+     - +1.51
+     - +0.17
      - -0.04
-     - +5.31
+     - -1.55
    * - droop_mid_uv_us
-     - +9.49
+     - +9.46
      - -0.04
      - -0.04
-     - -9.52
+     - -9.50
    * - droop_high_uv_us
-     - +0.21
-     - -0.04
-     - -0.03
-     - -0.24
+     - +0.22
+     - -0.05
+     - -0.05
+     - -0.27
    * - held_low_v
      - 0.2977
-     - 0.3032
-     - 0.3043
+     - 0.3031
+     - 0.3041
      -
    * - held_mid_v
-     - 0.8972
-     - 0.8960
-     - 0.8969
+     - 0.8971
+     - 0.8959
+     - 0.8968
      -
    * - held_high_v
-     - 1.4971
-     - 1.4903
-     - 1.4913
+     - 1.4970
+     - 1.4902
+     - 1.4911
      -
    * - a1_err_pct
-     - -0.0255
-     - -0.3027
-     - -0.2872
-     - -0.2617
+     - -0.0253
+     - -0.3017
+     - -0.2860
+     - -0.2607
    * - inject_uv
-     - 295.0
-     - 365.0
-     - 482.8
-     - +187.8
+     - 288.3
+     - 359.7
+     - 481.1
+     - +192.8
    * - reset_shift_uv
-     - -1106.4
-     - -2771.0
-     - -2802.2
-     - -1695.8
+     - -1406.4
+     - -3196.5
+     - -3222.2
+     - -1815.8
    * - run time (s)
-     - 34.0
-     - 135.8
-     - 177.0
+     - 35.1
+     - 274.3
+     - 320.6
      -
 
 At ff_hot:
@@ -1352,78 +1352,78 @@ At ff_hot:
      - extraction
      - shift
    * - settle_ns
-     - 255.7
-     - 307.7
-     - 317.4
-     - +61.7
+     - 295.6
+     - 273.9
+     - 267.8
+     - -27.8
    * - settle_step
      - 5
-     - 1
-     - 1
+     - 5
+     - 5
      -
    * - idd_ua
      - 98.50
      - 98.58
-     - 98.49
-     - -0.01
+     - 98.50
+     - -0.00
    * - droop_low_uv_us
-     - +85.01
-     - +78.53
-     - +78.29
-     - -6.72
+     - +86.47
+     - +78.75
+     - +78.60
+     - -7.87
    * - droop_mid_uv_us
-     - +100.35
-     - +79.25
-     - +77.81
-     - -22.54
+     - +99.99
+     - +79.12
+     - +77.83
+     - -22.15
    * - droop_high_uv_us
-     - +79.90
-     - +77.74
-     - +77.72
-     - -2.18
+     - +79.87
+     - +77.70
+     - +77.67
+     - -2.19
    * - held_low_v
-     - 0.2997
-     - 0.3056
+     - 0.2996
+     - 0.3055
      - 0.3050
      -
    * - held_mid_v
-     - 0.8985
+     - 0.8984
      - 0.8977
      - 0.8973
      -
    * - held_high_v
      - 1.4984
      - 1.4920
-     - 1.4917
+     - 1.4916
      -
    * - a1_err_pct
-     - -0.0164
-     - -0.2863
-     - -0.2721
-     - -0.2557
+     - -0.0160
+     - -0.2726
+     - -0.2584
+     - -0.2423
    * - inject_uv
-     - 775.0
-     - 825.2
-     - 735.4
-     - -39.6
+     - 779.2
+     - 825.9
+     - 736.2
+     - -43.0
    * - reset_shift_uv
-     - -5380.2
-     - -6579.0
-     - -6903.8
-     - -1523.6
+     - -5670.6
+     - -6648.1
+     - -6967.2
+     - -1296.6
    * - run time (s)
-     - 20.0
-     - 118.1
-     - 143.9
+     - 32.8
+     - 304.6
+     - 327.0
      -
 
-Against the schematic, the layout moves the worst step by -26.7 ns at ss_hot to +74.0 ns at tt. The column with the cells extracted holds nearly all of it, so it comes from the cells, and the accumulator's own wiring moves settle_ns by -6.0 ns to +9.8 ns. a1_err_pct falls by 0.20 % to 0.26 %, which Gain error traces to the couplings of the array and the reset switch, and the wiring gives back 0.011 % to 0.016 % of it. inject_uv moves by -39.6 uV at ff_hot to +187.8 uV at ff_cold, and the wiring's own share lies between -89.8 uV and +117.8 uV.
+Against the schematic, the layout moves the worst step by -27.8 ns at ff_hot to +64.8 ns at ff_cold. The column with the cells extracted holds nearly all of it, so it comes from the cells, and the accumulator's own wiring moves settle_ns by -6.2 ns to +5.7 ns. a1_err_pct falls by 0.19 % to 0.26 %, which Gain error traces to the couplings of the array and the reset switch, and the wiring gives back 0.011 % to 0.016 % of it. inject_uv moves by -43.0 uV at ff_hot to +192.8 uV at ff_cold, and the wiring's own share lies between -89.7 uV and +121.4 uV.
 
-At tt and the cold corners the droop on the extraction lies within 0.05 uV/us of zero at every level. On the schematic it lies within 0.6 uV/us of zero at tt and ss_cold, and between -5.36 and +9.49 uV/us at ff_cold, which is the schematic's scatter at 1 ns. At the hot corners both views drift upward from the junction leakage of the switches, which the schematic's netlists carry too. The extraction reads 57.69 to 60.30 uV/us at ss_hot and 77.72 to 78.29 uV/us at ff_hot, and the schematic 59.00 to 67.94 uV/us and 79.90 to 100.35 uV/us. With the schematic at 0.5 ns in the run of Maximum time step, its droop lies within 1.31 uV/us of the extraction's at ss_hot and 2.1 to 6.0 uV/us above it at ff_hot. The wiring moves the droop by at most 1.44 uV/us. Leakage into the virtual ground tells where that current comes from.
+At tt and the cold corners the droop on the extraction lies within 0.05 uV/us of zero at every level. On the schematic it lies within 0.8 uV/us of zero at tt and ss_cold, and between +0.22 and +9.46 uV/us at ff_cold, which is the schematic's scatter at 1 ns. At the hot corners both views drift upward from the junction leakage of the switches, which the schematic's netlists carry too. The extraction reads 57.50 to 60.53 uV/us at ss_hot and 77.67 to 78.60 uV/us at ff_hot, and the schematic 59.02 to 65.92 uV/us and 79.87 to 99.99 uV/us. With the schematic at 0.5 ns in the run of Maximum time step, on commit 62959f1, its droop lay within 1.31 uV/us of that run's extraction at ss_hot and 2.1 to 6.0 uV/us above it at ff_hot. The wiring moves the droop by at most 1.29 uV/us. Leakage into the virtual ground tells where that current comes from.
 
-The extraction costs 10.6 to 13.0 s of transient time a simulated microsecond with five corners on the machine at once, against 8.7 to 10.8 s with only the cells extracted, two corners at a time, and the 20.7 s of CPU a simulated microsecond of the design review's finding R18, which was measured at the earlier 0.5 ns step.
+The extraction costs 22.0 to 24.0 s of transient time a simulated microsecond with five corners on the machine at once, against 19.6 to 22.7 s with only the cells extracted, four corners at a time beside the sign-off's planted faults, and the 20.7 s of CPU a simulated microsecond of the design review's finding R18, which was measured at the earlier 0.5 ns step.
 
-The same sign-off run measured the loop bench's reset network with tgate_long as the reset switch, on the OTA's extraction. Its least margin is 59.01 deg at ff_cold, against the 55 deg of phase_margin.
+The same sign-off run measured the loop bench's reset networks with tgate_long as the reset switch, on the OTA's extraction. Their least margin is 58.94 deg at ff_cold, with phi2 closed, against the 55 deg of phase_margin.
 
 Comparisons with hand figures
 -----------------------------
@@ -1443,15 +1443,15 @@ The tests in tests/test_accumulator.py run the settle, ac and loop benches and t
      - 97.81 uA into vdd at the OTA's operating point, with its 5 uA of ibias
      - 2 %
    * - a1_err_pct
-     - -0.0198 %
+     - -0.0199 %
      - -1/(A beta) = -0.0195 %, with A of 79.75 dB from the ac bench and beta of 0.528 from the MiM units and the OTA's input capacitance of 0.789 pF
      - 0.75 to 1.25 times
    * - settle_ns
-     - 213.4 ns
-     - 82.9 ns of slew at 7.24 V/us for 0.6 V, plus 9.2 time constants of 24.2 ns from the integration network's crossover in the loop bench, 305.4 ns
+     - 240.9 ns
+     - 82.9 ns of slew at 7.24 V/us for 0.6 V, plus 9.2 time constants of 23.4 ns from the integration network's crossover in the loop bench, 298.1 ns
      - 0.6 to 1.2 times
 
-The hand figure of settle_ns adds the slew and the linear settling in full, which overlap in the circuit, so the bench reads 70 % of it.
+The hand figure of settle_ns adds the slew and the linear settling in full, which overlap in the circuit, so the bench reads 81 % of it.
 
 Gain error
 ----------
@@ -1781,10 +1781,10 @@ The faults are patches under tests/faults that the sign-off run applies to a cop
      - lvs of the accumulator, which reports that the ports ibias and out are shorted
    * - tail_quarter
      - draws the OTA's tail at a quarter of its width, 3 um in place of 12 um, in the layout and the netlist
-     - spec:settling on the accumulator's extraction, whose settle bench reads 575.7 to 959.7 ns at the five corners
+     - spec:settling on the accumulator's extraction, whose settle bench reads 589.0 to 955.2 ns at the five corners
    * - miller_half
      - halves the OTA's Cc to 8 units in the layout and the netlist
-     - spec:phase_margin, whose least margin falls to 27.2 deg at ff_cold
+     - spec:phase_margin, whose least margin falls to 25.4 deg at ff_cold
 
 tail_quarter reads these figures on the extraction.
 
@@ -1798,11 +1798,11 @@ tail_quarter reads these figures on the extraction.
      - ff_cold
      - ff_hot
    * - settle_ns
-     - 912.4
-     - 900.0
-     - 959.7
-     - 575.7
-     - 918.5
+     - 909.8
+     - 900.1
+     - 955.2
+     - 589.0
+     - 914.5
    * - settle_step
      - 3
      - 2
@@ -1826,7 +1826,7 @@ For the pictures the ac bench also sweeps the OTA open loop from 1 Hz to 1 GHz a
 Views
 -----
 
-The build writes the accumulator's LEF abstract into build/lef/accumulator.lef with Magic's ``lef write -pinonly`` on build/mag/accumulator.mag. It holds the cell's outline, 147.875 um by 113.480 um, a pin on each of the 17 ports where the layout labels it, and the rest of the metal as obstructions. Its first line names the generator, and the build writes that line too, so that the committed lef/accumulator.lef and the built one are equal byte for byte. ``signoff run signoff/accumulator.toml`` judges the LEF against the layout with its lef check and the committed copy against the built one with its rebuilt check, and both passed in the run of the datasheet. The guide xschem views gives the symbols of the accumulator and the OTA and the testbench that CI netlists and runs.
+The build writes the accumulator's LEF abstract into build/lef/accumulator.lef with Magic's ``lef write -pinonly`` on build/mag/accumulator.mag. It holds the cell's outline, 146.565 um by 113.480 um, a pin on each of the 17 ports where the layout labels it, and the rest of the metal as obstructions. Its first line names the generator, and the build writes that line too, so that the committed lef/accumulator.lef and the built one are equal byte for byte. ``signoff run signoff/accumulator.toml`` judges the LEF against the layout with its lef check and the committed copy against the built one with its rebuilt check, and both passed in the run of the datasheet. The guide xschem views gives the symbols of the accumulator and the OTA and the testbench that CI netlists and runs.
 
 Behavioural model
 -----------------

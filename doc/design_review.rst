@@ -39,12 +39,12 @@ Findings of the first review
      - Phase margin budgeted without C1, the switches and the hold and reset networks was 52 deg in integration and 43 deg in hold.
      - high
      - A 10 uA tail, a nulling transistor from the start, and a loop bench over all three networks.
-     - The loop bench of ``signoff run signoff/accumulator.toml`` probes the loop gain in the reset, hold and integration networks, built with the OTA, cap_array_l, tgate_l in the four switches of Cs and tgate_long across Cf as the reset switch, all on their RC extraction, and the 1 pF load. The OTA's replica-biased nulling nfet and 16 units of Cc give a least margin of 59.01 deg at ff_cold on the OTA's RC extraction, in the reset network, and 64.16 deg on its schematic (``make ota-schematic``). The planted fault miller_half, which halves Cc in the layout and the netlist, is caught there at 27.2 deg on the extraction. The row phase_margin is met at all five corners.
+     - The loop bench of ``signoff run signoff/accumulator.toml`` probes the loop gain in the reset network with phi1 and with phi2 closed, the hold network and the integration network, built with the OTA, cap_array_l, tgate_l in the four switches of Cs and tgate_long across Cf as the reset switch, all on their RC extraction, and the 1 pF load. The OTA's replica-biased nulling nfet and 16 units of Cc give a least margin of 58.94 deg at ff_cold on the OTA's RC extraction, in the reset network with phi2 closed, and 63.46 deg on its schematic (``make ota-schematic``). The planted fault miller_half, which halves Cc in the layout and the netlist, is caught there at 25.4 deg on the extraction. The row phase_margin is met at all five corners.
    * - R6
      - A quarter-width tail still settled inside 400 ns with a 20 uA tail.
      - high
      - The OTA is sized for the least current that meets every row with about 30 % margin.
-     - The OTA runs a 15 uA tail and 60 uA in its second stage by design, and the accumulator draws 97.8 uA with ibias at tt. Its slowest step in the settle bench takes 317.4 ns at ff_hot on the accumulator's extraction, 21 % inside 400 ns (``signoff run signoff/accumulator.toml``). A 10 uA tail left 16 % in the topology study (``make study-ota``). The fault tail_quarter is caught on the extraction in the same sign-off run at all five corners, where the settling reads 575.7 to 959.7 ns.
+     - The OTA runs a 15 uA tail and 60 uA in its second stage by design, and the accumulator draws 97.8 uA with ibias at tt. Its slowest step in the settle bench takes 347.5 ns at ss_hot on the accumulator's extraction, 13 % inside 400 ns (``signoff run signoff/accumulator.toml``). A 10 uA tail left 16 % in the topology study (``make study-ota``). The fault tail_quarter is caught on the extraction in the same sign-off run at all five corners, where the settling reads 589.0 to 955.2 ns.
    * - R7
      - kT/C alone is 18.5 uV, but the OTA adds about 33 uV, so N = 64 gives about 13 bits.
      - medium
@@ -114,12 +114,12 @@ The rewritten OTA section went to one more reader, who simulated a stand-in at f
      - The noise budget held only at 27 C. kT/C at 125 C is 15.1 uV at N = 128, which leaves the OTA 14.8 uV, not 16 uV.
      - medium
      - The budget is closed at the hot corners, and the white part is lowered with gm1.
-     - The noise bench runs at every corner, and the resolution report takes kT/C from the measured Cs at each corner's temperature. At ss_hot and ff_hot the converter totals 17.57 uV and 19.82 uV at N = 128, inside the 21.1 uV of 14 bits (``make resolution`` on ``signoff run signoff/accumulator.toml``). The tail current of 15 uA raises gm1 to 133.6 uS to 204.8 uS over the corners (``make study-ota-point``).
+     - The noise bench runs at every corner, and the resolution report takes kT/C from the measured Cs at each corner's temperature. At ss_hot and ff_hot the converter totals 17.85 uV and 20.53 uV at N = 128, inside the 21.1 uV of 14 bits (``make resolution`` on ``signoff run signoff/accumulator.toml``). The tail current of 15 uA raises gm1 to 133.6 uS to 204.8 uS over the corners (``make study-ota-point``).
    * - R15
      - Four times the gate area moves the mirror pole from about 109 MHz to 28 MHz, and the reset network then has 51.3 to 54.0 deg with Cc = 1 pF.
      - medium
      - Cc is redone at the final area, with the mirror pole and the reset network in the budget.
-     - The OTA's Cc is 16 units at the final gate area of a 120/2 pair and a 20/2 mirror. On the OTA's RC extraction the loop bench gives a least margin of 59.01 deg at ff_cold in the reset network and 64.49 deg to 75.76 deg at the other corners (``signoff run signoff/accumulator.toml``), 3.71 to 5.81 deg below the schematic (``make ota-schematic``). The mirror pole lies at 29.9 to 40.2 MHz by hand at ss_hot, tt and ff_cold from the run of ``make study-ota-point``. tail_quarter is caught by the settle bench at all five corners (R6).
+     - The OTA's Cc is 16 units at the final gate area of a 120/2 pair and a 20/2 mirror. On the OTA's RC extraction the loop bench gives a least margin of 58.94 deg at ff_cold in the reset network with phi2 closed and 63.88 deg to 75.40 deg at the other corners (``signoff run signoff/accumulator.toml``), 3.27 to 5.06 deg below the schematic (``make ota-schematic``). The mirror pole lies at 28.0 to 38.5 MHz by hand at ss_hot, tt and ff_cold from the run of ``make study-ota-point``. tail_quarter is caught by the settle bench at all five corners (R6).
    * - R16
      - Topology C's cascode needs its own 15 uA, which costs headroom through the mirror or noise through sinks at its source.
      - medium
@@ -213,3 +213,8 @@ Findings of the review of the benches' operating points and the model
      - medium
      - The model's OTA is a two-stage Miller macromodel without the nulling resistor. The card generator fits gm1, gm2, C1 and the input capacitance to the margins and crossovers of the loop bench's reset and hold networks, and scales Cc, Cs and Cf by the MiM factor of Cs in the noise bench.
      - tests/test_macromodel.py holds the fit's small-signal networks to ngspice's ac runs of the same networks and to the hand crossover gm1 / 2 pi Cc. tests/test_model_cards.py checks the capacitors by hand and the fit against the bench. ``make model-compare`` holds the model's settle figures to the transistor level's at the five corners, and CI runs it on its own sign-off (see the guide Behavioural model of the accumulator).
+   * - R32
+     - The loop bench left out reset with phi2 closed, 52.8 deg at ff_cold on the extraction.
+     - high
+     - The bench measures it, and xmz is 12/1.
+     - pm_deg in ``signoff run signoff/accumulator.toml``, 58.94 deg at ff_cold.

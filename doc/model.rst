@@ -58,7 +58,7 @@ OpenVAF refused ``small`` as a module name, ``limexp`` inside an analog function
 Cards
 -----
 
-``make model-cards`` runs ``python -m hoist.model_cards`` on the last accumulator sign-off, build/signoff/accumulator, and writes one card a corner into build/model/cards. Each card's first line names the generator, the run folder and the commit of the run. ``make model-cards CARDS=models COMMIT=HASH`` writes the committed cards. The committed cards come from the sign-off run of commit 46676fe. ``make model-cards-check`` fails where a committed card differs from the one just written by more than 1e-4 of a value, so a change of the design that moves a card fails CI until you write the cards again.
+``make model-cards`` runs ``python -m hoist.model_cards`` on the last accumulator sign-off, build/signoff/accumulator, and writes one card a corner into build/model/cards. Each card's first line names the generator, the run folder and the commit of the run. ``make model-cards CARDS=models COMMIT=HASH`` writes the committed cards. The committed cards come from the sign-off run of commit 46676fe, whose OTA had its nulling nfet at 16/1. On the sign-off run of commit 2d58c53, with the nulling nfet at 12/1, the generator refuses ss_hot. There the output's late tail reads +0.46 uV against the bias line's -17.16 uV, since the OTA's own slower settling cancels the line's tail, and the model's line cannot follow. The miss is listed as hoist:miss:model_line_ss_hot, and until it is mended CI runs none of the model's stages that need the cards. ``make model-cards-check`` fails where a committed card differs from the one just written by more than 1e-4 of a value, so a change of the design that moves a card fails CI until you write the cards again.
 
 The generator reads the logs of the settle, ac, loop, swing, noise and switch benches at every corner, since values.csv holds only the figures of the specification's rows. It fails on a missing corner, a missing figure or one that is not a finite number.
 
@@ -210,7 +210,7 @@ The settle run of the model at tt in tests/test_model_cards.py returns the line'
 Results
 -------
 
-``make study-model-settle`` runs the settle bench unchanged on the model at the five corners with the cards in build/model/cards, and ``make model-compare`` holds each figure to the transistor level's in the same sign-off run with these tolerances. settle_ns may differ by 15 %, a1_err_pct by 0.02 percentage points, each droop by 5 uV/us, inject_uv by 20 % and held_low_v and held_high_v by 2 mV. The comparison fails on a missing corner or a garbled figure. The figures below come from the sign-off run of commit 46676fe and the model's runs on the cards written from it, all with ``signoff run`` at six cores on a clean clone.
+``make study-model-settle`` runs the settle bench unchanged on the model at the five corners with the cards in build/model/cards, and ``make model-compare`` holds each figure to the transistor level's in the same sign-off run with these tolerances. settle_ns may differ by 15 %, a1_err_pct by 0.02 percentage points, each droop by 5 uV/us, inject_uv by 20 % and held_low_v and held_high_v by 2 mV. The comparison fails on a missing corner or a garbled figure. The figures below come from the sign-off run of commit 46676fe and the model's runs on the cards written from it, all with ``signoff run`` at six cores on a clean clone. The table below comes from the cards and the sign-off run of commit 46676fe, with the nulling nfet at 16/1. The model has not been compared with the present design, whose cards the generator refuses at ss_hot.
 
 .. list-table::
    :header-rows: 1
@@ -269,7 +269,7 @@ The worst figure is settle_ns at ss_hot, 16.4 ns short of the transistor level, 
 Conversion
 ----------
 
-``make model-conversion`` runs studies/model_conversion, a first-order incremental conversion of 128 cycles after a reset cycle, on the model at tt and ff_hot. An ideal comparator reads out against vcm while phi1 is high, an ideal latch holds its decision from the fall of phi1, and a behavioural source sets vdac to 1.5 V or 0.3 V for the phi2 of the same cycle. These ideal elements are in the study's deck only. Each code is the count of cycles whose DAC level was 1.5 V. ``python -m hoist.model_conversion`` runs hoist.loop's first-order scheme with a leaky first accumulator built from the same corner's settle and ac figures and fails where a code differs by more than one.
+``make model-conversion`` runs studies/model_conversion, a first-order incremental conversion of 128 cycles after a reset cycle, on the model at tt and ff_hot. An ideal comparator reads out against vcm while phi1 is high, an ideal latch holds its decision from the fall of phi1, and a behavioural source sets vdac to 1.5 V or 0.3 V for the phi2 of the same cycle. These ideal elements are in the study's deck only. Each code is the count of cycles whose DAC level was 1.5 V. ``python -m hoist.model_conversion`` runs hoist.loop's first-order scheme with a leaky first accumulator built from the same corner's settle and ac figures and fails where a code differs by more than one. The figures of this section come from the cards and the sign-off run of commit 46676fe.
 
 .. list-table::
    :header-rows: 1

@@ -70,7 +70,7 @@ The input pair is the library cell diffpair_xl, 24 fingers of 5/2 um a side in t
      - none
      - gate capacitance on the bias line
    * - xmz
-     - nfet 16/1
+     - nfet 12/1
      - none
      - nulling device in series with Cc
    * - xmp, xmq, xmg
@@ -177,11 +177,11 @@ You print the operating point with ``make study-ota-point``, which runs studies/
      - 0.793
      - 0.733
    * - Rz of xmz (kOhm)
-     - 3.48
-     - 2.65
-     - 5.03
-     - 2.91
-     - 6.03
+     - 4.63
+     - 3.54
+     - 6.71
+     - 3.88
+     - 8.04
    * - 1/gm6 (kOhm)
      - 1.25
      - 1.06
@@ -189,17 +189,17 @@ You print the operating point with ``make study-ota-point``, which runs studies/
      - 1.04
      - 1.48
    * - C1 (pF)
-     - 0.348
-     - 0.376
-     - 0.325
-     - 0.361
-     - 0.316
+     - 0.340
+     - 0.372
+     - 0.317
+     - 0.349
+     - 0.303
    * - mirror node (pF)
-     - 0.389
-     - 0.426
-     - 0.377
-     - 0.400
-     - 0.364
+     - 0.411
+     - 0.450
+     - 0.402
+     - 0.417
+     - 0.382
    * - Cc (pF)
      - 1.997
      - 2.281
@@ -213,12 +213,12 @@ You print the operating point with ``make study-ota-point``, which runs studies/
      - 97.7
      - 98.5
 
-At 0.9 V every margin that the run reads is at least 0.127 V, the tail's at ss_cold being the least. The swing bench covers the ends of the output range, where the margins of the second stage and the sink shrink. Rz stays between 2.49 and 4.08 times 1/gm6 over the corners. It is 2.27 times higher at ff_hot than at ss_cold, where a gate on vdd gave 4.2 times on an earlier sizing in the topology study.
+At 0.9 V every margin that the run reads is at least 0.127 V, the tail's at ss_cold being the least. The swing bench covers the ends of the output range, where the margins of the second stage and the sink shrink. Rz stays between 3.32 and 5.44 times 1/gm6 over the corners. It is 2.27 times higher at ff_hot than at ss_cold, where a gate on vdd gave 4.2 times on an earlier sizing in the topology study.
 
 Hand figures
 ------------
 
-Each hand figure below uses the simulated small-signal values of the same run. The stage gains are gm over the sum of the output conductances. The dominant pole is 1 / (2 pi R1 A2 Cc), with R1 the first stage's output resistance and A2 the simulated second-stage gain. The unity-gain frequency is gm1 / (2 pi Cc). The second pole is gm6 Cc / (2 pi (C1 Cc + C1 CL + Cc CL)) with CL of 1 pF. Rz larger than 1/gm6 puts the nulling zero in the left half plane at 1 / (2 pi Cc (Rz - 1/gm6)), and Rz adds a pole near 1 / (2 pi Rz C1). The mirror gives a pole at its gm over its node capacitance and a zero at twice that. The hand phase at the unity-gain frequency adds all of these to -90 deg.
+Each hand figure below uses the simulated small-signal values of the same run. The stage gains are gm over the sum of the output conductances. The dominant pole is 1 / (2 pi R1 A2 Cc), with R1 the first stage's output resistance and A2 the simulated second-stage gain. The unity-gain frequency is gm1 / (2 pi Cc), which leaves out the nulling zero. The zero lies near the crossover and lifts the gain there, so the run reads 7 % to 24 % above this figure. The second pole is gm6 Cc / (2 pi (C1 Cc + C1 CL + Cc CL)) with CL of 1 pF. Rz larger than 1/gm6 puts the nulling zero in the left half plane at 1 / (2 pi Cc (Rz - 1/gm6)), and Rz adds a pole near 1 / (2 pi Rz C1). The mirror gives a pole at its gm over its node capacitance and a zero at twice that. The hand phase at the unity-gain frequency adds all of these to -90 deg.
 
 .. list-table::
    :header-rows: 1
@@ -260,46 +260,46 @@ Each hand figure below uses the simulated small-signal values of the same run. T
      - 1.74
    * - unity-gain frequency (MHz)
      - 13.6
-     - 13.5
+     - 14.8
      - 9.3
-     - 9.8
+     - 11.5
      - 18.8
-     - 18.5
+     - 20.2
    * - second pole (MHz)
-     - 84.0
+     - 84.6
      -
-     - 71.8
+     - 72.4
      -
-     - 97.6
+     - 98.8
      -
    * - nulling zero (MHz)
-     - 35.7
+     - 23.5
      -
-     - 19.8
+     - 13.4
      -
-     - 49.1
+     - 32.3
      -
    * - pole of Rz and C1 (MHz)
-     - 131.7
+     - 100.9
      -
-     - 97.4
+     - 74.8
      -
-     - 151.8
+     - 117.8
      -
    * - mirror pole (MHz)
-     - 34.8
+     - 33.1
      -
-     - 29.9
+     - 28.0
      -
-     - 40.2
+     - 38.5
      -
    * - open-loop phase at unity gain (deg)
-     - -94.5
-     - -100.2
-     - -86.0
-     - -90.4
-     - -98.8
-     - -105.7
+     - -87.6
+     - -92.0
+     - -77.9
+     - -81.2
+     - -92.3
+     - -97.8
    * - slew rate, tail current over Cc (V/us)
      - 7.2
      -
@@ -308,7 +308,7 @@ Each hand figure below uses the simulated small-signal values of the same run. T
      - 8.2
      -
 
-The run does not separate the poles and the zero, so they are compared through the phase at the unity-gain frequency, which the hand sum puts 4.4 to 6.9 deg above the run. The tests in tests/test_ota.py hold the stage gains within 0.5 dB, the dominant pole within 10 %, the unity-gain frequency within 5 % and the phase within 8 deg at tt. ss_hot is the corner of the least gain and ff_cold that of the least phase margin.
+The run does not separate the poles and the zero, so they are compared through the phase at the unity-gain frequency, which the hand sum puts 3.3 to 5.5 deg above the run. The tests in tests/test_ota.py hold the stage gains within 0.5 dB, the dominant pole within 10 % and the phase within 8 deg at tt. They also hold the frequency where the hand gain, gm1 / (2 pi f Cc) with the second pole, the nulling zero and pole and the mirror's pole and zero, falls to unity within 5 % of the run, 14.57 MHz against 14.81 MHz. The one-pole figure misses its 5 % by 9.3 % and is listed as hoist:miss:unity_one_pole. ss_hot is the corner of the least gain and ff_cold that of the least phase margin.
 
 Layout
 ------
@@ -340,9 +340,9 @@ The layout places the library cells diffpair_xl and mirror_p_s as subcells and d
      - middle, centred on the axis
      - the library cell's p-tap ring
    * - nulling rows
-     - xmr as two fingers of 2/1 um, under xmz as four fingers of 4/1 um
+     - xmr as two fingers of 2/1 um, under xmz as three fingers of 4/1 um
      - right of the pair, level with its top
-     - one p-tap ring, 9.6 by 10.9 um
+     - one p-tap ring, 8.3 by 10.9 um
    * - bias rows
      - 2/2 um fingers, xms, xm7 and xmb in the lower row as S5 K6 B2 K6, and xm7, xm5 and xmq in the upper row as K6 T6 Q2 K6
      - below the pair, centred on the axis
@@ -352,7 +352,7 @@ The layout places the library cells diffpair_xl and mirror_p_s as subcells and d
      - below the bias rows
      - its own p-tap ring, 48.2 by 8.0 um
 
-Every row ends in a dummy finger at each side, with its gate on the ring's rail. The netlist lists these dummies too, so that LVS matches them. The replica sink has five fingers, so the dummy at the end of its row has the replica drain on one side.
+Every row ends in a dummy finger at each side, with its gate on the ring's rail. The netlist lists these dummies too, so that LVS matches them. The replica sink has five fingers and xmz three, so the dummy at the end of each of their rows has a drain on one side, the replica drain or n1.
 
 Each row carries its drains and gates on metal 2 lines that cross its whole ring. Signals run between blocks on metal 3 trunks, which reach a line through a via 2, with a metal 2 stub where the line stops short of the trunk.
 
@@ -387,7 +387,7 @@ Each side of a ring carries its licon and mcon cuts at most 2 um apart, in place
 
 ``signoff run signoff/accumulator.toml`` finds no violation in either DRC deck and matches 104 devices and the six ports in LVS. The project's ring check finds seven closed rings with every device inside them (``make rings``). The centroid check runs on the placed cell in ``make centroids``, once on the pair as inn/d1 against inp/n1 and once on the load as d1/d1 against d1/n1. Both sides of each meet exactly, at x = 20.935 um.
 
-The same run gives the cell an area of 7022.5 um2. The plan budgets about 2500 um2 for the OTA with its rings and 1000 um2 for Cc, both for the first sizing. The final sizing has four times that pair's gate area and twice its Cc. diffpair_xl alone covers 1232.8 um2, and the ring of Cc with its dummy columns encloses 2310 um2 by the generator's outline. The budget is no row, and the accumulator's area row of 30000 um2 stays open until the accumulator is drawn.
+The same run gives the cell an area of 6885.6 um2. The plan budgets about 2500 um2 for the OTA with its rings and 1000 um2 for Cc, both for the first sizing. The final sizing has four times that pair's gate area and twice its Cc. diffpair_xl alone covers 1232.8 um2, and the ring of Cc with its dummy columns encloses 2310 um2 by the generator's outline. The budget is no row, and the accumulator's area row of 30000 um2 stays open until the accumulator is drawn.
 
 Benches
 -------
@@ -405,7 +405,7 @@ Six benches measure the OTA. ``python -m hoist.build`` renders them from benches
    * - swing
      - the same gain with the output moved from 0.3 V to 1.5 V in 0.1 V steps by a source in the servo, gain_min_db and the level where it falls, gain_min_level_v
    * - loop
-     - loop gain by voltage and then current injection at the OTA output (Tian) in the reset, hold and integration networks, each built with the OTA, its five switches and cap_array_l. The phase margin is read at the first 0 dB crossing, pm_deg is the least of the three, ugf_mhz is the crossing in reset and crossover_integrate_mhz that in integration. A 10 GOhm path across Cf sets the level of the virtual ground in hold and integration. If any crossing is not found the bench prints no figure
+     - loop gain by voltage and then current injection at the OTA output (Tian) in four networks, each built with the OTA, its five switches and cap_array_l. Reset closes rst with phi1, and reset with phi2 closes rst with phi2 and phi2d, as in the first clock period, where Cs to vdac hangs on the output through the rst switch. Hold leaves Cf alone, and integration closes phi2 and phi2d. The phase margin is read at the first 0 dB crossing, pm_deg is the least of the four, ugf_mhz is the crossing in reset, and crossover_reset_phi2_mhz, crossover_hold_mhz and crossover_integrate_mhz are those of the other networks. A 10 GOhm path across Cf sets the level of the virtual ground in hold and integration. If any crossing is not found the bench prints no figure
    * - offset
      - output less input of the unity-gain follower, 40 mismatch seeds at tt, vos_mv
    * - psrr
@@ -582,12 +582,12 @@ Every noise figure moves by less than 0.19 % at every corner, and Cs and the tem
 
 The loop bench's integration network sits the same way, with its output at 0.263 V at tt and 1.550 V to 1.552 V at the hot corners on the schematic, so its margin is read with the output at or past the ends of the range, and its hold network at 0.50 V to 0.81 V (tests/test_network_level.py, hoist:miss:loop_network_level). Neither bench lowers gmin, and neither level has been traced to its sources yet.
 
-The benches' own tests run them against stand-ins of known figures (tests/test_ota_benches.py). They hold the gain of a transconductor into a resistor to 0.05 dB, find the least gain at either end of the range, find the reset and then the integration network as the least margin, read an offset of either sign, read 40 dB and 39.8 dB of supply rejection, and read a resistor's noise within 2 %. A missing or unreadable OTA makes the loop bench print no margin.
+The benches' own tests run them against stand-ins of known figures (tests/test_ota_benches.py). They hold the gain of a transconductor into a resistor to 0.05 dB, find the least gain at either end of the range, find each of the reset, reset with phi2 and integration networks as the least margin, read an offset of either sign, read 40 dB and 39.8 dB of supply rejection, and read a resistor's noise within 2 %. A missing or unreadable OTA makes the loop bench print no margin.
 
 Results
 -------
 
-Every extraction figure of this section comes from ``signoff run signoff/accumulator.toml``, whose last line read SIGNOFF OPEN, open only on the accumulator's pending rows. There the OTA, tgate_l, tgate_long and cap_array_l are on their Magic RC extraction. Every schematic figure comes from ``make ota-schematic``, which runs ``signoff sim`` on the same benches with the OTA on its schematic and the switches and the array still on their extraction. Each cell gives the schematic figure first and the extraction second.
+Every extraction figure of this section comes from ``signoff run signoff/accumulator.toml`` on commit 2d58c53, whose last line read SIGNOFF PASS. There the OTA, tgate_l, tgate_long and cap_array_l are on their Magic RC extraction. Every schematic figure comes from ``make ota-schematic``, which runs ``signoff sim`` on the same benches with the OTA on its schematic and the switches and the array still on their extraction. Each cell gives the schematic figure first and the extraction second.
 
 .. list-table::
    :header-rows: 1
@@ -605,7 +605,7 @@ Every extraction figure of this section comes from ``signoff run signoff/accumul
      - 79.5 / 79.4
      - 78.4 / 78.3
      - 80.4 / 80.4
-     - 79.1 / 79.0
+     - 79.0 / 79.0
    * - gain_min_db (dB)
      - at least 60
      - 75.7 / 75.7
@@ -622,64 +622,71 @@ Every extraction figure of this section comes from ``signoff run signoff/accumul
      - 0.3 / 0.3
    * - pm_reset_deg
      -
-     - 69.47 / 64.49
-     - 71.67 / 67.95
-     - 80.66 / 75.76
-     - 64.16 / 59.01
-     - 77.64 / 71.82
+     - 76.20 / 71.60
+     - 77.66 / 74.39
+     - 88.04 / 83.43
+     - 70.52 / 65.65
+     - 80.98 / 75.73
+   * - pm_reset_phi2_deg
+     -
+     - 68.09 / 63.88
+     - 82.26 / 79.00
+     - 79.63 / 75.40
+     - 63.46 / 58.94
+     - 74.39 / 69.33
    * - pm_hold_deg
      -
-     - 80.49 / 77.26
-     - 79.53 / 76.53
-     - 87.03 / 83.77
-     - 77.10 / 73.87
-     - 86.84 / 83.19
+     - 86.94 / 84.01
+     - 85.59 / 82.95
+     - 94.45 / 91.47
+     - 83.27 / 80.27
+     - 94.61 / 91.06
    * - pm_integrate_deg
      -
-     - 82.71 / 80.10
-     - 89.68 / 86.82
-     - 84.74 / 82.73
-     - 79.90 / 77.22
-     - 84.13 / 81.49
+     - 87.96 / 85.65
+     - 95.08 / 92.55
+     - 88.81 / 87.00
+     - 85.07 / 82.61
+     - 89.64 / 87.20
    * - pm_deg
      - at least 55
-     - 69.47 / 64.49
-     - 71.67 / 67.95
-     - 80.66 / 75.76
-     - 64.16 / 59.01
-     - 77.64 / 71.82
+     - 68.09 / 63.88
+     - 77.66 / 74.39
+     - 79.63 / 75.40
+     - 63.46 / 58.94
+     - 74.39 / 69.33
    * - ugf_mhz
      -
-     - 12.98 / 12.38
-     - 9.80 / 9.31
-     - 9.55 / 9.17
-     - 17.69 / 16.72
-     - 13.37 / 12.59
+     - 14.19 / 13.50
+     - 10.15 / 9.65
+     - 11.09 / 10.57
+     - 19.31 / 18.19
+     - 17.34 / 15.85
    * - crossover_integrate_mhz
      -
-     - 6.49 / 6.19
-     - 7.88 / 7.46
-     - 4.03 / 3.81
-     - 8.42 / 7.98
-     - 5.81 / 5.51
+     - 6.69 / 6.39
+     - 8.17 / 7.74
+     - 4.10 / 3.88
+     - 8.69 / 8.25
+     - 6.02 / 5.72
    * - psrr_1mhz_db
      - at least 40 (stretch)
      - 22.4 / 22.2
-     - 22.8 / 22.6
-     - 19.2 / 19.0
+     - 22.8 / 22.7
+     - 19.2 / 19.1
      - 25.2 / 25.0
      - 21.6 / 21.4
    * - psrr_100khz_db
      -
      - 42.4 / 42.2
-     - 42.7 / 42.5
+     - 42.7 / 42.6
      - 39.1 / 38.9
      - 45.2 / 45.0
      - 41.5 / 41.3
    * - vn_in_uv
      - at most 30 (stretch)
      - 18.3 / 18.3
-     - 15.4 / 15.5
+     - 15.5 / 15.5
      - 22.9 / 22.9
      - 15.4 / 15.5
      - 22.8 / 22.9
@@ -687,23 +694,23 @@ Every extraction figure of this section comes from ``signoff run signoff/accumul
      - at most 12.1 (stretch)
      - 8.10 / 8.10
      - 7.35 / 7.35
-     - 9.36 / 9.35
+     - 9.36 / 9.36
      - 7.36 / 7.36
-     - 9.35 / 9.35
+     - 9.36 / 9.35
    * - vn_8k_uv
      -
-     - 8.70 / 8.70
+     - 8.71 / 8.71
      - 7.89 / 7.89
-     - 10.07 / 10.07
+     - 10.08 / 10.08
      - 7.90 / 7.90
      - 10.07 / 10.07
    * - vn_sampled_uv
      -
-     - 104.7 / 103.6
-     - 61.2 / 61.6
-     - 109.6 / 108.4
-     - 93.3 / 92.1
-     - 132.5 / 130.0
+     - 111.7 / 109.8
+     - 61.0 / 61.4
+     - 114.6 / 112.7
+     - 99.5 / 97.4
+     - 144.2 / 140.2
    * - cs_pf
      -
      - 1.007 / 1.007
@@ -730,21 +737,21 @@ The rows dc_gain, phase_margin and swing_gain are met at all five corners on the
      - -0.03
      - -0.03
    * - ugf_mhz (%)
-     - -4.7
+     - -4.9
      - -5.0
-     - -3.9
-     - -5.5
-     - -5.9
+     - -4.7
+     - -5.8
+     - -8.6
    * - pm_deg (deg)
-     - -4.98
-     - -3.71
-     - -4.90
-     - -5.15
-     - -5.81
+     - -4.20
+     - -3.27
+     - -4.23
+     - -4.52
+     - -5.06
 
-The wiring of the extraction, 515.4 fF in all, lowers the loop crossover by 3.9 to 5.9 %, the least margin by 3.7 to 5.8 deg and the open-loop gain by at most 0.04 dB. The least margin, 59.01 deg at ff_cold, still falls in the reset network and stays 4.01 deg above its row, 0.99 deg under the 60 to 65 deg that the architecture aims for. The least gain from 0.3 V to 1.5 V, 67.05 dB at ss_hot, is 7.05 dB above its row, and the open-loop gain keeps 12.3 dB above its row.
+The wiring of the extraction lowers the loop crossover by 4.7 to 8.6 %, the least margin by 3.27 to 5.06 deg and the open-loop gain by at most 0.04 dB. The least margin, 58.94 deg at ff_cold, falls in the reset network with phi2 closed and stays 3.94 deg above its row, 1.06 deg under the 60 to 65 deg that the architecture aims for. The least gain from 0.3 V to 1.5 V, 67.06 dB at ss_hot, is 7.06 dB above its row, and the open-loop gain keeps 12.3 dB above its row.
 
-The offset over 40 seeds at tt has a mean of 0.64 mV and a sigma of 0.75 mV on the schematic, and 0.82 mV and 0.69 mV on the extraction. The stretch row offset reads -1.60 mV to 2.88 mV and -1.26 mV to 2.90 mV at three sigma about the mean, inside 5 mV.
+The offset over 40 seeds at tt has a mean of 0.64 mV and a sigma of 0.75 mV on the schematic, and 0.64 mV and 0.71 mV on the extraction. The stretch row offset reads -1.60 mV to 2.88 mV and -1.51 mV to 2.78 mV at three sigma about the mean, inside 5 mV.
 
 The supply rejection misses the 40 dB stretch row by 15 to 21 dB at 1 MHz on the extraction and stays listed as hoist:miss:psrr_plain_miller. The topology study explains it: Cc ties the output to the gate of a pfet whose source is vdd. The hand figure gm1 / (2 pi f Cc) gives 22.6 dB at tt with gm1 and Cc of the operating point, against 22.4 dB in the psrr bench on the schematic.
 
@@ -769,58 +776,58 @@ The stretch row noise_4k is the project's own. It holds vn_4k_uv at 12.1 uV, the
    * - tt
      - 64
      - 13.04
-     - 14.90
-     - 8.70
-     - 21.63
-     - 13.97
-     - 13.49
+     - 15.79
+     - 8.71
+     - 22.25
+     - 13.93
+     - 13.47
    * - tt
      - 128
      - 9.24
-     - 10.55
+     - 11.19
      - 8.10
-     - 16.20
-     - 14.38
-     - 14.31
+     - 16.62
+     - 14.35
+     - 14.28
    * - ss_hot
      - 64
      - 14.07
-     - 15.58
-     - 10.07
-     - 23.28
-     - 13.86
-     - 13.44
+     - 16.21
+     - 10.08
+     - 23.71
+     - 13.83
+     - 13.42
    * - ss_hot
      - 128
      - 9.96
-     - 11.04
-     - 9.35
-     - 17.57
-     - 14.27
-     - 14.21
+     - 11.48
+     - 9.36
+     - 17.85
+     - 14.24
+     - 14.18
    * - ff_hot
      - 64
      - 16.11
-     - 18.69
+     - 20.16
      - 10.07
-     - 26.65
-     - 13.67
-     - 13.32
+     - 27.70
+     - 13.61
+     - 13.29
    * - ff_hot
      - 128
      - 11.41
-     - 13.24
+     - 14.28
      - 9.35
-     - 19.82
-     - 14.09
+     - 20.53
      - 14.04
+     - 14.00
 
-The converter reaches 14 bits at N = 128 at every corner of the report, with 19.82 uV at ff_hot against the 21.1 uV of 14 bits. At N = 64 it reaches 13.3 bits at ff_hot. The tests of the report hold its total at N = 128 within 0.1 % of a hand calculation.
+The converter reaches 14 bits at N = 128 at every corner of the report, with 20.53 uV at ff_hot against the 21.1 uV of 14 bits. At N = 64 it reaches 13.3 bits at ff_hot. The tests of the report hold its total at N = 128 within 0.1 % of a hand calculation.
 
 Settling in the integration stage
 ---------------------------------
 
-The accumulator's own settle bench holds the rows settling and supply_current (see Accumulator). Before that bench was written, ``make study-ota-settle`` sized the OTA with the settle deck of the OTA topology study, which runs the schematic of ota with tgate_l and cap_array_l at the five corners. It takes the worst of four integration steps of 0.6 V, each held 2 us, with a band of 60 uV about a line through the last 0.5 us. The band about a line, and the drift that it follows, are described in the OTA topology study. The figures below are from a run of ``make study-ota-settle`` on the netlist that writes each device at its drawn finger width.
+The accumulator's own settle bench holds the rows settling and supply_current (see Accumulator). Before that bench was written, ``make study-ota-settle`` sized the OTA with the settle deck of the OTA topology study, which runs the schematic of ota with tgate_l and cap_array_l at the five corners. It takes the worst of four integration steps of 0.6 V, each held 2 us, with a band of 60 uV about a line through the last 0.5 us. The band about a line, and the drift that it follows, are described in the OTA topology study. The figures below are from a run of ``make study-ota-settle`` on the netlist that writes each device at its drawn finger width, with the nulling nfet at its earlier 16/1, and were not run again at 12/1.
 
 .. list-table::
    :header-rows: 1
@@ -866,7 +873,7 @@ The three faults are patches under tests/faults that the sign-off run applies to
      - how the sign-off run catches it
    * - miller_half
      - halves Cc to 8 units, in the layout and the netlist, which both take CC_UNITS
-     - spec:phase_margin on the extraction, whose least margin falls to 27.2 deg at ff_cold and stays at most 48.3 deg at every corner
+     - spec:phase_margin on the extraction, whose least margin falls to 25.4 deg at ff_cold and stays at most 53.4 deg at every corner
    * - out_bias_short
      - joins the accumulator's output line under the OTA to the foot of the OTA's ibias trunk with one metal 2 shape, in the accumulator's generator, so the output meets the gate line of the NMOS current sources
      - lvs of the accumulator, which reports that the ports ibias and out are shorted
@@ -902,6 +909,10 @@ The OTA was sized from topology A of the OTA topology study, which settled in 33
    * - 16 units of Cc with the 120/2 pair
      - pm_deg 63.7, settle_ns 297, converter 19.7 uV
    * - the library's mirror_p_s, 20/2, as the load
-     - pm_deg 66.1, settle_ns 284, converter 20.1 uV and a systematic offset under 1 mV, the design above
+     - pm_deg 66.1, settle_ns 284, converter 20.1 uV and a systematic offset under 1 mV
+   * - the nulling nfet at 12/1 once the loop bench measured reset with phi2 closed
+     - pm_deg 58.9 at ff_cold in that network against 52.8 with 16/1, settle_ns 347.5 at ss_hot, the design above
+
+The last step was run on the loop and settle benches of the accumulator's sign-off, with the OTA and the accumulator on their extraction. Cc of 20 units and a second stage of 1.5 times the width and current also lifted that margin. The first lowered psrr_1mhz_db by 1.9 dB at ss_hot, and the second raised settle_ns to 374.2 ns at ss_hot, since its wider sink couples more of each step into the bias line.
 
 The design spends 98 uA with ibias at tt, against 200 uA. A smaller tail left settling within 16 % of its row, and the noise at 125 C sets the pair's area and Cc.

@@ -269,7 +269,10 @@ def parameters(figures, corner):
 
     # Bias line from the settle bench, on the model with its final capacitors
     model = replace(model, sampling_capacitance=sampling_ratio * feedback, bottom_coupling=coupling * feedback)
-    bias_line = line(figures, model, switches)
+    try:
+        bias_line = line(figures, model, switches)
+    except ValueError as err:
+        raise ValueError(f"{corner}: {err}") from None
 
     tgate, tgate_long = switches["tgate"], switches["tgate_long"]
     values = {

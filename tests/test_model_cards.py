@@ -164,7 +164,7 @@ def test_line_area_and_tail_of_the_wrong_sign_fail(figures):
     with pytest.raises(ValueError, match="coupling a share"):
         model_cards.parameters(found, "tt")
     found = dict(figures["tt"], tail_late_uv=-figures["tt"]["tail_late_uv"])
-    with pytest.raises(ValueError, match="transconductance"):
+    with pytest.raises(ValueError, match="^tt: the output's tail gives the sinks a transconductance of -"):
         model_cards.parameters(found, "tt")
 
 

@@ -76,7 +76,7 @@ make test
 
 ## Continuous integration
 
-Continuous integration runs `.ci/run`, which installs the system packages it uses, runs `make test`, which sets up build/venv, then the loop model, `make rings centroids`, the study runs and both sign-offs. It then runs the leak study on the cells' extraction of the accumulator sign-off, compiles the behavioural model, writes its cards from that sign-off, runs the settle bench and the conversion on it and holds both to the transistor level and the loop model, checks the committed cards against the ones it wrote, prints the converter's offset and INL and the resolution, regenerates the datasheet into build/datasheet and ends with signoff/pending. It prints the time of each stage as it ends, and the time of each check of the accumulator's sign-off. CI must end within 60 minutes on two cores and is budgeted at 40. On a clean clone of commit 86fd36d, `env HOME= taskset -c 0,1 .ci/run` took 45 min 37 s and passed, with 739 tests passed and 6 expected failures, each listed in signoff/pending. The tests took 213 s, the primitive library's sign-off 88 s and the accumulator's sign-off 2302 s, of which its benches took 1012 s and its planted faults 1290 s. The droop study took 76 s, and the behavioural model's cards, settle runs, conversion and card check 22 s together. That run is over the 40-minute budget, and most of the overrun is the machine's speed on the day. The settle bench's deck at tt on that run's extraction took 215 s of transient time on one core with nothing else running, and 191 s without the bias line's reads beside a CI run on two other cores, against 99 s to 104 s alone in the plan's measurements of its transient. The accumulator's sign-off took 1210 s on commit 2785018. The accumulator's sign-off takes most of the time, since its settle bench and the fault tail_quarter each simulate the whole extraction at five corners. With the settle bench at its earlier 0.5 ns step and the tests run one after another, CI took 50 min 13 s and 57 min 49 s on two commits of the accumulator's layout.
+Continuous integration runs `.ci/run`, which installs the system packages it uses, runs `make test`, which sets up build/venv, then the loop model, `make rings centroids`, the study runs and both sign-offs. It then runs the leak study on the cells' extraction of the accumulator sign-off, compiles the behavioural model, writes its cards from that sign-off, runs the settle bench and the conversion on it and holds both to the transistor level and the loop model, checks the committed cards against the ones it wrote (while signoff/pending lists hoist:miss:model_line_ss_hot, the card generator's refusal at ss_hot passes and none of these model stages after it runs), prints the converter's offset and INL and the resolution, regenerates the datasheet into build/datasheet and ends with signoff/pending. It prints the time of each stage as it ends, and the time of each check of the accumulator's sign-off. CI must end within 60 minutes on two cores and is budgeted at 40. On a clean clone of commit 86fd36d, `env HOME= taskset -c 0,1 .ci/run` took 45 min 37 s and passed, with 739 tests passed and 6 expected failures, each listed in signoff/pending. The tests took 213 s, the primitive library's sign-off 88 s and the accumulator's sign-off 2302 s, of which its benches took 1012 s and its planted faults 1290 s. The droop study took 76 s, and the behavioural model's cards, settle runs, conversion and card check 22 s together. That run is over the 40-minute budget, and most of the overrun is the machine's speed on the day. The settle bench's deck at tt on that run's extraction took 215 s of transient time on one core with nothing else running, and 191 s without the bias line's reads beside a CI run on two other cores, against 99 s to 104 s alone in the plan's measurements of its transient. The accumulator's sign-off took 1210 s on commit 2785018. The accumulator's sign-off takes most of the time, since its settle bench and the fault tail_quarter each simulate the whole extraction at five corners. With the settle bench at its earlier 0.5 ns step and the tests run one after another, CI took 50 min 13 s and 57 min 49 s on two commits of the accumulator's layout.
 
 ## Open items
 
