@@ -134,7 +134,7 @@ Layout
      - as drawn
      - 78.445
      - 3.565
-     - 67.095
+     - 65.785
      - 104.220
    * - xcaps
      - cap_array_l
